@@ -1,0 +1,35 @@
+PYTHON ?= python3
+VENV := .venv
+HDL21_VENV := .venv-hdl21
+PIP_FLAGS := --no-cache-dir --disable-pip-version-check -q
+
+.PHONY: all setup netlists gds signoff test clean
+
+all: setup netlists gds signoff
+
+setup: $(VENV)/.installed $(HDL21_VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install $(PIP_FLAGS) -e ".[test]"
+	touch $@
+
+$(HDL21_VENV)/.installed:
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install $(PIP_FLAGS) hdl21==7.0.0 sky130-hdl21==7.0.0 klayout
+	touch $@
+
+netlists: setup
+	PYTHONPATH=$(CURDIR) $(HDL21_VENV)/bin/python -m kasp.build netlist build/netlist
+
+gds: setup
+	$(VENV)/bin/python -m kasp.build gds build/gds
+
+signoff: netlists gds
+	signoff run signoff/primitives.toml
+
+test: setup
+	$(VENV)/bin/python -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,108 @@
+import klayout.db as kdb
+
+from kasp import tech
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# cut between each metal and the one above, with the enclosures on both sides
+VIAS = {
+    "li": ("mcon", "mcon_size", "mcon_space", None, "met1_mcon_enclosure"),
+    "met1": ("via", "via_size", "via_space", "met1_via_enclosure", "met2_via_enclosure"),
+    "met2": ("via2", "via2_size", "via2_space", "met2_via2_enclosure", "met3_via2_enclosure"),
+}
+
+
+class DrawError(ValueError):
+    pass
+
+
+# klayout frees a layout that no Python name holds, and its cells with it, so
+# every layout made here is kept for the life of the process
+_layouts = []
+
+
+def new_layout():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    _layouts.append(layout)
+    return layout
+
+
+def layer(cell, name):
+    number, datatype = tech.LAYERS[name]
+    return cell.layout().layer(number, datatype)
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    for value in (x1, y1, x2, y2):
+        if value % tech.GRID:
+            raise DrawError(f"{name} edge at {value} nm is off the {tech.GRID} nm grid")
+    if x2 <= x1 or y2 <= y1:
+        raise DrawError(f"empty {name} rectangle {x1},{y1} {x2},{y2}")
+    box = kdb.Box(x1, y1, x2, y2)
+    cell.shapes(layer(cell, name)).insert(box)
+    return box
+
+
+def cut_count(length, size, space):
+    return max(0, (length - size) // (size + space) + 1)
+
+
+def cuts(cell, name, x1, y1, x2, y2, size, space, minimum=1):
+    """Centre an array of square cuts in a box, and return the count."""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    nx = cut_count(x2 - x1, size, space)
+    ny = cut_count(y2 - y1, size, space)
+    if nx * ny < minimum:
+        raise DrawError(f"no room for a {name} cut in {x1},{y1} {x2},{y2}")
+    pitch = size + space
+    x0 = tech.snap((x1 + x2 - (nx * pitch - space)) // 2, up=False)
+    y0 = tech.snap((y1 + y2 - (ny * pitch - space)) // 2, up=False)
+    for i in range(nx):
+        for j in range(ny):
+            rect(cell, name, x0 + i * pitch, y0 + j * pitch,
+                 x0 + i * pitch + size, y0 + j * pitch + size)
+    return nx * ny
+
+
+def via(cell, lower, x1, y1, x2, y2):
+    """Cuts from one metal to the next in a box that both metals cover."""
+    cut, size, space, _, _ = VIAS[lower]
+    return cuts(cell, cut, x1, y1, x2, y2, tech.rule(size), tech.rule(space))
+
+
+def via_box(lower, x, y, nx=1, ny=1):
+    """Smallest landing box for an nx by ny via array centred at x, y, with
+    the end enclosure along y on both metals."""
+    cut, size, space, _, _ = VIAS[lower]
+    size, space = tech.rule(size), tech.rule(space)
+    width = nx * size + (nx - 1) * space
+    height = ny * size + (ny - 1) * space
+    return (tech.snap(x - width // 2, up=False), tech.snap(y - height // 2, up=False),
+            tech.snap(x + width - width // 2), tech.snap(y + height - height // 2))
+
+
+def pin(cell, metal, text, box):
+    """Port label on a metal, placed on the pin purpose over a drawn shape."""
+    rect(cell, metal + ".pin", box.left, box.bottom, box.right, box.top)
+    centre = box.center()
+    cell.shapes(layer(cell, metal + ".pin")).insert(
+        kdb.Text(text, kdb.Trans(centre.x, centre.y)))
+
+
+def pins(cell):
+    """Port names labelled in a cell, by metal."""
+    found = {}
+    for metal in METALS:
+        index = layer(cell, metal + ".pin")
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, set()).add(metal)
+    return found
+
+
+def region(cell, name):
+    return kdb.Region(cell.begin_shapes_rec(layer(cell, name)))
