@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed by working concrete cases through it step by step at the worst corner, with real loads and parasitics, and by recounting its budgets.
+Only faults that could be shown with a failing case were kept, and the plan was changed as each fix states.
+Each row gives the failing case, its severity, and the fix or the reason for none.
+The last column names the test or run that covers the fix or, where the fix belongs to a part that is not built yet, that part and the test that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The column fed each preamplifier's IBIAS from an nfet mirror output, but IBIAS is the drain of the nfet reference M4.
+       Two sinks met with no source, the node fell to 0 V and every tail carried only leakage (0.9 pA and a gain of 4e-5 in a stand-in run), which makes every read return the same bit.
+     - high
+     - The ``mirror`` primitive gains a pfet_01v8 form in an n-well inside the n+ guard ring.
+       The column sinks IBIAS in an nfet reference, turns the current through a pfet diode and sources 20 uA into each preamplifier from eight pfet outputs.
+     - Later part (remaining primitives).
+       The column DC bench, and the pfet mirror signed off in two sizes.
+   * - R2
+     - A load drawn at half its length keeps its 221 Ohm head (w = 1.41 um) and falls only to 0.54 R, which leaves the differential gain at 0.77 of nominal (4.78 V/V at tt, 4.67 V/V at ss and 1.62 V).
+       The gain row still passes and the planted fault is not caught.
+     - high
+     - The ac bench prints under ``gain`` the differential gain and twice the gain of each output.
+       The three agree for a balanced stage, so neither the design nor the limit changes, and the faulted output reads about 3.3 V/V at every corner.
+     - Later part (preamplifier).
+       A ``[[fault]]`` entry with ``fails = "spec:gain"``, and a pytest that holds the faulted output gain to 0.54 Av within 5 %.
+   * - R3
+     - The read-path Liberty had no characteriser and would have been taken, after the sign-off that judges it, from a report that holds only WL-to-Q times.
+       The arcs check simulates SAE to Q (about 0.5 ns) to 5 %, and an arc taken from the read time misses by a factor of 2 to 10.
+     - high
+     - A characteriser in ``kasp.views`` runs ngspice on the extracted netlist and measures SAE-to-Q delay and slew, WL setup and hold against SAE, pin capacitance, leakage and energy.
+       Liberty is characterised outside CI, committed, and judged in CI by ``signoff/romcol_models.toml`` with its own locked corners.
+     - Later part (views).
+       ``signoff/romcol_models.toml``, and a pytest that compares one characterised delay with a hand-set ngspice deck.
+   * - R4
+     - Thirty fingers per device have no exact common centroid.
+       Fifteen two-finger units admit no ABBA order, and single-finger ABBA places OUTP drains at both row ends, where a dummy on the source net would short OUTP to the tail.
+     - medium
+     - Fingers per device must be a multiple of 4 (32 fingers of 1.875 um give W = 60 um).
+       ``cc_pair`` refuses any other count with a message that names the parameter ``fingers``, and the solver will round to allowed counts.
+     - ``tests/test_pair.py`` (centroids coincide exactly, 30 refused, 32 accepted).
+       LVS of both ``cc_pair`` sizes in ``signoff/primitives.toml``.
+   * - R5
+     - The planned code held 20 words (four patterns, eight walking ones and eight walking zeros) for 16 rows.
+       A generator would have refused it or dropped words without notice.
+     - medium
+     - The code is 0x00, 0xFF, 0x55, 0xAA, the walking ones 0x01 to 0x80, then 0xFE, 0xFD, 0xFB and 0xF7.
+       Both generators refuse a code that is not 16 words of 8 bits.
+     - Later part (ROM column).
+       A pytest that every bit is read as 0 after 0, 0 after 1, 1 after 0 and 1 after 1, and that 15 or 17 words are refused.
+   * - R6
+     - The sizing decks used the kit's ``.lib ss`` and ``.lib ff`` sections, which pair those processes with nominal resistors and capacitors, and the swept device had zero junction area and perimeter.
+       The ss bandwidth came out about 22 % high (598 against 465 MHz), and a 300 MHz fixed-bandwidth solution would land near 235 MHz at the specification's ss corner.
+     - medium
+     - Every sizing deck is built from the continuous model files that the specification's corner names, with resistors and capacitors high at ss and low at ff.
+       R is computed for each corner from the res_high_po model, and the swept device carries the junction geometry of a ``cc_pair`` finger, which ``kasp.primitives.mos.finger_junction`` already provides.
+     - Later part (sizing).
+       A pytest that the check at ss returns the res-high figure, and the .ac check of every solution.
+   * - R7
+     - Offset alone needs 360 runs (40 samples at 3 corners and 3 supplies).
+       At about 5 s a run with the kit's full model library, simulation came to about 60 minutes on 2 cores before DRC, LVS and extraction, against the limit of 60 minutes for CI.
+     - high
+     - Every run is counted against a budget of 45 minutes on 2 cores.
+       Sign-off's own model header costs about 0.3 s of CPU a run for a small bench, only the cost of a run may be reduced (never a corner, supply or sample), and Liberty is characterised outside CI.
+     - The measured sign-off time of ``signoff/primitives.toml`` on 2 cores (see doc/budget.rst).
+   * - R8
+     - This ngspice build ignores OMP_NUM_THREADS and runs two threads by default.
+       Two workers on two cores then take twice their share (a column read used 144 s of CPU in 75 s of wall time).
+     - medium
+     - ``set num_threads=1`` is in the ``[spice] init`` of ``signoff/primitives.toml`` and in the control block of every bench deck.
+     - ``tests/test_threads.py``.
+
+Second review
+-------------
+
+Three further cases were worked through the plan and the signed-off primitives.
+C1 and C2 were shown by reasoning alone, and nothing was simulated for them.
+C3 was shown by simulation of the extracted one-row pair.
+The status column says whether the fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - No WL-to-SAE setup, WL hold or SAE pulse width is characterised.
+       A controller that raises SAE 0.5 ns after WL meets every delay arc and still latches the old bit, because the bitline (3.7 kOhm and 250 fF) needs about 0.64 ns plus 0.2 ns of driver delay to cross the reference.
+     - high
+     - WL-to-SAE setup, WL hold after SAE and the minimum SAE high and low widths will be characterised at each model corner.
+       They will be given in the Liberty, the Verilog timing checks and the datasheet, with SAE to Q as the delay arc.
+     - Later part (the column's views).
+       Listed in ``signoff/pending`` as ``kasp:miss:romcol_sae_timing``.
+     - not built yet
+   * - C2
+     - The column DC bench prints the tail currents but holds them to no limit.
+       Eight preamplifiers sharing 20 uA (2.5 uA each, 25 uA tails) still read correctly in about 5 ns with a gain near 1.2 V/V against the specification's 4 V/V, and an excess current would pass in the same way.
+     - high
+     - A project check will read the eight tail currents from the sign-off report and fail CI when any is missing or outside a stated window (for example 180 to 225 uA) at any corner or supply.
+     - Later part (ROM column).
+       Listed in ``signoff/pending`` as ``kasp:miss:romcol_tail_current``.
+     - not built yet
+   * - C3
+     - Only one size of each primitive was held to its matching row.
+       The one-row pair ``cc_pair_w1000_l500_f8_d2_r1`` (8 fingers of 1 um per device, L = 0.5 um, ABBA) measured a drain mismatch of 7.2 % at tt and 7.0 to 7.5 % over tt, ss and ff with the pair_row bench on its extracted netlist, against the specification's 2 %, while the two-row preamplifier pair measured 0.02 %.
+     - medium
+     - The met3 drain bus of device A spanned the whole row because A units sit at both row ends, while the bus of B was two units shorter and crossed fewer source stripes.
+       Every met3 bus of a row now spans the whole row, and the same bench gives 0.27 to 0.28 %.
+       Both pairs are signed off, and the second size is held by the project's row ``pair_row_drain_match`` with the specification's bound of 2 %.
+       The load, capacitor and mirror arrays are not built yet, and each will get a row of its own for its second size.
+     - ``signoff sim signoff/primitives.toml pair_row``, run before and after the change.
+       ``pair_row_drain_match`` in ``signoff/primitives.toml``.
+       The array rows are listed as ``kasp:miss:second_size_rows``.
+     - fixed

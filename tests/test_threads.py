@@ -1,0 +1,36 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LINE = "set num_threads=1"
+
+
+def configurations():
+    return [path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml")]
+
+
+def test_every_signoff_configuration_runs_ngspice_on_one_thread():
+    found = configurations()
+    assert found
+    for path in found:
+        config = tomllib.loads(path.read_text())
+        assert LINE in config.get("spice", {}).get("init", []), path.name
+
+
+def test_every_bench_control_block_sets_one_thread():
+    decks = [path for path in (ROOT / "benches").iterdir() if ".control" in path.read_text()]
+    assert decks
+    for path in decks:
+        block = re.search(r"(?s)\.control(.*?)\.endc", path.read_text())[1]
+        assert LINE in block, path.name
+
+
+def test_every_spiceinit_sets_one_thread():
+    listed = subprocess.run(["git", "ls-files", "--others", "--cached", "--exclude-standard"],
+                            cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
+    inits = [ROOT / name for name in listed if name.endswith(".spiceinit")]
+    inits += list((ROOT / "build").rglob(".spiceinit")) if (ROOT / "build").exists() else []
+    for path in inits:
+        assert LINE in path.read_text(), path
