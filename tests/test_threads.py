@@ -31,6 +31,8 @@ def test_every_spiceinit_sets_one_thread():
     listed = subprocess.run(["git", "ls-files", "--others", "--cached", "--exclude-standard"],
                             cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
     inits = [ROOT / name for name in listed if name.endswith(".spiceinit")]
-    inits += list((ROOT / "build").rglob(".spiceinit")) if (ROOT / "build").exists() else []
+    # sign-off writes its own under build/signoff; only those written here count
+    inits += [path for path in (ROOT / "build").rglob(".spiceinit")
+              if "signoff" not in path.relative_to(ROOT / "build").parts[:1]]
     for path in inits:
         assert LINE in path.read_text(), path
