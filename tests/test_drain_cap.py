@@ -1,0 +1,77 @@
+import re
+import subprocess
+
+import pytest
+
+from kasp import build, estimate, tech
+from conftest import ROOT, run_hdl21
+
+CASES = ROOT / "tests" / "cases"
+CELL = "cc_pair_w1000_l500_f8_d2_r1"
+PARAMS = {"cjs": 1e-3, "mjs": 0.5, "pbs": 1.0, "cjsws": 1e-10, "mjsws": 0.0, "pbsws": 1.0,
+          "cjswgs": 2e-10, "mjswgs": 0.0, "pbswgs": 1.0, "cgdo": 3e-10, "cf": 0.0}
+
+
+def test_each_finger_counts_on_the_terminal_that_touches_the_net():
+    devices, capacitors = estimate.read_netlist((CASES / "drain_terminals.spice").read_text())
+    # at zero bias: area 1e-3 F/m2, side 1e-10 F/m beyond the gate edge, gate edge 2e-10 and
+    # overlap 3e-10 F/m; X0 by its drain (0.2 um2, 2 um), X1 by its source (0.2 um2, 2 um)
+    finger = 1e-3 * 0.2e-12 + 1e-10 * 1e-6 + 2e-10 * 1e-6 + 3e-10 * 1e-6
+    expected = 2 * finger + 1e-15 + 2e-15
+    assert estimate.drain_capacitance(devices, capacitors, "DA", 0.0, PARAMS) == pytest.approx(expected)
+    assert estimate.drain_capacitance(devices, capacitors, "DB", 0.0, PARAMS) == pytest.approx(
+        finger + 1e-15 + 4e-15)
+
+
+def test_reverse_bias_lowers_the_area_term():
+    devices, capacitors = estimate.read_netlist((CASES / "drain_terminals.spice").read_text())
+    low = estimate.drain_capacitance(devices, [], "DA", 3.0, PARAMS)
+    high = estimate.drain_capacitance(devices, [], "DA", 0.0, PARAMS)
+    assert high - low == pytest.approx(2 * 0.2e-12 * 1e-3 * (1 - 0.5))
+
+
+def test_garbled_netlists_fail():
+    with pytest.raises(estimate.EstimateError, match="no nfet"):
+        estimate.read_netlist("Cw0 DA 0 1e-15\n")
+    with pytest.raises(estimate.EstimateError, match="has no ad"):
+        estimate.read_netlist("X0 DA GA S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5\n")
+    with pytest.raises(estimate.EstimateError, match="unreadable"):
+        estimate.read_netlist("X0 DA G S B sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1\nC1 DA 0 fF\n")
+    devices, capacitors = estimate.read_netlist((CASES / "drain_terminals.spice").read_text())
+    with pytest.raises(estimate.EstimateError, match="no device"):
+        estimate.drain_capacitance(devices, capacitors, "GA", 1.0, PARAMS)
+
+
+def test_model_bin_lookup():
+    params = estimate.model_bin(1.0, 0.5)
+    assert set(params) == set(estimate.JUNCTION)
+    assert params["cjs"] == pytest.approx(1.35e-3)
+    with pytest.raises(estimate.EstimateError, match="no nfet_01v8 bin"):
+        estimate.model_bin(1.0, 1000.0)
+    with pytest.raises(tech.KitError, match="nokit"):
+        estimate.model_bin(1.0, 0.5, kit="nokit")
+
+
+def test_bench_drain_capacitance_matches_the_hand_calculation():
+    """The pair bench at tt against junctions, overlap and wiring of the
+    extracted one-row pair, each counted by hand from the model card."""
+    build.layouts(ROOT / "build" / "gds")
+    result = run_hdl21(f"from kasp.build import netlists\nfrom pathlib import Path\n"
+                       f"netlists(Path({str(ROOT / 'build' / 'netlist')!r}))")
+    assert result.returncode == 0, result.stderr
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", CELL], cwd=ROOT, check=True,
+                   capture_output=True)
+    extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
+    devices, capacitors = estimate.read_netlist(extracted.read_text())
+    params = estimate.model_bin(1.0, 0.5)
+    reverse = 1.8 - 0.37
+    hand = {net: estimate.drain_capacitance(devices, capacitors, net, reverse, params) * 1e15
+            for net in ("DA", "DB")}
+
+    sim = subprocess.run(["signoff", "sim", "signoff/primitives.toml", "pair_row", "--corner", "tt"],
+                         cwd=ROOT, capture_output=True, text=True)
+    line = re.search(r"pair_row tt: drain_a_ff=([-0-9.e+]+), drain_b_ff=([-0-9.e+]+)", sim.stdout)
+    assert line, sim.stdout + sim.stderr
+    bench = {"DA": float(line[1]), "DB": float(line[2])}
+    for net in ("DA", "DB"):
+        assert bench[net] == pytest.approx(hand[net], rel=0.1), (net, bench, hand)
