@@ -1,0 +1,78 @@
+CI budget
+=========
+
+CI must end within 60 minutes on a machine of 2 cores, and the design budget is 45 minutes so that a slower machine still passes.
+The run counts below are fixed by the specification.
+Only the cost of a run may be cut (a lighter deck, the short form of a bench, a shorter read sequence), never a corner, a supply or a sample.
+Every ngspice run uses one thread, and each worker has its own run folder.
+
+The planned column holds the estimates of the plan.
+The measured column is filled in as each design reaches sign-off, from a run pinned with ``taskset -c 0,1`` to two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 20 14 24
+
+   * - part
+     - runs
+     - cost a run
+     - planned minutes
+     - measured on 2 cores
+   * - primitives: DRC, LVS, extraction and the pair benches (3 cells, 2 benches x 3 corners)
+     - 6
+     - under 1 s
+     - (in the row for all designs)
+     - 6.2 s for the whole ``signoff run signoff/primitives.toml``
+   * - preamp ac, op, noise (3 corners x 3 supplies)
+     - 27
+     - about 0.3 s, more after extraction
+     - under 0.5
+     - not built yet
+   * - preamp psrr (stretch, 3 corners)
+     - 3
+     - same
+     - under 0.1
+     - not built yet
+   * - preamp offset (40 samples x 3 corners x 3 supplies)
+     - 360
+     - same
+     - 1 to 3
+     - not built yet
+   * - preamp half-length fault (gain row)
+     - 9
+     - same
+     - under 0.2
+     - not built yet
+   * - romcol read, short form (3 x 3)
+     - 9
+     - 30 to 75 s (estimate)
+     - 2.3 to 5.6
+     - not built yet
+   * - romcol read with mismatch (8 samples at tt)
+     - 8
+     - 30 to 75 s (estimate)
+     - 2 to 5
+     - not built yet
+   * - romcol bias DC bench (3 x 3)
+     - 9
+     - under 5 s
+     - under 0.4
+     - not built yet
+   * - romcol_models checks
+     - about 100
+     - 5 to 12 s (estimate)
+     - 4 to 10
+     - not built yet
+   * - DRC, LVS and extraction of all designs
+     -
+     -
+     - 10
+     - primitives only, within the 6.2 s above
+   * - venvs, pytest, sizing regression, builds
+     -
+     -
+     - 8
+     - 0.95 (venvs from an empty cache, 64 tests in 7.4 s, netlists and layouts)
+
+The whole ``.ci/run`` on a clean clone took 63 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
+The planned sum is 28 to 43 minutes.

@@ -1,0 +1,70 @@
+# KASP
+
+KASP is a Python library of SKY130 analog layout primitives. Each primitive is a generator that draws its own shapes with klayout.db and returns a cell, and each has an Hdl21 generator that writes the matching schematic with the same ports. The library is proved by blocks built only from its primitives: a resistor-loaded sense preamplifier, sized by a characterise-then-solve script, and a 16-word by 8-bit contact-programmed NOR ROM column read through it. Every cell is checked in DRC and LVS, extracted, and simulated again at every corner of the specification.
+
+The primitives drawn so far are the multi-finger nfet_01v8 (`mos`), the common-centroid nfet_01v8 pair with dummies (`cc_pair`) and the p+ guard ring (`guard`). The resistor and capacitor arrays, the mirror, the n+ ring and both blocks follow.
+
+## Primitives
+
+| primitive | parameters | ports | matching features |
+|---|---|---|---|
+| `mos` | `finger_width`, `length` (um), `fingers` (even), `device` (`nfet_01v8`) | D G S VSS | shared diffusion, contacts on every source and drain, gate contacts on both poly ends, p+ ring |
+| `cc_pair` | `finger_width`, `length` (um), `fingers` per device (a multiple of 4), `dummies` per end, `rows` (1 or 2) | DA DB GA GB S VSS | two-finger units sharing a drain, ABBA in one row or ABBA over BAAB in two rows, so both centroids coincide exactly; rows end on source stripes; end dummies with gate on VSS and diffusion on S; every met3 bus spans the whole row |
+| `guard` | `inner_width`, `inner_height` (um), `kind` (`p`) | VSS | continuous p+ tap ring in li1 and met1, contacted along its whole length |
+
+Gate A leaves each row on the top side and gate B on the bottom side, with drain A and drain B on met3 buses on their own sides. In two rows the second row is the mirror image of the first with A and B exchanged, joined by straps at the two ends, so the drain wiring of A and B is the same.
+
+Every generator refuses a parameter set that it cannot draw exactly with a message that names the parameter, and stops on a kit other than sky130A. Design-rule values come from the kit's KLayout deck and Magic tech file, read by `kasp/tech.py`.
+
+## Signed-off cells
+
+| cell | size |
+|---|---|
+| `cc_pair_w1875_l500_f32_d2_r2` | preamplifier input pair: 32 fingers of 1.875 um per device (W = 60 um), L = 0.5 um, two rows |
+| `cc_pair_w1000_l500_f8_d2_r1` | 8 fingers of 1 um per device, L = 0.5 um, one row |
+| `mos_nfet_w1000_l500_f4` | 4 fingers of 1 um, L = 0.5 um |
+
+The specification's `pair_drain_match` row holds the preamplifier pair, and the project's own row `pair_row_drain_match` holds the one-row pair to the same 2 %. The `pair` and `pair_row` benches drive one drain at a time at 1 MHz with the other drain at AC ground, the gates at VDD - 0.15 V, the drains at VDD - 0.37 V and the tail current of the preamplifier scaled to the pair's width.
+
+| cell | drain A (tt) | drain B (tt) | mismatch over tt, ss, ff |
+|---|---|---|---|
+| two-row pair | 54.70 fF | 54.69 fF | 0.019 to 0.021 % |
+| one-row pair | 9.62 fF | 9.64 fF | 0.27 to 0.28 % |
+
+These figures come from `signoff run signoff/primitives.toml` on the extracted netlists. The drain capacitance of the one-row pair at tt is compared in `tests/test_drain_cap.py` with a hand calculation from the extracted junction areas and perimeters, the model card's junction, overlap and fringe capacitances at 1.43 V of reverse bias, and the extracted wiring; the two agreed within 0.1 % when the test was written, and the test allows 10 %.
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | DRC (KLayout and Magic), LVS (netgen), extraction (Magic) and the specification's benches |
+| ngspice 45, Magic, netgen, KLayout | run by `signoff` |
+| sky130A under `$PDK_ROOT` | device models, DRC decks and Magic tech file |
+| Python 3.11 | `.venv` with klayout, numpy, scipy, matplotlib and pytest; `.venv-hdl21` with hdl21 7.0.0, sky130-hdl21 7.0.0 and klayout |
+
+All packages that the request names are served. Note that the generic `Nmos` of hdl21 maps to nfet_20v0 under sky130-hdl21, so the schematic generators use the kit's `NMOS_1p8V_STD` directly.
+
+## Use
+
+On a fresh machine:
+
+    make
+    make test
+
+`make` creates both venvs, writes every netlist to `build/netlist/` and every layout to `build/gds/`, and runs sign-off. `make test` runs the pytest suite. `.ci/run` does the same on a clean clone and prints `signoff/pending`.
+
+| path | contents |
+|---|---|
+| `kasp/tech.py`, `kasp/draw.py` | layers and design rules of the kit; rectangles, cuts, vias and pins |
+| `kasp/primitives/` | layout generators |
+| `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
+| `kasp/cells.py` | the cells that are built and signed off |
+| `kasp/checks/ring.py` | the guard-ring layout check |
+| `kasp/estimate.py` | the hand calculation of a drain capacitance |
+| `benches/` | ngspice benches of the specification's rows |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review and CI budget |
