@@ -4,13 +4,6 @@ from kasp import tech
 
 METALS = ["li", "met1", "met2", "met3", "met4"]
 
-# cut between each metal and the one above, with the enclosures on both sides
-VIAS = {
-    "li": ("mcon", "mcon_size", "mcon_space", None, "met1_mcon_enclosure"),
-    "met1": ("via", "via_size", "via_space", "met1_via_enclosure", "met2_via_enclosure"),
-    "met2": ("via2", "via2_size", "via2_space", "met2_via2_enclosure", "met3_via2_enclosure"),
-}
-
 
 class DrawError(ValueError):
     pass
@@ -68,23 +61,6 @@ def cuts(cell, name, x1, y1, x2, y2, size, space, minimum=1):
     return nx * ny
 
 
-def via(cell, lower, x1, y1, x2, y2):
-    """Cuts from one metal to the next in a box that both metals cover."""
-    cut, size, space, _, _ = VIAS[lower]
-    return cuts(cell, cut, x1, y1, x2, y2, tech.rule(size), tech.rule(space))
-
-
-def via_box(lower, x, y, nx=1, ny=1):
-    """Smallest landing box for an nx by ny via array centred at x, y, with
-    the end enclosure along y on both metals."""
-    cut, size, space, _, _ = VIAS[lower]
-    size, space = tech.rule(size), tech.rule(space)
-    width = nx * size + (nx - 1) * space
-    height = ny * size + (ny - 1) * space
-    return (tech.snap(x - width // 2, up=False), tech.snap(y - height // 2, up=False),
-            tech.snap(x + width - width // 2), tech.snap(y + height - height // 2))
-
-
 def pin(cell, metal, text, box):
     """Port label on a metal, placed on the pin purpose over a drawn shape."""
     rect(cell, metal + ".pin", box.left, box.bottom, box.right, box.top)
@@ -102,7 +78,3 @@ def pins(cell):
             if shape.is_text():
                 found.setdefault(shape.text_string, set()).add(metal)
     return found
-
-
-def region(cell, name):
-    return kdb.Region(cell.begin_shapes_rec(layer(cell, name)))

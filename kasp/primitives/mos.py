@@ -10,6 +10,8 @@ MIN_WIDTH = {"nfet_01v8": 420}
 BUS_HEIGHT = 400
 BUS_START = 500
 DUMMY_REACH = 600
+RING_GAP = 1000
+RING_CLEARANCE = 300
 
 
 class ParameterError(ValueError):
@@ -240,7 +242,8 @@ def mos(finger_width=1.0, length=0.5, fingers=4, device="nfet_01v8", kit=tech.KI
     row = draw_row(cell, gate_length, width, ["G"] * fingers, stripes,
                    {"G": ("top", "bottom")}, {"D": ("top",), "S": ("bottom",)},
                    {"top": ["D"], "bottom": ["S"]})
-    ring = guard_around(cell, -1000, row.bottom - 300, row.right + 1000, row.top + 300)
+    ring = guard_around(cell, -RING_GAP, row.bottom - RING_CLEARANCE, row.right + RING_GAP,
+                        row.top + RING_CLEARANCE)
     draw.pin(cell, "met3", "D", row.buses[("top", "D")])
     draw.pin(cell, "met1", "G", row.gate_buses[("top", "G")])
     draw.pin(cell, "met3", "S", row.buses[("bottom", "S")])

@@ -7,6 +7,7 @@ PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 RING_GAP = {1: 1000, 2: 1500}
 GATE_STRAP = 400
 DRAIN_STRAP = 950
+RING_CLEARANCE = 300
 
 
 def unit_pattern(units, rows):
@@ -88,8 +89,8 @@ def cc_pair(finger_width=1.875, length=0.5, fingers=32, dummies=2, rows=1, kit=t
 
     # ring
     gap = RING_GAP[rows]
-    ring = guard_around(cell, -gap, last_y + last.bottom - 300, first.right + gap,
-                        first_y + first.top + 300)
+    ring = guard_around(cell, -gap, last_y + last.bottom - RING_CLEARANCE, first.right + gap,
+                        first_y + first.top + RING_CLEARANCE)
 
     # pins
     draw.pin(cell, "met3", "DA", first.buses[("top", "DA")].moved(0, first_y))
