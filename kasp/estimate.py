@@ -55,18 +55,8 @@ def read_netlist(text):
 def model_bin(width_um, length_um, corner="tt", kit=tech.KIT, scale=None):
     """Junction and overlap parameters of the nfet_01v8 model bin that holds
     a finger of this width and length, in SI units."""
-    path = tech.kit_root(kit) / "libs.tech/combined/continuous/models_fet.spice"
-    if not path.is_file():
-        raise EstimateError(f"model file missing: {path}")
-    text = path.read_text()
-    start = text.find(".subckt  sky130_fd_pr__nfet_01v8  d g s b")
-    if start < 0:
-        raise EstimateError("nfet_01v8 not found in the model file")
-    end = text.find(".ends", start)
     scale = scale or {"sw_nsd_pw_cj": 1.35e-3, "sw_func_nsd_pw_cj": 1.0, "sw_func_tox_lv_ratio": 1.0}
-    for card in re.split(r"\n\.model ", text[start:end])[1:]:
-        flat = card.replace("\n+", " ")
-        values = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", flat))
+    for values in tech.model_cards("nfet_01v8", kit):
         lmin, lmax = float(values["lmin"]), float(values["lmax"])
         wmin, wmax = float(values["wmin"]), float(values["wmax"])
         if lmin <= length_um * 1e-6 < lmax and wmin <= width_um * 1e-6 < wmax:

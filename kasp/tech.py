@@ -178,6 +178,35 @@ def rules(kit=KIT):
     return values
 
 
+@lru_cache(maxsize=None)
+def model_cards(device="nfet_01v8", kit=KIT):
+    """Parameters of every model bin of a device, as the model file writes them."""
+    path = kit_root(kit) / "libs.tech/combined/continuous/models_fet.spice"
+    text = _read(path)
+    start = text.find(f".subckt  sky130_fd_pr__{device}  ")
+    if start < 0:
+        raise KitError(f"{device} not found in {path.name}")
+    body = text[start:text.find(".ends", start)]
+    cards = []
+    for card in re.split(r"\n\.model ", body)[1:]:
+        flat = card.replace("\n+", " ")
+        cards.append(dict(re.findall(r"\b(\w+)\s*=\s*(\{[^}]*\}|\S+)", flat)))
+    if not cards:
+        raise KitError(f"{device} has no model bins in {path.name}")
+    return cards
+
+
+def device_range(device="nfet_01v8", kit=KIT):
+    """Smallest and largest finger length and width that a model bin holds, in nm."""
+    cards = model_cards(device, kit)
+    try:
+        bounds = [[float(card[key]) for card in cards] for key in ("lmin", "lmax", "wmin", "wmax")]
+    except (KeyError, ValueError) as error:
+        raise KitError(f"{device} has a model bin without readable bounds: {error}") from None
+    return (round(min(bounds[0]) * 1e9), round(max(bounds[1]) * 1e9),
+            round(min(bounds[2]) * 1e9), round(max(bounds[3]) * 1e9))
+
+
 def rule(name, kit=KIT):
     """Rule value in nm (nm2 for areas)."""
     return rules(kit)[name]

@@ -16,6 +16,12 @@ def test_rules_read_from_the_kit():
     assert values["li_area"] == 56100
 
 
+def test_device_range_from_the_model_bins():
+    assert tech.device_range("nfet_01v8") == (150, 20200, 420, 1010000)
+    with pytest.raises(tech.KitError, match="nfet_99"):
+        tech.device_range("nfet_99")
+
+
 def test_klayout_and_magic_decks_agree_where_both_give_a_rule():
     text = (tech.kit_root() / "libs.tech/magic/sky130A.tech").read_text()
     statements = tech._magic_statements(text)

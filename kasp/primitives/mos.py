@@ -4,8 +4,6 @@ from kasp import draw, tech
 from kasp.draw import DrawError, rect
 
 DEVICES = ("nfet_01v8",)
-MIN_LENGTH = {"nfet_01v8": 150}
-MIN_WIDTH = {"nfet_01v8": 420}
 
 BUS_HEIGHT = 400
 BUS_START = 500
@@ -35,12 +33,19 @@ def nm(value_um, name):
 def check_device(device, length, width):
     if device not in DEVICES:
         raise ParameterError(f"device {device!r} is not drawn; choose from {', '.join(DEVICES)}")
-    if length < MIN_LENGTH[device]:
+    shortest, longest, narrowest, widest = tech.device_range(device)
+    if length < shortest:
         raise ParameterError(f"length = {length / 1000} um is below the kit's minimum "
-                             f"{MIN_LENGTH[device] / 1000} um for {device}")
-    if width < MIN_WIDTH[device]:
-        raise ParameterError(f"finger_width = {width / 1000} um is below "
-                             f"{MIN_WIDTH[device] / 1000} um, the narrowest finger drawn")
+                             f"{shortest / 1000} um for {device}")
+    if length >= longest:
+        raise ParameterError(f"length = {length / 1000} um is beyond the kit's model bins "
+                             f"for {device}, which end at {longest / 1000} um")
+    if width < narrowest:
+        raise ParameterError(f"finger_width = {width / 1000} um is below the kit's minimum "
+                             f"{narrowest / 1000} um for {device}")
+    if width >= widest:
+        raise ParameterError(f"finger_width = {width / 1000} um is beyond the kit's model bins "
+                             f"for {device}, which end at {widest / 1000} um")
 
 
 @dataclass
