@@ -53,13 +53,20 @@ def guard_around(cell, x1, y1, x2, y2, kind="p"):
     return draw.kdb.Box(a, b, c, d)
 
 
+def cell_name(inner_width=10.0, inner_height=10.0, kind="p"):
+    width = nm(inner_width, "inner_width")
+    height = nm(inner_height, "inner_height")
+    if kind not in KINDS:
+        raise ParameterError(f"ring kind {kind!r} is not drawn; choose from {', '.join(KINDS)}")
+    return f"guard_{kind}_{width}x{height}"
+
+
 def guard(inner_width=10.0, inner_height=10.0, kind="p", kit=tech.KIT):
     """A ring alone, its inner edge at the origin."""
     tech.kit_root(kit)
-    width = nm(inner_width, "inner_width")
-    height = nm(inner_height, "inner_height")
+    name = cell_name(inner_width, inner_height, kind)
     layout = draw.new_layout()
-    cell = layout.create_cell(f"guard_{kind}_{width}x{height}")
-    box = guard_around(cell, 0, 0, width, height, kind)
-    draw.pin(cell, "met1", KINDS.get(kind, (None, "VSS"))[1], box)
+    cell = layout.create_cell(name)
+    box = guard_around(cell, 0, 0, nm(inner_width, "inner_width"), nm(inner_height, "inner_height"), kind)
+    draw.pin(cell, "met1", KINDS[kind][1], box)
     return cell
