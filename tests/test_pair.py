@@ -62,3 +62,21 @@ def test_thirty_fingers_refused_naming_the_parameter():
 
 def test_thirty_two_fingers_accepted():
     assert cc_pair(fingers=32).name == "cc_pair_w1875_l500_f32_d2_r1"
+
+
+@pytest.mark.parametrize("params", [
+    dict(finger_width=0.42, length=0.15, fingers=8, dummies=1, rows=2),
+    dict(finger_width=0.55, length=0.18, fingers=16, dummies=3, rows=2),
+    dict(finger_width=5.0, length=1.0, fingers=4, dummies=2, rows=1),
+])
+def test_cuts_stay_single_squares(params):
+    """Cuts that touch merge into one longer cut, which the kit refuses; narrow
+    fingers with the source routed to both sides once did that."""
+    from kasp import draw, tech
+
+    cell = cc_pair(**params)
+    for name, size in (("licon", "licon_size"), ("mcon", "mcon_size"), ("via", "via_size"),
+                       ("via2", "via2_size")):
+        for polygon in draw.kdb.Region(cell.begin_shapes_rec(draw.layer(cell, name))).merged().each():
+            box = polygon.bbox()
+            assert polygon.is_box() and box.width() == box.height() == tech.rule(size), (name, box)

@@ -130,20 +130,23 @@ def draw_row(cell, length, width, gates, stripes, gate_sides, stripe_sides, bus_
                   rule("mcon_size"), rule("mcon_space"))
         met1_y = (mcon_lo - rule("met1_mcon_end"), mcon_hi + rule("met1_mcon_end"))
         rect(cell, "met1", x - met1_half, met1_y[0], x + met1_half, met1_y[1])
-        for side in stripe_sides.get(net, ()):
-            if side == "top":
-                via_y = met1_y[1] - via_end - via_size
-            else:
-                via_y = met1_y[0] + via_end
-            rect(cell, "via", x - via_size // 2, via_y, x + via_size // 2, via_y + via_size)
+        sides = stripe_sides.get(net, ())
+        if not sides:
+            continue
+
+        # one met2 stripe over the whole met1 stripe, out to the bus of each side
+        draw.cuts(cell, "via", x - via_size // 2, met1_y[0] + via_end, x + via_size // 2,
+                  met1_y[1] - via_end, via_size, rule("via_space"))
+        ends = {}
+        for side in sides:
             bus = bus_order[side].index(net)
             centre = _bus_centre(width, side, bus)
-            reach_y = centre + (1 if side == "top" else -1) * (
-                rule("via2_size") // 2 + rule("met2_via2_end"))
-            start = via_y - via_end if side == "top" else via_y + via_size + via_end
-            rect(cell, "met2", x - met2_half, start, x + met2_half, reach_y)
+            sign = 1 if side == "top" else -1
+            ends[side] = centre + sign * (rule("via2_size") // 2 + rule("met2_via2_end"))
             half = rule("via2_size") // 2
             rect(cell, "via2", x - half, centre - half, x + half, centre + half)
+        rect(cell, "met2", x - met2_half, ends.get("bottom", met1_y[0]),
+             x + met2_half, ends.get("top", met1_y[1]))
 
     # met3 buses
     met3_end = tech.snap(rule("via2_size") // 2 + rule("met2_via2_end"))

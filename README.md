@@ -14,6 +14,8 @@ The primitives drawn so far are the multi-finger nfet_01v8 (`mos`), the common-c
 
 Gate A leaves each row on the top side and gate B on the bottom side, with drain A and drain B on met3 buses on their own sides. In two rows the second row is the mirror image of the first with A and B exchanged, joined by straps at the two ends, so the drain wiring of A and B is the same.
 
+The ring alone has no device, so LVS cannot judge it as a cell of its own, and it is signed off inside every cell that it surrounds.
+
 Every generator refuses a parameter set that it cannot draw exactly with a message that names the parameter, and stops on a kit other than sky130A. Design-rule values come from the kit's KLayout deck and Magic tech file, read by `kasp/tech.py`.
 
 ## Signed-off cells
@@ -28,10 +30,10 @@ The specification's `pair_drain_match` row holds the preamplifier pair, and the 
 
 | cell | drain A (tt) | drain B (tt) | mismatch over tt, ss, ff |
 |---|---|---|---|
-| two-row pair | 54.70 fF | 54.69 fF | 0.019 to 0.021 % |
-| one-row pair | 9.62 fF | 9.64 fF | 0.27 to 0.28 % |
+| two-row pair | 58.31 fF | 58.30 fF | 0.019 to 0.020 % |
+| one-row pair | 10.08 fF | 10.12 fF | 0.35 to 0.37 % |
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted netlists. The drain capacitance of the one-row pair at tt is compared in `tests/test_drain_cap.py` with a hand calculation from the extracted junction areas and perimeters, the model card's junction, overlap and fringe capacitances at 1.43 V of reverse bias, and the extracted wiring; the two agreed within 0.1 % when the test was written, and the test allows 10 %.
+These figures come from `signoff run signoff/primitives.toml` on the extracted netlists. The drain capacitance of the one-row pair at tt is compared in `tests/test_drain_cap.py` with a hand calculation from the extracted junction areas and perimeters, the model card's junction, overlap and fringe capacitances at 1.43 V of reverse bias, and the extracted wiring; the hand calculation gave 10.08 fF and 10.11 fF, and 57.60 fF and 57.59 fF for the two-row pair, within 1.2 % of the bench, and the test allows 10 %.
 
 ## Sign-off
 
