@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed by working concrete cases through it step by step at the worst corner, with real loads and parasitics, and by recounting its budgets.
-Only faults that could be shown with a failing case were kept, and the plan was changed as each fix states.
+Each finding below is a fault of the plan shown by a concrete case worked through it at the worst corner, with real loads and parasitics, or by a recount of its budgets.
+The plan was changed as each fix states.
 Each row gives the failing case, its severity, and the fix or the reason for none.
 The last column names the test or run that covers the fix or, where the fix belongs to a part that is not built yet, that part and the test that will carry it.
 
@@ -117,7 +117,7 @@ The status column says whether the fix is built.
        The one-row pair ``cc_pair_w1000_l500_f8_d2_r1`` (8 fingers of 1 um per device, L = 0.5 um, ABBA) measured a drain mismatch of 7.2 % at tt and 7.0 to 7.5 % over tt, ss and ff with the pair_row bench on its extracted netlist, against the specification's 2 %, while the two-row preamplifier pair measured 0.02 %.
      - medium
      - The met3 drain bus of device A spanned the whole row because A units sit at both row ends, while the bus of B was two units shorter and crossed fewer source stripes.
-       Every met3 bus of a row now spans the whole row, and the same bench gives 0.27 to 0.28 %.
+       Every met3 bus of a row now spans the whole row, and the same bench gave 0.27 to 0.28 %, then 0.35 to 0.37 % once each diffusion stripe got one met2 stripe of its full length.
        Both pairs are signed off, and the second size is held by the project's row ``pair_row_drain_match`` with the specification's bound of 2 %.
        The load, capacitor and mirror arrays are not built yet, and each will get a row of its own for its second size.
      - ``signoff sim signoff/primitives.toml pair_row``, run before and after the change.

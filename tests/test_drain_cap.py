@@ -53,8 +53,8 @@ def test_model_bin_lookup():
 
 
 def test_bench_drain_capacitance_matches_the_hand_calculation():
-    """The pair bench at tt against junctions, overlap and wiring of the
-    extracted one-row pair, each counted by hand from the model card."""
+    """The pair bench at tt against the junctions, overlap and wiring of the
+    extracted one-row pair, computed from the model card's values."""
     build.layouts(ROOT / "build" / "gds")
     result = run_hdl21(f"from kasp.build import netlists\nfrom pathlib import Path\n"
                        f"netlists(Path({str(ROOT / 'build' / 'netlist')!r}))")

@@ -34,18 +34,14 @@ def check_device(device, length, width):
     if device not in DEVICES:
         raise ParameterError(f"device {device!r} is not drawn; choose from {', '.join(DEVICES)}")
     shortest, longest, narrowest, widest = tech.device_range(device)
-    if length < shortest:
-        raise ParameterError(f"length = {length / 1000} um is below the kit's minimum "
-                             f"{shortest / 1000} um for {device}")
-    if length >= longest:
-        raise ParameterError(f"length = {length / 1000} um is beyond the kit's model bins "
-                             f"for {device}, which end at {longest / 1000} um")
-    if width < narrowest:
-        raise ParameterError(f"finger_width = {width / 1000} um is below the kit's minimum "
-                             f"{narrowest / 1000} um for {device}")
-    if width >= widest:
-        raise ParameterError(f"finger_width = {width / 1000} um is beyond the kit's model bins "
-                             f"for {device}, which end at {widest / 1000} um")
+    for name, value, low, high in (("length", length, shortest, longest),
+                                   ("finger_width", width, narrowest, widest)):
+        if value < low:
+            raise ParameterError(f"{name} = {value / 1000} um is below the kit's minimum "
+                                 f"{low / 1000} um for {device}")
+        if value >= high:
+            raise ParameterError(f"{name} = {value / 1000} um is beyond the kit's model bins "
+                                 f"for {device}, which end at {high / 1000} um")
 
 
 @dataclass

@@ -33,7 +33,7 @@ The specification's `pair_drain_match` row holds the preamplifier pair, and the 
 | two-row pair | 58.31 fF | 58.30 fF | 0.019 to 0.020 % |
 | one-row pair | 10.08 fF | 10.12 fF | 0.35 to 0.37 % |
 
-These figures come from `signoff run signoff/primitives.toml` on the extracted netlists. The drain capacitance of the one-row pair at tt is compared in `tests/test_drain_cap.py` with a hand calculation from the extracted junction areas and perimeters, the model card's junction, overlap and fringe capacitances at 1.43 V of reverse bias, and the extracted wiring; the hand calculation gave 10.08 fF and 10.11 fF, and 57.60 fF and 57.59 fF for the two-row pair, within 1.2 % of the bench, and the test allows 10 %.
+These figures come from `signoff sim signoff/primitives.toml pair` and `pair_row` on the extracted netlists, the same runs that `signoff run` makes. The drain capacitance of the one-row pair at tt is compared in `tests/test_drain_cap.py` with a hand calculation from the extracted junction areas and perimeters, the model card's junction, overlap and fringe capacitances at 1.43 V of reverse bias, and the extracted wiring; the hand calculation gave 10.08 fF and 10.11 fF, and 57.60 fF and 57.59 fF for the two-row pair, within 1.2 % of the bench, and the test allows 10 %.
 
 ## Sign-off
 
