@@ -22,7 +22,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 6
      - under 1 s
      - (in the row for all designs)
-     - 6.2 s for the whole ``signoff run signoff/primitives.toml``
+     - 4.5 s for the whole ``signoff run signoff/primitives.toml``
    * - preamp ac, op, noise (3 corners x 3 supplies)
      - 27
      - about 0.3 s, more after extraction
@@ -67,12 +67,12 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - primitives only, within the 6.2 s above
+     - primitives only, within the 4.5 s above
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - 0.95 (venvs from an empty cache, 64 tests in 7.4 s, netlists and layouts)
+     - 0.85 (venvs from an empty cache, 69 tests in 7.1 s, netlists and layouts)
 
-The whole ``.ci/run`` on a clean clone took 63 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
+The whole ``.ci/run`` on a clean clone took 56 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
 The planned sum is 28 to 43 minutes.

@@ -61,6 +61,17 @@ def cuts(cell, name, x1, y1, x2, y2, size, space, minimum=1):
     return nx * ny
 
 
+def strap(cell, metal, start, end, width):
+    """Straight wire of a metal from one point to another, on the axis between them."""
+    (x1, y1), (x2, y2) = start, end
+    if x1 != x2 and y1 != y2:
+        raise DrawError(f"strap from {start} to {end} is neither horizontal nor vertical")
+    half = width // 2
+    if x1 == x2:
+        return rect(cell, metal, x1 - half, y1, x1 + width - half, y2)
+    return rect(cell, metal, x1, y1 - half, x2, y1 + width - half)
+
+
 def pin(cell, metal, text, box):
     """Port label on a metal, placed on the pin purpose over a drawn shape."""
     rect(cell, metal + ".pin", box.left, box.bottom, box.right, box.top)

@@ -31,3 +31,12 @@ def test_garbled_parameter_refused(generator, params, words):
 def test_smallest_drawn_sizes_accepted():
     assert cc_pair(finger_width=0.42, length=0.15, fingers=4, dummies=1).name
     assert mos(finger_width=0.42, length=0.15, fingers=2).name
+
+
+def test_strap_refuses_a_diagonal():
+    from kasp import draw
+
+    cell = draw.new_layout().create_cell("strap")
+    assert draw.strap(cell, "met2", (0, 0), (0, 1000), 300).width() == 300
+    with pytest.raises(draw.DrawError, match="neither horizontal nor vertical"):
+        draw.strap(cell, "met2", (0, 0), (1000, 1000), 300)

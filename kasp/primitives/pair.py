@@ -129,9 +129,9 @@ def _strap(cell, placed, net, side, x, metal):
             rect(cell, "met1", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
             rect(cell, "via", x - half, y - half, x + half, y + half)
     if metal == "met2":
-        half = rule("via_size") // 2 + rule("met2_via_enclosure")
+        width = rule("via_size") + 2 * rule("met2_via_enclosure")
         end = rule("via_size") // 2 + rule("met2_via_end")
     else:
-        half = rule("met3_width") // 2
+        width = rule("met3_width")
         end = placed[0][0].buses[(side, net)].height() // 2
-    rect(cell, metal, x - half, min(ys) - end, x + half, max(ys) + end)
+    draw.strap(cell, metal, (x, min(ys) - end), (x, max(ys) + end), width)
