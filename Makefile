@@ -3,9 +3,9 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 PIP_FLAGS := --no-cache-dir --disable-pip-version-check -q
 
-.PHONY: all setup netlists gds signoff test clean
+.PHONY: all setup netlists gds checks signoff test clean
 
-all: setup netlists gds signoff
+all: setup netlists gds checks signoff
 
 setup: $(VENV)/.installed $(HDL21_VENV)/.installed
 
@@ -24,6 +24,9 @@ netlists: setup
 
 gds: setup
 	$(VENV)/bin/python -m kasp.build gds build/gds
+
+checks: netlists gds
+	$(VENV)/bin/python -m kasp.checks.cells build/gds build/netlist
 
 signoff: netlists gds
 	signoff run signoff/primitives.toml

@@ -1,18 +1,30 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 from kasp import cells
 
+MODULES = {
+    "mos": "mos",
+    "cc_pair": "pair",
+    "res_array": "resistors",
+    "cap_array": "capacitors",
+    "mirror": "mirror",
+    "guard": "guard",
+}
+
+
+def generator(name, view="layout"):
+    """Layout or schematic generator of a primitive, by its name."""
+    package = "kasp.primitives" if view == "layout" else "kasp.schematics"
+    return getattr(importlib.import_module(f"{package}.{MODULES[name]}"), name)
+
 
 def layouts(folder):
-    from kasp.primitives.mos import mos
-    from kasp.primitives.pair import cc_pair
-
-    generators = {"cc_pair": cc_pair, "mos": mos}
     folder.mkdir(parents=True, exist_ok=True)
-    for generator, params in cells.PRIMITIVES:
-        cell = generators[generator](**params)
+    for name, params in cells.PRIMITIVES:
+        cell = generator(name)(**params)
         cell.layout().write(str(folder / f"{cell.name}.gds"))
         print(f"gds {cell.name}")
 
@@ -20,13 +32,9 @@ def layouts(folder):
 def netlists(folder):
     import hdl21
 
-    from kasp.schematics.mos import mos
-    from kasp.schematics.pair import cc_pair
-
-    generators = {"cc_pair": cc_pair, "mos": mos}
     folder.mkdir(parents=True, exist_ok=True)
-    for generator, params in cells.PRIMITIVES:
-        module = generators[generator](**params)
+    for name, params in cells.PRIMITIVES:
+        module = generator(name, "schematic")(**params)
         with open(folder / f"{module.name}.spice", "w") as out:
             hdl21.netlist(module, out, fmt="spice")
         print(f"netlist {module.name}")

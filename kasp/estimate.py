@@ -27,7 +27,7 @@ class Device:
 
 def read_netlist(text):
     """Devices and capacitors of a flat extracted netlist."""
-    devices, capacitors = [], []
+    devices, capacitors = [], read_capacitors(text)
     for line in text.replace("\n+", " ").splitlines():
         words = line.split()
         if not words or words[0][0] in "*.":
@@ -40,16 +40,30 @@ def read_netlist(text):
                                                       ("w", "l", "ad", "pd", "as", "ps"))))
             except KeyError as missing:
                 raise EstimateError(f"device {words[0]} has no {missing.args[0]}") from None
-        elif kind == "C":
-            if len(words) < 4:
-                raise EstimateError(f"capacitor line without a value: {line!r}")
-            try:
-                capacitors.append((words[1], words[2], float(words[3])))
-            except ValueError:
-                raise EstimateError(f"capacitor value unreadable: {line!r}") from None
     if not devices:
         raise EstimateError("no nfet in the netlist")
     return devices, capacitors
+
+
+def read_capacitors(text):
+    """Wiring capacitors of a flat extracted netlist, as (net, net, farad)."""
+    capacitors = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() != "C":
+            continue
+        if len(words) < 4:
+            raise EstimateError(f"capacitor line without a value: {line!r}")
+        try:
+            capacitors.append((words[1], words[2], float(words[3])))
+        except ValueError:
+            raise EstimateError(f"capacitor value unreadable: {line!r}") from None
+    return capacitors
+
+
+def wiring_capacitance(capacitors, net):
+    """All wiring capacitance in F from a net to the other nets."""
+    return sum(value for a, b, value in capacitors if net in (a, b) and a != b)
 
 
 def model_bin(width_um, length_um, corner="tt", kit=tech.KIT, scale=None):
@@ -96,5 +110,56 @@ def drain_capacitance(devices, capacitors, net, reverse_volts, params):
             fingers += 1
     if not fingers:
         raise EstimateError(f"no device has a drain or source on {net}")
-    total += sum(value for a, b, value in capacitors if net in (a, b) and a != b)
-    return total
+    return total + wiring_capacitance(capacitors, net)
+
+
+def _number(pattern, text, what):
+    match = re.search(pattern, text)
+    if not match:
+        raise EstimateError(f"{what} not found in the kit's models")
+    return float(match.group(1))
+
+
+def resistor_terms(kit=tech.KIT):
+    """Nominal values of the res_high_po model: sheet and head resistance,
+    the width and length adders, and the body temperature coefficients."""
+    folder = tech.kit_root(kit) / "libs.tech/combined/continuous"
+    model = tech._read(folder / "models_resistors.spice")
+    start = model.find(".subckt  sky130_fd_pr__res_high_po ")
+    if start < 0:
+        raise EstimateError("res_high_po not found in the kit's models")
+    body = model[start:model.find(".ends", start)]
+    corner = tech._read(folder / "parameters_res_nom.spice")
+    return {
+        "sheet": _number(r"sw_sky130_fd_pr__res_high_po_rs = \{([0-9.]+)\+", corner, "sheet resistance"),
+        "head_scale": _number(r"sw_poly_head_res = \{([0-9.]+)\+", corner, "head scale"),
+        "head": _number(r"rhead_ps = ([0-9.]+)", body, "head resistance"),
+        "width_adder": _number(r"rbody_dw = \{([-0-9.]+)\+", body, "body width adder"),
+        "length_adder": _number(r"leff = \{l\+([0-9.]+)\}", body, "body length adder"),
+        "head_width_adder": _number(r"rhead_model w = \{weff\+([0-9.]+)\}", body, "head width adder"),
+        "tc1": _number(r"tc1sky130_fd_pr__res_generic_pobody\s*=\s*([-0-9.e]+)", model, "tc1"),
+        "tc2": _number(r"tc2sky130_fd_pr__res_generic_pobody\s*=\s*([-0-9.e]+)", model, "tc2"),
+        "tnom": _number(r"tc2sky130_fd_pr__res_generic_pobody\}\s*tnom = ([0-9.]+)", body, "tnom"),
+    }
+
+
+def unit_resistance(width_um, length_um, temp=27.0, kit=tech.KIT):
+    """Resistance in Ohm of one res_high_po unit at the nominal corner: the
+    body's squares at the sheet resistance, and the head of both contacts.
+    Widths under 0.69 um, which the model narrows further, are refused."""
+    if width_um < 0.69:
+        raise EstimateError(f"width {width_um} um is below the range of this estimate")
+    t = resistor_terms(kit)
+    width = width_um + t["width_adder"]
+    rise = temp - t["tnom"]
+    body = t["sheet"] * (length_um + t["length_adder"]) / width * (1 + t["tc1"] * rise + t["tc2"] * rise ** 2)
+    return body + t["head"] * t["head_scale"] / (width + t["head_width_adder"])
+
+
+def mim_capacitance(width_um, length_um, kit=tech.KIT):
+    """Capacitance in F of one cap_mim_m3_1 at the nominal corner: the area
+    term, over the drawn size grown by the model's edge adder."""
+    corner = tech._read(tech.kit_root(kit) / "libs.tech/combined/continuous/parameters_cap_nom.spice")
+    area = _number(r"sw_cap_mim_ca = \{([0-9.e-]+)\+", corner, "MIM area capacitance")
+    adder = _number(r"sw_cap_mim_dw = \{([0-9.e-]+)\+", corner, "MIM edge adder") * 1e6
+    return area * (width_um + adder) * (length_um + adder)

@@ -34,8 +34,15 @@ LAYERS = {
     "met4": (71, 20),
     "met4.label": (71, 5),
     "met4.pin": (71, 16),
+    "capm": (89, 44),
+    "poly.res": (66, 13),
+    "rpm": (86, 20),
     "boundary": (235, 4),
 }
+
+# slot contacts of a precision resistor head, long edge along the resistor
+SLOTS = (r"\n\s*layer CONT xpc\s*\n\s*and-not xpc_horiz\s*\n(?:\s*#[^\n]*\n)*"
+         r"\s*slots\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)\s+(\d+)")
 
 # every rule a generator uses, by the name of the rule in the kit's decks
 RULES = {
@@ -91,12 +98,41 @@ RULES = {
     "poly_licon_end": ("magic", "licon.8a", "poly overlap of poly contact"),
     "licon_gate_space": ("magic", "licon.11", "Diffusion contact to gate"),
     "polycon_diff_space": ("magic", "licon.14", "poly contact spacing to diffusion"),
+    "polycon_pdiff_space": ("magic", "licon.9 + psdm.5a", "poly contact spacing to P-diffusion"),
     "ndiff_nwell_space": ("magic", "diff/tap.9", "N-Diffusion spacing to N-well"),
     "ptap_nwell_space": ("magic", "diff/tap.11", "P-tap spacing to N-well"),
     "nwell_ntap_enclosure": ("magic", "diff/tap.10", "N-well overlap of N-tap"),
     "nwell_pdiff_enclosure": ("magic", "diff/tap.8", "N-well overlap of P-Diffusion"),
     "npc_polycon_enclosure": ("cif", "NPC", "pc"),
     "implant_diff_enclosure": ("cif", "baseNSDM", "allnactivenontap"),
+    "met1_huge_space": ("klayout", "m1.3ab", None),
+    "met2_huge_space": ("klayout", "m2.3ab", None),
+    "via3_size": ("klayout", "via3.1_a", None),
+    "via3_space": ("klayout", "via3.2", None),
+    "met3_via3_enclosure": ("klayout", "via3.4", None),
+    "met3_via3_end": ("klayout", "via3.5", None),
+    "met4_width": ("klayout", "m4.1", None),
+    "met4_space": ("klayout", "m4.2", None),
+    "met4_via3_enclosure": ("klayout", "m4.3", None),
+    "met4_area": ("klayout", "m4.4a", None),
+    "met4_huge_space": ("klayout", "m4.5ab", None),
+    "capm_width": ("klayout", "capm.1", None),
+    "capm_space": ("klayout", "capm.2a", None),
+    "capm_met3_enclosure": ("klayout", "capm.3", None),
+    "capm_via3_enclosure": ("klayout", "capm.4", None),
+    "capm_via3_space": ("klayout", "capm.5", None),
+    "capm_met3_space": ("magic", "capm.11", "MiM cap spacing to unrelated metal3"),
+    "res_space": ("magic", "poly.2", "Distance between precision resistors"),
+    "res_diff_space": ("magic", "poly.9", "resistor spacing to diffusion"),
+    "res_head": ("magic", "licon.1c + li.5", "poly contact extends poly resistor"),
+    "res_head_grow": ("cif", "xpolyterm", "RPM,URPM"),
+    "res_npc_enclosure": ("cif", "NPC", "xpc,xhrpoly,uhrpoly"),
+    "res_psdm_enclosure": ("pattern", r"\n\s*or\s+xhrpoly,uhrpoly,xpc\s*\n\s*grow\s+(\d+)", 1),
+    "res_rpm_enclosure": ("pattern", r"\n\s*layer RPM\s*\n\s*bloat-all xhrpoly xpc\s*\n\s*grow\s+(\d+)", 1),
+    "res_slot_border": ("pattern", SLOTS, 1),
+    "res_slot_width": ("pattern", SLOTS, 2),
+    "res_slot_space": ("pattern", SLOTS, 3),
+    "res_slot_length": ("pattern", SLOTS, 5),
 }
 
 
@@ -168,10 +204,15 @@ def rules(kit=KIT):
             if tag not in klayout:
                 raise KitError(f"rule {tag} not found in the KLayout deck")
             value = round(klayout[tag] * 1000)
-            if tag in ("li.6", "m1.6", "m2.6", "m3.6"):
+            if tag in ("li.6", "m1.6", "m2.6", "m3.6", "m4.4a"):
                 value = round(klayout[tag] * 1e6)
         elif deck == "magic":
             value = _magic_rule(statements, tag, phrase)
+        elif deck == "pattern":
+            match = re.search(tag, magic_text)
+            if not match:
+                raise KitError(f"rule {name} not found in the Magic tech file")
+            value = int(match.group(phrase))
         else:
             value = _cif_grow(magic_text, tag, phrase)
         values[name] = value
@@ -205,6 +246,33 @@ def device_range(device="nfet_01v8", kit=KIT):
         raise KitError(f"{device} has a model bin without readable bounds: {error}") from None
     return (round(min(bounds[0]) * 1e9), round(max(bounds[1]) * 1e9),
             round(min(bounds[2]) * 1e9), round(max(bounds[3]) * 1e9))
+
+
+@lru_cache(maxsize=None)
+def res_widths(kit=KIT):
+    """Widths in nm that the kit extracts as fixed-width res_high_po devices."""
+    text = _read(kit_root(kit) / "libs.tech/magic/sky130A.tech")
+    codes = re.findall(r"device rsubcircuit sky130_fd_pr__res_high_po_(\d+)p(\d+)\s", text)
+    if not codes:
+        raise KitError("no fixed-width res_high_po device in the Magic tech file")
+    return tuple(sorted(int(whole) * 1000 + int(part.ljust(3, "0")) for whole, part in codes))
+
+
+def res_code(width):
+    """Width code of a fixed-width res_high_po device name (1410 nm to 1p41)."""
+    return f"{width // 1000}p{width % 1000:03d}".rstrip("0")
+
+
+@lru_cache(maxsize=None)
+def res_min_length(width, kit=KIT):
+    """Shortest body in nm that the kit's own generator draws at a width."""
+    text = _read(kit_root(kit) / "libs.tech/magic/sky130A.tcl")
+    head = f"proc sky130::sky130_fd_pr__res_high_po_{res_code(width)}_defaults"
+    start = text.find(head)
+    match = re.search(r"\blmin\s+([0-9.]+)", text[start:start + 2000]) if start >= 0 else None
+    if not match:
+        raise KitError(f"no shortest length for res_high_po_{res_code(width)} in the Magic scripts")
+    return round(float(match.group(1)) * 1000)
 
 
 def rule(name, kit=KIT):

@@ -17,3 +17,31 @@ def run_hdl21(code):
     return subprocess.run([str(HDL21_PYTHON), "-c", code], cwd=ROOT, capture_output=True,
                           text=True, env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin",
                                           "PDK_ROOT": __import__("os").environ.get("PDK_ROOT", "")})
+
+
+@pytest.fixture(scope="session")
+def built():
+    """Every layout and netlist of the signed-off cells, built into build/ as make does."""
+    from kasp import build
+
+    build.layouts(ROOT / "build" / "gds")
+    result = run_hdl21(f"from kasp.build import netlists\nfrom pathlib import Path\n"
+                       f"netlists(Path({str(ROOT / 'build' / 'netlist')!r}))")
+    assert result.returncode == 0, result.stderr
+    return ROOT
+
+
+def signoff_sim(bench, *options):
+    """Figures that one bench of the primitives prints on the extracted cell, by run."""
+    import re
+
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, *options], cwd=ROOT,
+                            capture_output=True, text=True)
+    runs = {}
+    for line in result.stdout.splitlines():
+        match = re.match(rf"{bench} (\S+(?: vdd=\S+)?): (.*)$", line)
+        if match:
+            runs[match[1]] = {name: float(value.split("..")[0]) for name, value in
+                              re.findall(r"(\w+)=([-0-9.e+]+(?:\.\.[-0-9.e+]+)?)", match[2])}
+    assert runs, result.stdout + result.stderr
+    return runs

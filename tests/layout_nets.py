@@ -45,3 +45,49 @@ class Nets:
     def stripe_nets(self):
         return [(p.bbox().center(), self.name_at("sd", p.bbox().center()))
                 for p in self.layers["sd"].merged().each()]
+
+
+class Wiring:
+    """Connectivity of the contacts and metals of a cell, from li1 up, with
+    nets named by its pin labels. Poly is left out, so the two heads of a
+    resistor are two nets; via3 over a MIM joins its top plate to met4 and
+    via3 elsewhere joins met3 to met4."""
+
+    METALS = ["li", "mcon", "met1", "via", "met2", "via2", "met3"]
+
+    def __init__(self, cell):
+        layout = cell.layout()
+        self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+        index = {name: layout.layer(*tech.LAYERS[name]) for name in tech.LAYERS}
+        self.layers = {name: self.l2n.make_layer(index[name], name) for name in self.METALS + ["met4", "capm"]}
+        self.layers["tap"] = self.l2n.make_layer(index["tap"], "tap")
+        self.layers["licon"] = self.l2n.make_layer(index["licon"], "licon")
+        via3 = self.l2n.make_layer(index["via3"], "via3")
+        self.layers["via3_top"] = via3 & self.layers["capm"]
+        self.layers["via3_bottom"] = via3 - self.layers["capm"]
+        for layer in self.layers.values():
+            self.l2n.connect(layer)
+        chain = ["tap", "licon"] + self.METALS
+        for lower, upper in zip(chain, chain[1:]):
+            self.l2n.connect(self.layers[lower], self.layers[upper])
+        for lower, cut in (("capm", "via3_top"), ("met3", "via3_bottom")):
+            self.l2n.connect(self.layers[lower], self.layers[cut])
+            self.l2n.connect(self.layers[cut], self.layers["met4"])
+        for metal in ("li", "met1", "met2", "met3", "met4"):
+            text = self.l2n.make_text_layer(index[metal + ".pin"], metal + "_pin")
+            self.l2n.connect(self.layers[metal], text)
+        self.l2n.extract_netlist()
+
+    def net_at(self, layer, point):
+        return self.l2n.probe_net(self.layers[layer], kdb.DPoint(point.x / 1000, point.y / 1000))
+
+    def name_at(self, layer, point):
+        net = self.net_at(layer, point)
+        return net.name if net is not None else None
+
+
+def boxes(cell, name):
+    """Merged shapes of a layer in a cell, as boxes sorted left to right."""
+    index = cell.layout().layer(*tech.LAYERS[name])
+    region = kdb.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))

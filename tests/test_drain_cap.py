@@ -3,8 +3,8 @@ import subprocess
 
 import pytest
 
-from kasp import build, estimate, tech
-from conftest import ROOT, run_hdl21
+from kasp import estimate, tech
+from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
 CELL = "cc_pair_w1000_l500_f8_d2_r1"
@@ -52,13 +52,9 @@ def test_model_bin_lookup():
         estimate.model_bin(1.0, 0.5, kit="nokit")
 
 
-def test_bench_drain_capacitance_matches_the_hand_calculation():
+def test_bench_drain_capacitance_matches_the_hand_calculation(built):
     """The pair bench at tt against the junctions, overlap and wiring of the
     extracted one-row pair, computed from the model card's values."""
-    build.layouts(ROOT / "build" / "gds")
-    result = run_hdl21(f"from kasp.build import netlists\nfrom pathlib import Path\n"
-                       f"netlists(Path({str(ROOT / 'build' / 'netlist')!r}))")
-    assert result.returncode == 0, result.stderr
     subprocess.run(["signoff", "extract", "signoff/primitives.toml", CELL], cwd=ROOT, check=True,
                    capture_output=True)
     extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"

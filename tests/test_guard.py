@@ -1,19 +1,22 @@
 import klayout.db as kdb
 import pytest
 
-from kasp import cells, tech
+from kasp import build, cells, tech
 from kasp.checks import ring
+from kasp.checks.cells import RINGLESS
+from kasp.draw import pins as draw_pins
 from kasp.primitives.guard import guard
 from kasp.primitives.mos import mos
 from kasp.primitives.pair import cc_pair
 
-GENERATORS = {"cc_pair": cc_pair, "mos": mos}
 
 
-@pytest.mark.parametrize("generator, params", cells.PRIMITIVES,
-                         ids=[f"{g}-{i}" for i, (g, _) in enumerate(cells.PRIMITIVES)])
+RINGED = [(g, p) for g, p in cells.PRIMITIVES if g not in RINGLESS]
+
+
+@pytest.mark.parametrize("generator, params", RINGED, ids=[f"{g}-{i}" for i, (g, _) in enumerate(RINGED)])
 def test_every_cell_has_a_closed_contacted_ring(generator, params):
-    cell = GENERATORS[generator](**params)
+    cell = build.generator(generator)(**params)
     assert ring.ring_faults(cell.layout(), cell) == []
 
 
@@ -69,7 +72,7 @@ def test_device_outside_the_ring_fails():
     for name in ("diff", "poly"):
         cell.shapes(cell.layout().layer(*tech.LAYERS[name])).insert(
             kdb.Box(box.right + 2000, 0, box.right + 3000, 1000))
-    assert "1 gates outside the ring" in ring.ring_faults(cell.layout(), cell)
+    assert "1 devices outside the ring" in ring.ring_faults(cell.layout(), cell)
 
 
 def test_ring_without_met1_fails():
@@ -89,3 +92,23 @@ def test_command_on_missing_or_garbled_input_fails(tmp_path, capsys):
     cell.layout().write(str(good))
     assert ring.main([str(good), "other_cell"]) == 1
     assert ring.main([str(good), cell.name]) == 0
+
+
+def test_n_ring_sits_in_a_well_on_vdd():
+    cell = guard(8.0, 6.0, "n")
+    index = cell.layout().layer
+    well = kdb.Region(cell.shapes(index(*tech.LAYERS["nwell"])))
+    tap = kdb.Region(cell.shapes(index(*tech.LAYERS["tap"])))
+    implant = kdb.Region(cell.shapes(index(*tech.LAYERS["nsdm"])))
+    assert (tap.sized(tech.rule("nwell_ntap_enclosure")) - well).is_empty()
+    assert (tap - implant).is_empty()
+    assert kdb.Region(cell.shapes(index(*tech.LAYERS["psdm"]))).is_empty()
+    assert set(draw_pins(cell)) == {"VDD"}
+    inner = kdb.Region(kdb.Box(0, 0, 8000, 6000))
+    assert (inner - well).is_empty()
+
+
+def test_p_ring_has_no_well():
+    cell = guard(8.0, 6.0, "p")
+    assert kdb.Region(cell.shapes(cell.layout().layer(*tech.LAYERS["nwell"]))).is_empty()
+    assert set(draw_pins(cell)) == {"VSS"}

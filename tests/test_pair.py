@@ -3,7 +3,7 @@ from collections import Counter
 import pytest
 
 from kasp import cells
-from kasp.primitives.mos import ParameterError
+from kasp.params import ParameterError
 from kasp.primitives.pair import cc_pair, unit_pattern
 from layout_nets import Nets
 

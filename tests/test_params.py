@@ -1,7 +1,8 @@
 import pytest
 
 from kasp.primitives.guard import guard
-from kasp.primitives.mos import ParameterError, mos
+from kasp.params import ParameterError
+from kasp.primitives.mos import mos
 from kasp.primitives.pair import cc_pair
 
 

@@ -1,14 +1,19 @@
-import json
 import re
+import tomllib
 
 import pytest
 
-from kasp import cells, draw
-from kasp.primitives.mos import mos
-from kasp.primitives.pair import cc_pair
-from conftest import run_hdl21
+from kasp import build, cells, draw
+from conftest import ROOT, run_hdl21
 
-GENERATORS = {"cc_pair": cc_pair, "mos": mos}
+IDS = [f"{g}-{i}" for i, (g, _) in enumerate(cells.PRIMITIVES)]
+
+
+def subcircuit_ports(text):
+    ports = {}
+    for match in re.finditer(r"(?m)^\.SUBCKT (\S+)\s*\n\+ ([^\n]*)", text):
+        ports[match[1]] = match[2].split()
+    return ports
 
 
 @pytest.fixture(scope="module")
@@ -18,17 +23,15 @@ def netlists(tmp_path_factory):
     assert result.returncode == 0, result.stderr
     ports = {}
     for path in folder.glob("*.spice"):
-        text = path.read_text()
-        match = re.search(r"(?m)^\.SUBCKT (\S+)\s*\n\+ ([^\n]*)", text)
-        assert match, f"no subcircuit header in {path.name}"
-        ports[match[1]] = match[2].split()
+        found = subcircuit_ports(path.read_text())
+        assert found, f"no subcircuit header in {path.name}"
+        ports.update(found)
     return ports
 
 
-@pytest.mark.parametrize("generator, params", cells.PRIMITIVES,
-                         ids=[f"{g}-{i}" for i, (g, _) in enumerate(cells.PRIMITIVES)])
+@pytest.mark.parametrize("generator, params", cells.PRIMITIVES, ids=IDS)
 def test_netlist_ports_equal_layout_pins(netlists, generator, params):
-    cell = GENERATORS[generator](**params)
+    cell = build.generator(generator)(**params)
     pins = draw.pins(cell)
     assert cell.name in netlists
     ports = netlists[cell.name]
@@ -36,10 +39,16 @@ def test_netlist_ports_equal_layout_pins(netlists, generator, params):
     assert set(ports) == set(pins)
 
 
-def test_signed_off_cells_are_the_built_cells():
-    import tomllib
-    from pathlib import Path
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_ring_schematic_port_equals_its_pin(kind):
+    cell = build.generator("guard")(8.0, 6.0, kind)
+    result = run_hdl21("import sys, hdl21\nfrom kasp.build import generator\n"
+                       f"hdl21.netlist(generator('guard', 'schematic')(8.0, 6.0, {kind!r}), sys.stdout, fmt='spice')")
+    assert result.returncode == 0, result.stderr
+    assert subcircuit_ports(result.stdout) == {cell.name: list(draw.pins(cell))}
 
-    config = tomllib.loads((Path(__file__).parent.parent / "signoff/primitives.toml").read_text())
-    built = [GENERATORS[g](**p).name for g, p in cells.PRIMITIVES]
+
+def test_signed_off_cells_are_the_built_cells():
+    config = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())
+    built = [build.generator(g)(**p).name for g, p in cells.PRIMITIVES]
     assert config["library"]["cells"] == built

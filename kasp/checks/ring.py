@@ -25,20 +25,22 @@ def largest_gap(places, start, end):
 
 def ring_faults(layout, cell):
     """What keeps the cell's tap ring from being one closed, contacted loop
-    around every device; an empty list for a good ring."""
+    around every transistor gate and resistor body; an empty list for a good
+    ring."""
     faults = []
     tap = _region(layout, cell, "tap").merged()
-    gates = _region(layout, cell, "poly") & _region(layout, cell, "diff")
-    if gates.is_empty():
+    poly = _region(layout, cell, "poly")
+    devices = (poly & _region(layout, cell, "diff")) + (poly & _region(layout, cell, "poly.res"))
+    if devices.is_empty():
         faults.append("no device in the cell")
     rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
     if len(rings) != 1:
         return faults + [f"{len(rings)} closed tap loops, not one"]
     ring = rings[0]
     inside = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
-    outside = gates - inside
+    outside = devices.merged() - inside
     if not outside.is_empty():
-        faults.append(f"{outside.count()} gates outside the ring")
+        faults.append(f"{outside.count()} devices outside the ring")
     for metal in ("li", "met1"):
         bare = kdb.Region(ring) - _region(layout, cell, metal)
         if not bare.is_empty():

@@ -1,8 +1,8 @@
 from kasp import draw, tech
 from kasp.draw import rect
-from kasp.primitives.mos import ParameterError, nm
+from kasp.params import ParameterError, nm
 
-KINDS = {"p": ("psdm", "VSS")}
+KINDS = {"p": ("psdm", "VSS"), "n": ("nsdm", "VDD")}
 
 
 def ring_width():
@@ -32,8 +32,9 @@ def _side_cuts(cell, name, x1, y1, x2, y2, width, inset, size, space):
 
 
 def guard_around(cell, x1, y1, x2, y2, kind="p"):
-    """Tap ring in li1 and met1 around a box, contacted along its whole length.
-    Returns the bottom met1 side for a pin."""
+    """Tap ring in li1 and met1 around a box, contacted along its whole length;
+    the n+ ring sits in an n-well that covers the box too. Returns the bottom
+    met1 side for a pin."""
     if kind not in KINDS:
         raise ParameterError(f"ring kind {kind!r} is not drawn; choose from {', '.join(KINDS)}")
     implant, _ = KINDS[kind]
@@ -45,6 +46,9 @@ def guard_around(cell, x1, y1, x2, y2, kind="p"):
     for a, b, c, d in _sides(x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure,
                              width + 2 * enclosure):
         rect(cell, implant, a, b, c, d)
+    if kind == "n":
+        well = width + tech.rule("nwell_ntap_enclosure")
+        rect(cell, "nwell", x1 - well, y1 - well, x2 + well, y2 + well)
     _side_cuts(cell, "licon", x1, y1, x2, y2, width, tech.rule("tap_licon_end"),
                tech.rule("licon_size"), tech.rule("licon_space"))
     _side_cuts(cell, "mcon", x1, y1, x2, y2, width, tech.rule("met1_mcon_end"),

@@ -2,32 +2,19 @@ from dataclasses import dataclass, field
 
 from kasp import draw, tech
 from kasp.draw import DrawError, rect
+from kasp.params import ParameterError, nm
+from kasp.primitives.guard import guard_around
 
-DEVICES = ("nfet_01v8",)
+DEVICES = ("nfet_01v8", "pfet_01v8")
+
+# diffusion implant, guard ring kind and ring net of each device
+FLAVOUR = {"nfet_01v8": ("nsdm", "p", "VSS"), "pfet_01v8": ("psdm", "n", "VDD")}
 
 BUS_HEIGHT = 400
 BUS_START = 500
 DUMMY_REACH = 600
 RING_GAP = 1000
 RING_CLEARANCE = 300
-
-
-class ParameterError(ValueError):
-    pass
-
-
-def nm(value_um, name):
-    """Parameter in um to nm on the grid, refused when it is not on the grid."""
-    try:
-        value = float(value_um)
-    except (TypeError, ValueError):
-        raise ParameterError(f"{name} must be a number in um, got {value_um!r}") from None
-    if value != value or value <= 0:
-        raise ParameterError(f"{name} must be positive, got {value_um!r} um")
-    result = round(value * 1000)
-    if abs(result - value * 1000) > 1e-6 or result % tech.GRID:
-        raise ParameterError(f"{name} = {value_um} um is not on the {tech.GRID} nm grid")
-    return result
 
 
 def check_device(device, length, width):
@@ -69,7 +56,7 @@ def groups(gates):
 
 
 def draw_row(cell, length, width, gates, stripes, gate_sides, stripe_sides, bus_order,
-             dummy=None, reach=None):
+             dummy=None, reach=None, implant="nsdm"):
     """One row of fingers on a shared diffusion.
 
     gates: gate net of each finger; stripes: net of each diffusion stripe, one
@@ -97,11 +84,12 @@ def draw_row(cell, length, width, gates, stripes, gate_sides, stripe_sides, bus_
 
     # diffusion and implant
     rect(cell, "diff", 0, 0, row.right, width)
-    implant = rule("implant_diff_enclosure")
-    rect(cell, "nsdm", -implant, -implant, row.right + implant, width + implant)
+    grow = rule("implant_diff_enclosure")
+    rect(cell, implant, -grow, -grow, row.right + grow, width + grow)
 
     # source and drain stripes
-    pc_off = tech.snap(rule("polycon_diff_space") + 10)
+    contact_space = rule("polycon_pdiff_space" if implant == "psdm" else "polycon_diff_space")
+    pc_off = tech.snap(contact_space + 10)
     met1_reach = pc_off - rule("met1_mcon_enclosure") - rule("met1_space")
     li_half = licon // 2
     met1_half = rule("via_size") // 2 + rule("met1_via_enclosure")
@@ -233,23 +221,23 @@ def cell_name(finger_width=1.0, length=0.5, fingers=4, device="nfet_01v8"):
 
 
 def mos(finger_width=1.0, length=0.5, fingers=4, device="nfet_01v8", kit=tech.KIT):
-    """Multi-finger device with shared diffusion inside a p+ guard ring."""
-    from kasp.primitives.guard import guard_around
-
+    """Multi-finger device with shared diffusion inside a guard ring: p+ on
+    VSS for the nfet, n+ on VDD in an n-well for the pfet."""
     tech.kit_root(kit)
     name = cell_name(finger_width, length, fingers, device)
     width = nm(finger_width, "finger_width")
     gate_length = nm(length, "length")
     layout = draw.new_layout()
     cell = layout.create_cell(name)
+    implant, kind, rail = FLAVOUR[device]
     stripes = ["S" if index % 2 == 0 else "D" for index in range(fingers + 1)]
     row = draw_row(cell, gate_length, width, ["G"] * fingers, stripes,
                    {"G": ("top", "bottom")}, {"D": ("top",), "S": ("bottom",)},
-                   {"top": ["D"], "bottom": ["S"]})
+                   {"top": ["D"], "bottom": ["S"]}, implant=implant)
     ring = guard_around(cell, -RING_GAP, row.bottom - RING_CLEARANCE, row.right + RING_GAP,
-                        row.top + RING_CLEARANCE)
+                        row.top + RING_CLEARANCE, kind)
     draw.pin(cell, "met3", "D", row.buses[("top", "D")])
     draw.pin(cell, "met1", "G", row.gate_buses[("top", "G")])
     draw.pin(cell, "met3", "S", row.buses[("bottom", "S")])
-    draw.pin(cell, "met1", "VSS", ring)
+    draw.pin(cell, "met1", rail, ring)
     return cell

@@ -1,15 +1,9 @@
 import hdl21 as h
-import sky130_hdl21 as sky
 
 from kasp import tech
 from kasp.primitives import pair as layout
 from kasp.primitives.mos import finger_junction
-
-
-def nfet(width, length, junction):
-    params = sky.Sky130MosParams(w=width, l=length, nf=1, ad=junction["ad"], As=junction["as"],
-                                 pd=junction["pd"], ps=junction["ps"])
-    return sky.primitives.NMOS_1p8V_STD(params)
+from kasp.schematics.devices import nfet
 
 
 def cc_pair(finger_width=1.875, length=0.5, fingers=32, dummies=2, rows=1, kit=tech.KIT):

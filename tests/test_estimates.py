@@ -1,0 +1,69 @@
+import subprocess
+import tomllib
+
+import pytest
+
+from kasp import estimate, tech
+from conftest import ROOT, signoff_sim
+
+VARS = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())["vars"]
+
+
+def extracted(cell):
+    subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT, check=True,
+                   capture_output=True)
+    return (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
+
+
+def test_load_resistance_matches_the_sheet_and_head_resistance(built):
+    """Two units of 1.41 um by 6.8 um in series at tt and 27 C: the body at
+    325 Ohm per square over the model's effective squares, and the head.
+    Magic's rc extraction also counts the slot contacts and the wiring, a few
+    Ohm a head, so the bench reads about 0.5 % above the model alone."""
+    figures = signoff_sim("loads", "--corner", "tt")["tt"]
+    hand = 2 * estimate.unit_resistance(1.41, 6.8, 27.0)
+    assert estimate.resistor_terms()["sheet"] == 325.0
+    for name in ("ra_ohm", "rb_ohm"):
+        assert figures[name] == pytest.approx(hand, rel=0.02), (name, figures, hand)
+
+
+def test_mim_capacitance_matches_area_and_edge_terms_and_wiring(built):
+    """Four 5 um units at tt: 2 fF/um2 over the side grown by the model's
+    edge adder, and the extracted wiring of the top plate."""
+    cell = VARS["cap_cell"]
+    capacitors = estimate.read_capacitors(extracted(cell))
+    figures = signoff_sim("caps", "--corner", "tt")["tt"]
+    for port, figure in (("CA", "ca_ff"), ("CB", "cb_ff")):
+        hand = (4 * estimate.mim_capacitance(5.0, 5.0) + estimate.wiring_capacitance(capacitors, port)) * 1e15
+        assert figures[figure] == pytest.approx(hand, rel=0.01), (figure, figures, hand)
+
+
+def test_mirror_output_is_the_reference_times_the_ratio(built):
+    runs = signoff_sim("mirror", "--corner", "tt", "--at", "vdd=1.8")
+    assert runs["tt vdd=1.8"]["out_ua"] == pytest.approx(20 * 10, rel=0.03)
+    runs = signoff_sim("pmirror_single", "--corner", "tt", "--at", "vdd=1.8")
+    assert runs["tt vdd=1.8"]["out_ua"] == pytest.approx(20 * 2, rel=0.03)
+
+
+def test_resistance_estimate_by_hand_values():
+    terms = estimate.resistor_terms()
+    width = 1.41 + terms["width_adder"]
+    body = 325.0 * (6.8 + 0.247) / width * (1 + 0.514e-3 * -3 + 1.22e-6 * 9)
+    head = 345.8312 / (width + 0.1558)
+    assert estimate.unit_resistance(1.41, 6.8, 27.0) == pytest.approx(body + head, rel=1e-9)
+    assert estimate.unit_resistance(1.41, 6.8, 30.0) < estimate.unit_resistance(1.41, 6.8, 80.0)
+
+
+def test_estimates_refuse_what_they_cannot_give():
+    with pytest.raises(estimate.EstimateError, match="below the range"):
+        estimate.unit_resistance(0.35, 4.0)
+    with pytest.raises(tech.KitError, match="nokit"):
+        estimate.resistor_terms("nokit")
+    with pytest.raises(tech.KitError, match="nokit"):
+        estimate.mim_capacitance(5.0, 5.0, "nokit")
+    with pytest.raises(estimate.EstimateError, match="unreadable"):
+        estimate.read_capacitors("C1 CA BOT many\n")
+
+
+def test_mim_estimate_by_hand_values():
+    assert estimate.mim_capacitance(5.0, 5.0) == pytest.approx(2e-15 * 5.15 * 5.15, rel=1e-9)

@@ -1,0 +1,126 @@
+import klayout.db as kdb
+import pytest
+
+from kasp import cells, tech
+from kasp.params import ParameterError
+from kasp.primitives.resistors import head_poly, res_array, unit_nets, unit_pattern
+from layout_nets import Wiring, boxes
+
+SIZES = [params for generator, params in cells.PRIMITIVES if generator == "res_array"] + [
+    dict(width=0.35, length=0.5, units=2, dummies=1),
+    dict(width=5.73, length=2.0, units=6, dummies=1),
+]
+
+
+def units_of(cell):
+    """Body box and the nets of its top and bottom heads, left to right."""
+    wiring = Wiring(cell)
+    found = []
+    for body in boxes(cell, "poly.res"):
+        middle = body.center().x
+        heads = []
+        for y in (body.top + head_poly() // 2, body.bottom - head_poly() // 2):
+            net = wiring.net_at("li", kdb.Point(middle, y))
+            heads.append((net.cluster_id, net.name))
+        found.append((body, *heads))
+    return found
+
+
+@pytest.fixture(scope="module", params=SIZES,
+                ids=lambda p: "w{width}_l{length}_u{units}_d{dummies}".format(**p))
+def drawn(request):
+    cell = res_array(**request.param)
+    return request.param, cell, units_of(cell)
+
+
+def walk(units, device):
+    """Indices of the units of one resistor, from its first port to its second,
+    following the head nets (inner nodes carry no label)."""
+    nets = {index: (top[0], bottom[0]) for index, (_, top, bottom) in enumerate(units)}
+    names = {name: cluster for _, *heads in units for cluster, name in heads if name}
+    current, end, used = names[device + "1"], names[device + "2"], []
+    while current != end:
+        step = [index for index, pair in nets.items() if index not in used and current in pair]
+        assert len(step) == 1, (device, step)
+        used.append(step[0])
+        first, second = nets[step[0]]
+        current = second if first == current else first
+    return used
+
+
+def test_each_resistor_is_one_series_chain(drawn):
+    params, _, units = drawn
+    chain = {device: walk(units, device) for device in "AB"}
+    assert len(chain["A"]) == len(chain["B"]) == params["units"]
+    dummies = [index for index, (_, top, bottom) in enumerate(units) if top[1] == bottom[1] == "VSS"]
+    assert sorted(chain["A"] + chain["B"] + dummies) == list(range(len(units)))
+
+
+def test_centroids_coincide_exactly(drawn):
+    _, _, units = drawn
+    sums = {}
+    for device in "AB":
+        centres = [units[index][0].center() for index in walk(units, device)]
+        sums[device] = (sum(c.x for c in centres), sum(c.y for c in centres))
+    assert sums["A"] == sums["B"]
+
+
+def test_dummies_at_both_ends(drawn):
+    params, _, units = drawn
+    tied = [top[1] == bottom[1] == "VSS" for _, top, bottom in units]
+    count = params["dummies"]
+    assert tied[:count] == tied[-count:] == [True] * count
+    assert sum(tied) == 2 * count
+
+
+def test_every_unit_has_the_same_contact_head(drawn):
+    _, cell, units = drawn
+    heads = set()
+    for body, _, _ in units:
+        for sign, base in ((1, body.top), (-1, body.bottom)):
+            window = kdb.Box(body.left, base - sign * 200, body.right, base + sign * (head_poly() + 200))
+            shapes = []
+            for name in ("poly", "licon", "li", "mcon"):
+                index = cell.layout().layer(*tech.LAYERS[name])
+                region = kdb.Region(cell.begin_shapes_rec(index)).merged() & kdb.Region(window)
+                for polygon in region.each():
+                    box = polygon.bbox()
+                    ends = sorted((sign * (box.bottom - base), sign * (box.top - base)))
+                    shapes.append((name, box.left - body.left, ends[0], box.right - body.left, ends[1]))
+            heads.add(tuple(sorted(shapes)))
+    assert len(heads) == 1
+
+
+def test_unit_pattern_is_abab_then_its_mirror():
+    assert unit_pattern(2) == list("ABBA")
+    assert unit_pattern(4) == list("ABABBABA")
+
+
+def test_series_units_alternate_their_links():
+    nets = unit_nets(unit_pattern(4))
+    assert nets == [("A", "A1", "A_1"), ("B", "B1", "B_1"), ("A", "A_2", "A_1"), ("B", "B_2", "B_1"),
+                    ("B", "B_2", "B_3"), ("A", "A_2", "A_3"), ("B", "B2", "B_3"), ("A", "A2", "A_3")]
+
+
+@pytest.mark.parametrize("params, words", [
+    (dict(units=3), "must be even"),
+    (dict(units=1), "at least 2"),
+    (dict(width=1.0), "not a res_high_po width of the kit"),
+    (dict(width=1.4), "not a res_high_po width"),
+    (dict(length=0.495), "below the kit's shortest"),
+    (dict(dummies=0), "dummies"),
+    (dict(units=2.0), "units"),
+])
+def test_parameters_that_cannot_be_drawn_are_refused(params, words):
+    with pytest.raises(ParameterError, match=words):
+        res_array(**params)
+
+
+def test_shortest_and_every_kit_width_accepted():
+    for width in tech.res_widths():
+        assert res_array(width=width / 1000, length=0.5).name
+
+
+def test_nokit_refused():
+    with pytest.raises(tech.KitError, match="nokit"):
+        res_array(kit="nokit")
