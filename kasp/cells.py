@@ -17,4 +17,19 @@ PRIMITIVES = [
                     dummies=2)),
     ("mirror", dict(device="pfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=2, outputs=1,
                     dummies=2)),
+
+    # edge sizes, held to drc, lvs and pex with no bench
+    ("mos", dict(finger_width=0.42, length=0.15, fingers=2, device="pfet_01v8")),
+    ("res_array", dict(width=0.35, length=0.51, units=2, dummies=1)),
+    ("res_array", dict(width=5.73, length=2.0, units=6, dummies=1)),
+    ("res_array", dict(width=2.85, length=20.0, units=2, dummies=3)),
+    ("cap_array", dict(size=1.0, units=2, rows=1)),
+    ("cap_array", dict(size=4.0, units=8, rows=2)),
+    ("cap_array", dict(size=2.0, units=6, rows=3)),
+    ("mirror", dict(device="nfet_01v8", finger_width=0.42, length=0.15, fingers=2, ratio=16, outputs=1,
+                    dummies=1)),
+    ("mirror", dict(device="pfet_01v8", finger_width=1.0, length=0.5, fingers=4, ratio=3, outputs=3,
+                    dummies=1)),
+    ("mirror", dict(device="pfet_01v8", finger_width=0.42, length=0.15, fingers=2, ratio=4, outputs=4,
+                    dummies=2)),
 ]

@@ -122,6 +122,7 @@ RULES = {
     "capm_via3_enclosure": ("klayout", "capm.4", None),
     "capm_via3_space": ("klayout", "capm.5", None),
     "capm_met3_space": ("magic", "capm.11", "MiM cap spacing to unrelated metal3"),
+    "res_width": ("magic", "P+ poly.1a", "xhrpoly resistor width"),
     "res_space": ("magic", "poly.2", "Distance between precision resistors"),
     "res_diff_space": ("magic", "poly.9", "resistor spacing to diffusion"),
     "res_head": ("magic", "licon.1c + li.5", "poly contact extends poly resistor"),

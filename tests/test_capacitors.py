@@ -6,11 +6,7 @@ from kasp.params import ParameterError
 from kasp.primitives.capacitors import cap_array, unit_gap
 from layout_nets import Wiring, boxes
 
-SIZES = [params for generator, params in cells.PRIMITIVES if generator == "cap_array"] + [
-    dict(size=1.0, units=2, rows=1),
-    dict(size=4.0, units=8, rows=2),
-    dict(size=2.0, units=6, rows=3),
-]
+SIZES = [params for generator, params in cells.PRIMITIVES if generator == "cap_array"]
 
 
 def units_of(cell):

@@ -6,7 +6,6 @@ from kasp.checks import ring
 from kasp.checks.cells import RINGLESS
 from kasp.draw import pins as draw_pins
 from kasp.primitives.guard import guard
-from kasp.primitives.mos import mos
 from kasp.primitives.pair import cc_pair
 
 

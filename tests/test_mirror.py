@@ -8,10 +8,7 @@ from kasp.primitives.mirror import mirror, unit_counts, unit_order
 from kasp.primitives.mos import FLAVOUR
 from layout_nets import Nets, boxes
 
-SIZES = [params for generator, params in cells.PRIMITIVES if generator == "mirror"] + [
-    dict(device="nfet_01v8", finger_width=0.42, length=0.15, fingers=2, ratio=16, outputs=1, dummies=1),
-    dict(device="pfet_01v8", finger_width=1.0, length=0.5, fingers=4, ratio=3, outputs=3, dummies=1),
-]
+SIZES = [params for generator, params in cells.PRIMITIVES if generator == "mirror"]
 
 
 def fingers_of(cell, rail):

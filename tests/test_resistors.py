@@ -6,10 +6,7 @@ from kasp.params import ParameterError
 from kasp.primitives.resistors import head_poly, res_array, unit_nets, unit_pattern
 from layout_nets import Wiring, boxes
 
-SIZES = [params for generator, params in cells.PRIMITIVES if generator == "res_array"] + [
-    dict(width=0.35, length=0.5, units=2, dummies=1),
-    dict(width=5.73, length=2.0, units=6, dummies=1),
-]
+SIZES = [params for generator, params in cells.PRIMITIVES if generator == "res_array"]
 
 
 def units_of(cell):
@@ -107,7 +104,7 @@ def test_series_units_alternate_their_links():
     (dict(units=1), "at least 2"),
     (dict(width=1.0), "not a res_high_po width of the kit"),
     (dict(width=1.4), "not a res_high_po width"),
-    (dict(length=0.495), "below the kit's shortest"),
+    (dict(length=0.505), "below the kit's shortest"),
     (dict(dummies=0), "dummies"),
     (dict(units=2.0), "units"),
 ])
@@ -118,7 +115,7 @@ def test_parameters_that_cannot_be_drawn_are_refused(params, words):
 
 def test_shortest_and_every_kit_width_accepted():
     for width in tech.res_widths():
-        assert res_array(width=width / 1000, length=0.5).name
+        assert res_array(width=width / 1000, length=0.51).name
 
 
 def test_nokit_refused():

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as kdb
 
-from kasp import tech
+from kasp.checks import region
 
 TOLERANCE_PCT = 1.0
 MODEL = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$")
@@ -14,19 +14,12 @@ class BodyError(ValueError):
     pass
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*tech.LAYERS[name])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index))
-
-
 def drawn_bodies(layout, cell):
     """Width and length in um of every res_high_po body in a cell: the
     resistor marker on poly inside the precision-resistor implant, its length
     along the side on which the poly runs on into the heads."""
-    poly = _region(layout, cell, "poly").merged()
-    marked = (_region(layout, cell, "poly.res") & poly & _region(layout, cell, "rpm")).merged()
+    poly = region(layout, cell, "poly").merged()
+    marked = (region(layout, cell, "poly.res") & poly & region(layout, cell, "rpm")).merged()
     bodies = []
     for polygon in marked.each():
         box = polygon.bbox()

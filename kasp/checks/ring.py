@@ -4,17 +4,10 @@ import sys
 import klayout.db as kdb
 
 from kasp import tech
+from kasp.checks import region
 
 # licons along a side may be no further apart than this, in nm
 MAX_CONTACT_GAP = 2 * tech.rule("licon_space") + tech.rule("licon_size")
-
-
-def _region(layout, cell, name):
-    number, datatype = tech.LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index))
 
 
 def largest_gap(places, start, end):
@@ -28,9 +21,9 @@ def ring_faults(layout, cell):
     around every transistor gate and resistor body; an empty list for a good
     ring."""
     faults = []
-    tap = _region(layout, cell, "tap").merged()
-    poly = _region(layout, cell, "poly")
-    devices = (poly & _region(layout, cell, "diff")) + (poly & _region(layout, cell, "poly.res"))
+    tap = region(layout, cell, "tap").merged()
+    poly = region(layout, cell, "poly")
+    devices = (poly & region(layout, cell, "diff")) + (poly & region(layout, cell, "poly.res"))
     if devices.is_empty():
         faults.append("no device in the cell")
     rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
@@ -42,12 +35,12 @@ def ring_faults(layout, cell):
     if not outside.is_empty():
         faults.append(f"{outside.count()} devices outside the ring")
     for metal in ("li", "met1"):
-        bare = kdb.Region(ring) - _region(layout, cell, metal)
+        bare = kdb.Region(ring) - region(layout, cell, metal)
         if not bare.is_empty():
             faults.append(f"{metal} leaves {bare.area() / 1e6:.3f} um2 of the ring uncovered")
 
     # contacts along each side of the ring
-    cuts = _region(layout, cell, "licon") & kdb.Region(ring)
+    cuts = region(layout, cell, "licon") & kdb.Region(ring)
     box = inside.bbox()
     sides = {
         "bottom": (lambda c: c.y < box.bottom, lambda c: c.x),

@@ -70,14 +70,18 @@ def _tie(cell, plate, unit, direction):
         sign = 1 if direction == "up" else -1
         base = unit.top if sign > 0 else unit.bottom
         y1, y2 = base + sign * start, base + sign * (start + size)
-        draw.cuts(cell, "via3", plate.left, min(y1, y2), plate.right, max(y1, y2), size, rule("via3_space"))
+        inset = rule("met4_via3_enclosure")
+        draw.cuts(cell, "via3", plate.left + inset, min(y1, y2), plate.right - inset, max(y1, y2), size,
+                  rule("via3_space"))
         reach = base + sign * (start + size + rule("met4_via3_enclosure"))
         rect(cell, "met4", plate.left, plate.top if sign > 0 else plate.bottom, plate.right, reach)
     else:
         sign = 1 if direction == "right" else -1
         base = unit.right if sign > 0 else unit.left
         x1, x2 = base + sign * start, base + sign * (start + size)
-        draw.cuts(cell, "via3", min(x1, x2), plate.bottom, max(x1, x2), plate.top, size, rule("via3_space"))
+        inset = rule("met4_via3_enclosure")
+        draw.cuts(cell, "via3", min(x1, x2), plate.bottom + inset, max(x1, x2), plate.top - inset, size,
+                  rule("via3_space"))
         reach = base + sign * (start + size + rule("met4_via3_enclosure"))
         rect(cell, "met4", plate.right if sign > 0 else plate.left, plate.bottom, reach, plate.top)
 

@@ -2,7 +2,7 @@ from kasp import draw, tech
 from kasp.draw import rect
 from kasp.primitives.guard import guard_around
 from kasp.params import ParameterError, nm
-from kasp.primitives.mos import check_device, draw_row, finger_junction
+from kasp.primitives.mos import check_device, draw_row
 
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 RING_GAP = {1: 1000, 2: 1500}

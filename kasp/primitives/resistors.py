@@ -49,7 +49,9 @@ def check(width, length, units, dummies):
         raise ParameterError(f"width = {width} um is not a res_high_po width of the kit; "
                              f"choose from {choices} um")
     unit_length = nm(length, "length")
-    shortest = tech.res_min_length(unit_width)
+    # the heads reach into the marked body by a grow at each end, and what is
+    # left must still be as long as the narrowest resistor is wide
+    shortest = max(tech.res_min_length(unit_width), tech.rule("res_width") + 2 * tech.rule("res_head_grow"))
     if unit_length < shortest:
         raise ParameterError(f"length = {length} um is below the kit's shortest res_high_po body "
                              f"of {shortest / 1000} um")
