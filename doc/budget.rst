@@ -18,11 +18,11 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - cost a run
      - planned minutes
      - measured on 2 cores
-   * - primitives: DRC, LVS, extraction and the pair benches (3 cells, 2 benches x 3 corners)
-     - 6
+   * - primitives: DRC, LVS, extraction of 22 cells, and 10 benches (6 at 3 corners, 4 at 3 corners x 3 supplies)
+     - 54
      - under 1 s
      - (in the row for all designs)
-     - 4.5 s for the whole ``signoff run signoff/primitives.toml``
+     - 14.8 s for the whole ``signoff run signoff/primitives.toml``
    * - preamp ac, op, noise (3 corners x 3 supplies)
      - 27
      - about 0.3 s, more after extraction
@@ -67,12 +67,12 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - primitives only, within the 4.5 s above
+     - primitives only, within the 14.8 s above
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - 0.85 (venvs from an empty cache, 69 tests in 7.1 s, netlists and layouts)
+     - 1.2 (venvs from an empty cache, 239 tests in 20.9 s, netlists, layouts and the layout checks in 0.5 s)
 
-The whole ``.ci/run`` on a clean clone took 56 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
+The whole ``.ci/run`` on a clean clone took 86 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
 The planned sum is 28 to 43 minutes.

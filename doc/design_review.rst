@@ -21,8 +21,8 @@ The last column names the test or run that covers the fix or, where the fix belo
      - high
      - The ``mirror`` primitive gains a pfet_01v8 form in an n-well inside the n+ guard ring.
        The column sinks IBIAS in an nfet reference, turns the current through a pfet diode and sources 20 uA into each preamplifier from eight pfet outputs.
-     - Later part (remaining primitives).
-       The column DC bench, and the pfet mirror signed off in two sizes.
+     - The pfet ``mirror`` is signed off in two sizes, ``mirror_pfet_w4000_l1000_f4_n1_o8_d2`` (eight 20 uA outputs, ``pmirror_ratio``) and ``mirror_pfet_w2000_l1000_f2_n2_o1_d2`` (``pmirror_single_ratio``).
+       Later part (ROM column): the column DC bench.
    * - R2
      - A load drawn at half its length keeps its 221 Ohm head (w = 1.41 um) and falls only to 0.54 R, which leaves the differential gain at 0.77 of nominal (4.78 V/V at tt, 4.67 V/V at ss and 1.62 V).
        The gain row still passes and the planted fault is not caught.
@@ -80,9 +80,9 @@ The last column names the test or run that covers the fix or, where the fix belo
 Second review
 -------------
 
-Three further cases were worked through the plan and the signed-off primitives.
+Four further cases were worked through the plan and the signed-off primitives.
 C1 and C2 were shown by reasoning alone, and nothing was simulated for them.
-C3 was shown by simulation of the extracted one-row pair.
+C3 was shown by simulation of the extracted one-row pair, and C4 by hand calculation from the resistor model.
 The status column says whether the fix is built.
 
 .. list-table::
@@ -119,8 +119,16 @@ The status column says whether the fix is built.
      - The met3 drain bus of device A spanned the whole row because A units sit at both row ends, while the bus of B was two units shorter and crossed fewer source stripes.
        Every met3 bus of a row now spans the whole row, and the same bench gave 0.27 to 0.28 %, then 0.35 to 0.37 % once each diffusion stripe got one met2 stripe of its full length.
        Both pairs are signed off, and the second size is held by the project's row ``pair_row_drain_match`` with the specification's bound of 2 %.
-       The load, capacitor and mirror arrays are not built yet, and each will get a row of its own for its second size.
+       The second sizes of the load, capacitor and mirror arrays are held by the project's rows ``load_narrow_match``, ``cap_row_match``, ``mirror_dual_ratio`` and ``pmirror_single_ratio``, each with the bound of its locked row.
      - ``signoff sim signoff/primitives.toml pair_row``, run before and after the change.
-       ``pair_row_drain_match`` in ``signoff/primitives.toml``.
-       The array rows are listed as ``kasp:miss:second_size_rows``.
+       ``pair_row_drain_match`` and the four array rows in ``signoff/primitives.toml``.
      - fixed
+   * - C4
+     - The load array needs an even count of units for an exact common centroid, so each preamplifier load is two units of 1.41 um by 6.8 um in series, each unit with its own head.
+       The model gives a load drawn at half its length 0.575 of its value at tt (0.572 at 125 C, 0.577 at -40 C), not the 0.54 of one unit, because of the second head and the model's 0.247 um length adder.
+       Twice the gain at the faulted output is then 0.575 Av, which stays under the specification's 4 V/V only while the nominal gain is below 6.95 V/V.
+       Shown by hand calculation with ``kasp.estimate.unit_resistance``, and nothing was simulated.
+     - medium
+     - The preamplifier's fault test must expect 0.575 Av rather than 0.54 Av, and the sizing must keep the nominal gain below 6.95 V/V at every corner, so that the faulted output still fails the gain row.
+     - Later part (preamplifier and sizing).
+     - open

@@ -1,0 +1,293 @@
+KASP library manual
+===================
+
+KASP draws SKY130 analog primitives with klayout.db and writes a schematic of each with Hdl21.
+Every primitive is a Python function of its parameters that returns a cell, and the schematic generator of the same name in ``kasp.schematics`` takes the same parameters and gives the same ports.
+Lengths are in um and must lie on the 5 nm grid.
+Every rule value that a generator uses is read from the kit's KLayout deck and Magic tech file by ``kasp.tech``, and a generator refuses a parameter set that it cannot draw exactly with a message that names the parameter.
+The cells are built by ``make netlists gds`` into ``build/netlist`` and ``build/gds``, and ``kasp/cells.py`` lists every size that is built and signed off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - matching features
+   * - ``mos``
+     - shared diffusion, every stripe contacted, gate contacted at both ends
+   * - ``cc_pair``
+     - two-finger units in ABBA order (or ABBA over BAAB), exact common centroid, end dummies, equal drain buses
+   * - ``mirror``
+     - reference and outputs interleaved in a mirrored order with one common centroid, dummies at both ends, one rail for sources and body
+   * - ``res_array``
+     - equal units in ABAB then BABA order, exact common centroid, equal heads, dummy units at both ends, one track per net across all units
+   * - ``cap_array``
+     - equal units in columns of ABAB then BABA order, exact common centroid, equal met4 area and strap length, a ring of dummy units
+   * - ``guard``
+     - one closed tap ring in li1 and met1, contacted along its whole length
+
+Transistors
+-----------
+
+``mos`` is a row of fingers of one device on a shared diffusion.
+Every source and drain stripe is contacted over its whole width and strapped in met1, each stripe has a met2 strap of its full length, and the drains and sources are gathered on met3 buses that span the whole row.
+The gate is contacted on both poly ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``finger_width``, ``length``
+     - width of one finger and gate length, within the model bins of the device
+   * - ``fingers``
+     - an even count, so that the row ends on source stripes
+   * - ``device``
+     - ``nfet_01v8`` or ``pfet_01v8``
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - D, G, S
+     - drain, gate and source
+   * - VSS (nfet) or VDD (pfet)
+     - the guard ring, which is also the body
+
+The nfet sits inside a p+ ring on VSS.
+The pfet sits in an n-well inside an n+ ring on VDD, and its poly contacts keep the wider spacing to p+ diffusion that the kit asks for.
+
+``cc_pair`` is the input pair of the preamplifier, described with its signed-off sizes in the README.
+
+Current mirror
+--------------
+
+``mirror`` is a mirror of ratio 1:N with a diode-connected reference and one or more outputs on one shared diffusion.
+All fingers are grouped in two-finger units that share a drain.
+One half of the row holds half the units of every device, spread evenly along it, the odd unit of the reference (if any) sits in the middle, and the second half is the first mirrored.
+Every device therefore has its centroid at the middle of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``device``
+     - ``nfet_01v8`` or ``pfet_01v8``
+   * - ``finger_width``, ``length``
+     - one finger, within the model bins
+   * - ``fingers``
+     - fingers of the reference, an even count; each output has ``ratio`` times as many
+   * - ``ratio``
+     - N, from 1 to 16
+   * - ``outputs``
+     - count of outputs
+   * - ``dummies``
+     - dummy fingers at each end of the row
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - IN
+     - reference drain and every gate
+   * - OUT, or OUT1 to OUTn
+     - output drains
+   * - VSS (nfet) or VDD (pfet)
+     - sources, dummies and the guard ring
+
+The gate bar leaves the row on the top side and is joined to the IN bus through a via stack beyond the left dummies.
+The source bus is joined to the ring at both ends of the row.
+A dummy has its gate and both diffusions on the rail.
+A ratio whose units would leave two devices with an odd count is refused, because they cannot share the middle of the row.
+
+Resistor array
+--------------
+
+``res_array`` holds two matched res_high_po resistors A and B, each made of an even count of equal units in series.
+The units stand side by side 0.5 um apart in the order ABAB followed by its mirror image BABA, so that both centroids sit at the middle of the row, and each end of the row carries dummy units.
+The units of a resistor are joined alternately at their bottom and top heads, so that both ports of each resistor leave at the top.
+
+Every unit has the same head: slot contacts of the kit's size (0.19 um by 2 um) across the width, li1 over the head and a met1 pad with an mcon array.
+Each head is brought up through a via1 array and a met2 stub to a met3 track of its net, and every track spans all the active units.
+The precision-resistor implant, the p+ implant and the nitride cut are each drawn as one shape over the whole row.
+Both heads of every dummy are strapped in met1 to the p+ guard ring, which is also the body terminal of every unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``width``
+     - unit width, one of the kit's widths 0.35, 0.69, 1.41, 2.85 and 5.73 um
+   * - ``length``
+     - body length of a unit, from the kit's shortest body to any length
+   * - ``units``
+     - units of each resistor, an even count of at least 2
+   * - ``dummies``
+     - dummy units at each end
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - A1, A2
+     - ends of resistor A
+   * - B1, B2
+     - ends of resistor B
+   * - VSS
+     - dummies, bodies and the guard ring
+
+The shortest body is 0.51 um.
+The kit's generator gives 0.5 um, but Magic takes 0.08 um of the marked body into each head and then checks the rest against the 0.35 um width rule.
+
+MIM capacitor array
+-------------------
+
+``cap_array`` holds two matched cap_mim_m3_1 capacitors A and B on one met3 bottom plate.
+The units are square and stand in a grid of columns.
+Each column belongs to one capacitor, and the columns follow the order ABAB and its mirror image, so that the centroids coincide.
+A ring of dummy units surrounds the grid.
+
+Each active unit carries a via3 array over its whole MIM and a met4 top plate, and the plates of a column are strapped in met4 along the column.
+The A columns run up to the CA bus in the gap below the top row of dummies, and the B columns run down to the CB bus in the gap above the bottom row, so that both capacitors have the same met4 area and the same length of strap.
+The unit gap (1.15 um) leaves room for a bus between two plates at the spacing of wide met4.
+A dummy is tied to the bottom plate through via3 just outside its MIM, and its via3 and met4 cover only a band along that outer edge, so that no met4 on the bottom-plate net runs beside the straps of the outer columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``size``
+     - side of a unit MIM, at least the kit's 1 um
+   * - ``units``
+     - units of each capacitor
+   * - ``rows``
+     - rows of active units; ``units / rows`` columns of each capacitor must be an even count
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - net
+   * - CA, CB
+     - top plates, on the met4 buses
+   * - BOT
+     - the shared bottom plate, on met3
+
+The array has no tap ring, because the MIMs lie in met3 and met4 far above the substrate.
+The outer columns always belong to A, and each has one side without a neighbouring strap.
+Magic gives A about 0.3 % more wiring capacitance to the bottom plate than B for the signed-off sizes (below).
+
+Guard rings
+-----------
+
+``guard`` draws a tap ring in li1 and met1 around a box, contacted along its whole length.
+The transistor and resistor generators place the ring with ``guard_around``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``inner_width``, ``inner_height``
+     - the box that the ring surrounds
+   * - ``kind``
+     - ``p`` (p+ tap on VSS) or ``n`` (n+ tap on VDD in an n-well that covers the ring and the box)
+
+The ring alone holds no device, so LVS cannot judge it as a cell, and it is signed off inside every cell that it surrounds.
+Its schematic generator gives a cell with its one port and no device.
+
+Layout checks
+-------------
+
+``make checks`` runs the project's own layout checks on every built cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what fails
+   * - ``kasp.checks.ring``
+     - a tap ring that is not one closed loop, is left uncovered by li1 or met1, has a gap between contacts longer than two contact spacings and one contact, or leaves a gate or resistor body outside it (every cell but the MIM arrays)
+   * - ``kasp.checks.bodies``
+     - a res_high_po body whose drawn width or length differs from the schematic's w and l by more than 1 %, a count that differs, or an unreadable layout or netlist; LVS does not compare resistor bodies
+
+The body check reads each body as the poly-resistor marker over poly inside the precision-resistor implant, with its length along the axis on which the poly runs on into the heads.
+It takes the schematic's width from ``w`` or from the width code of a fixed-width device name, and follows the subcircuits below the top cell.
+
+Signed-off sizes
+----------------
+
+Every cell in ``kasp/cells.py`` passes the kit's KLayout deck, Magic's full rules, netgen LVS and Magic extraction in ``signoff run signoff/primitives.toml``.
+The resistor arrays are extracted with wire resistance (``parasitics = "rc"``), so that the wiring counts in each resistance.
+The specification's rows hold the first size of each primitive, and the project's own rows hold the second size to the same bound.
+The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extraction with no bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - cell
+     - bound
+     - worst figure (corner)
+   * - ``load_match``
+     - ``res_array_w1410_l6800_u2_d1``, the preamplifier load pair
+     - 0.5 %
+     - 0.017 % (ff)
+   * - ``load_narrow_match``
+     - ``res_array_w690_l4000_u4_d2``
+     - 0.5 %
+     - 0.015 % (ff)
+   * - ``cap_match``
+     - ``cap_array_s5000_u4_r2``
+     - 1 %
+     - 0.35 % (ff)
+   * - ``cap_row_match``
+     - ``cap_array_s3000_u2_r1``
+     - 1 %
+     - 0.57 % (ff)
+   * - ``mirror_ratio``
+     - ``mirror_nfet_w1000_l1000_f2_n10_o1_d2``, the preamplifier tail 1:10
+     - 2 %
+     - 0.98 % (ff, 1.98 V)
+   * - ``mirror_dual_ratio``
+     - ``mirror_nfet_w500_l500_f2_n4_o2_d2``
+     - 2 %
+     - 1.48 % (ss, 1.62 V)
+   * - ``pmirror_ratio``
+     - ``mirror_pfet_w4000_l1000_f4_n1_o8_d2``, the column's eight 20 uA sources
+     - 2 %
+     - 1.19 % (ff, 1.62 V)
+   * - ``pmirror_single_ratio``
+     - ``mirror_pfet_w2000_l1000_f2_n2_o1_d2``
+     - 2 %
+     - 1.61 % (ff, 1.62 V)
+
+The worst figures come from ``signoff sim signoff/primitives.toml BENCH`` on the extracted cells at tt (27 C), ss (125 C, resistors and capacitors high) and ff (-40 C, low), the runs that ``signoff run`` makes.
+The mirror benches feed 20 uA into IN, hold every output at half the supply and print the error of each output against the ratio.
+The load benches hold each resistor across 0.37 V, and the capacitor benches drive one top plate at 1 MHz with the other plate and the bottom plate at AC ground.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - bench
+     - hand calculation
+   * - load resistance, A and B
+     - 3708.1 and 3707.6 Ohm
+     - 3688.0 Ohm, from 325 Ohm per square over the model's effective squares and the model's head resistance
+   * - MIM capacitance, CA and CB
+     - 234.03 and 233.32 fF
+     - 4 x 53.05 fF of MIM area and edge, plus the extracted wiring of each plate
+   * - tail mirror output at 1.8 V
+     - 200.23 uA
+     - 10 x 20 uA
+
+The bench reads the load 0.55 % above the model alone, because Magic's resistance extraction also counts the slot contacts of each head and the wiring.
+These comparisons are held by ``tests/test_estimates.py``.
+
+The reference of the tail mirror settles at 0.87 to 0.90 V over the corners, and that of the pfet mirror at a source-gate voltage of 1.06 to 1.25 V.
