@@ -48,6 +48,13 @@ def test_a_body_drawn_short(tmp_path, netlist, nm, result):
     assert run(tmp_path, shortened(nm), netlist) == result
 
 
+def test_every_cell_check_fails_on_missing_views(tmp_path, capsys):
+    from kasp.checks import cells
+
+    assert cells.main([str(tmp_path), str(tmp_path)]) == 1
+    assert "checks: 0 failed" not in capsys.readouterr().out
+
+
 def test_missing_layout_fails(tmp_path, netlist):
     assert bodies.main([str(tmp_path / "none.gds"), str(netlist), "cell"]) == 1
 

@@ -71,6 +71,13 @@ def test_every_unit_is_the_same_mim(drawn):
     assert pitches == {units[0][0].width() + unit_gap()}
 
 
+def test_every_active_unit_has_the_same_contacts(drawn):
+    _, cell, units = drawn
+    cuts = boxes(cell, "via3")
+    counts = {sum(mim.contains(cut.center()) for cut in cuts) for mim, net in units if net != "BOT"}
+    assert len(counts) == 1 and counts.pop() > 0
+
+
 def test_top_plates_have_equal_routing(drawn):
     _, cell, _ = drawn
     assert metal_area(cell, "met4", "CA") == metal_area(cell, "met4", "CB") > 0

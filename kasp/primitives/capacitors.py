@@ -117,9 +117,8 @@ def cap_array(size=5.0, units=4, rows=2, kit=tech.KIT):
                 _tie(cell, plate, plates[(column, row)][1], direction)
 
     # column straps and the buses between the active units and the dummy rows
-    top_gap = height - 1
     buses = {}
-    for device, row, edge in (("A", top_gap, "bottom"), ("B", 1, "bottom")):
+    for device, row in (("A", height - 1), ("B", 1)):
         centre = row * pitch - unit_gap() // 2
         left = plates[(0, 1)][1].left + plate_inset()
         right = plates[(len(columns) - 1, 1)][1].right - plate_inset()

@@ -8,6 +8,7 @@ MAX_RATIO = 16
 RING_GAP = 1000
 RING_CLEARANCE = 300
 STACK_X = 600
+STACK_REACH = 200
 
 
 def ports(device="nfet_01v8", outputs=1):
@@ -126,12 +127,12 @@ def mirror(device="nfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=10
     bar = row.gate_buses[("top", "IN")]
     bus = row.buses[("top", "IN")]
     y = bar.center().y
-    rect(cell, "met1", -STACK_X - 200, bar.bottom, bar.left, bar.top)
+    rect(cell, "met1", -STACK_X - STACK_REACH, bar.bottom, bar.left, bar.top)
     _stack(cell, -STACK_X, y, "met1", "met2")
     _stack(cell, -STACK_X, bus.center().y, "met2", "met3")
     pad = tech.rule("via2_size") + 2 * tech.snap(tech.rule("met2_via2_end"))
     draw.strap(cell, "met2", (-STACK_X, y - pad // 2), (-STACK_X, bus.center().y + pad // 2), pad)
-    rect(cell, "met3", -STACK_X - 200, bus.bottom, bus.left, bus.top)
+    rect(cell, "met3", -STACK_X - STACK_REACH, bus.bottom, bus.left, bus.top)
 
     # sources to the ring at both ends of the rail bus
     source = row.buses[("bottom", rail)]
@@ -140,7 +141,7 @@ def mirror(device="nfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=10
         _stack(cell, x, y, "met1", "met3")
         rect(cell, "met3", min(x, edge), source.bottom, max(x, edge), source.top)
         ring_edge = -RING_GAP if x < 0 else row.right + RING_GAP
-        rect(cell, "met1", min(x, ring_edge), y - 200, max(x, ring_edge), y + 200)
+        rect(cell, "met1", min(x, ring_edge), y - STACK_REACH, max(x, ring_edge), y + STACK_REACH)
 
     # ring and pins
     ring = guard_around(cell, -RING_GAP, row.bottom - RING_CLEARANCE, row.right + RING_GAP,

@@ -171,9 +171,8 @@ def res_array(width=1.41, length=6.8, units=2, dummies=1, kit=tech.KIT):
         _stub(cell, heads[index]["bottom"], boxes[bottom].center().y, "bottom")
 
     # ring, with the dummy heads strapped to it
-    outer = [box for box in boxes.values()]
-    ring_top = max([box.top for box in outer] + [unit_length + extent]) + RING_CLEARANCE
-    ring_bottom = min([box.bottom for box in outer] + [-extent]) - RING_CLEARANCE
+    ring_top = max([box.top for box in boxes.values()] + [unit_length + extent]) + RING_CLEARANCE
+    ring_bottom = min([box.bottom for box in boxes.values()] + [-extent]) - RING_CLEARANCE
     ring = guard_around(cell, -RING_GAP, ring_bottom, right + RING_GAP, ring_top)
     for side in ("top", "bottom"):
         left = heads[dummies - 1][side]
