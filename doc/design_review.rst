@@ -82,7 +82,7 @@ Second review
 
 Four further cases were worked through the plan and the signed-off primitives.
 C1 and C2 were shown by reasoning alone, and nothing was simulated for them.
-C3 was shown by simulation of the extracted one-row pair, and C4 by hand calculation from the resistor model.
+C3 was shown by simulation of the extracted one-row pair, and C4 by the analytical resistor estimate of ``kasp.estimate``.
 The status column says whether the fix is built.
 
 .. list-table::
@@ -127,7 +127,7 @@ The status column says whether the fix is built.
      - The load array needs an even count of units for an exact common centroid, so each preamplifier load is two units of 1.41 um by 6.8 um in series, each unit with its own head.
        The model gives a load drawn at half its length 0.575 of its value at tt (0.572 at 125 C, 0.577 at -40 C), not the 0.54 of one unit, because of the second head and the model's 0.247 um length adder.
        Twice the gain at the faulted output is then 0.575 Av, which stays under the specification's 4 V/V only while the nominal gain is below 6.95 V/V.
-       Shown by hand calculation with ``kasp.estimate.unit_resistance``, and nothing was simulated.
+       Computed with the analytical estimate ``kasp.estimate.unit_resistance`` from the kit's model, and nothing was simulated.
      - medium
      - The preamplifier's fault test must expect 0.575 Av rather than 0.54 Av, and the sizing must keep the nominal gain below 6.95 V/V at every corner, so that the faulted output still fails the gain row.
      - Later part (preamplifier and sizing).
