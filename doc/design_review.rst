@@ -80,9 +80,9 @@ The last column names the test or run that covers the fix or, where the fix belo
 Second review
 -------------
 
-Four further cases were worked through the plan and the signed-off primitives.
+Five further cases were worked through the plan, the signed-off primitives and the sizing.
 C1 and C2 were shown by reasoning alone, and nothing was simulated for them.
-C3 was shown by simulation of the extracted one-row pair, and C4 by the analytical resistor estimate of ``kasp.estimate``.
+C3 was shown by simulation of the extracted one-row pair, C4 by the analytical resistor estimate of ``kasp.estimate``, and C5 by the pair bench on the extracted pair and the sizing's load model.
 The status column says whether the fix is built.
 
 .. list-table::
@@ -124,11 +124,23 @@ The status column says whether the fix is built.
        ``pair_row_drain_match`` and the four array rows in ``signoff/primitives.toml``.
      - fixed
    * - C4
-     - The load array needs an even count of units for an exact common centroid, so each preamplifier load is two units of 1.41 um by 6.8 um in series, each unit with its own head.
-       The model gives a load drawn at half its length 0.575 of its value at tt (0.572 at 125 C, 0.577 at -40 C), not the 0.54 of one unit, because of the second head and the model's 0.247 um length adder.
-       Twice the gain at the faulted output is then 0.575 Av, which stays under the specification's 4 V/V only while the nominal gain is below 6.95 V/V.
-       Computed with the analytical estimate ``kasp.estimate.unit_resistance`` from the kit's model, and nothing was simulated.
+     - The load array needs an even count of units for an exact common centroid, so each preamplifier load is two units in series, each unit with its own head.
+       The model gives a load drawn at half its length 0.575 of its value at tt for units of 1.41 um by 6.8 um, not the 0.54 of one unit, because of the second head and the model's 0.247 um length adder.
+       With the sized loads (two units of 1.41 um by 5.305 um, 3.0 kOhm at tt) the factor is 0.593 at tt, 0.589 at ss and 125 C and 0.596 at ff and -40 C.
+       Twice the gain at the faulted output is then about 0.59 Av, which stays under the specification's 4 V/V only while the nominal gain is below 6.7 V/V.
+       Computed with the analytical estimate ``kasp.estimate.unit_resistance`` from the kit's model at each corner, and nothing was simulated.
      - medium
-     - The preamplifier's fault test must expect 0.575 Av rather than 0.54 Av, and the sizing must keep the nominal gain below 6.95 V/V at every corner, so that the faulted output still fails the gain row.
-     - Later part (preamplifier and sizing).
+     - The preamplifier's fault test must expect about 0.59 Av rather than 0.54 Av.
+       The sizing's gains are 5.14 to 5.31 V/V at every case, so the faulted output falls to about 3.1 V/V.
+     - Later part (preamplifier), with the figures of ``doc/sizing.rst``.
      - open
+   * - C5
+     - The plan's bandwidth estimate (465 MHz at ss) counted the devices and 50 fF but no layout wiring.
+       The pair bench reads 57.5 fF on each drain of the extracted two-row pair of 32 fingers against 29.0 fF on its schematic, so the wiring adds 0.9 fF a finger, as much as the devices.
+       At the plan's load (3.7 kOhm at 200 uA) the noise target of the sizing needs 40 fingers, and the solver's load model with the wiring and Cfix then gives 283.6 MHz at ss and 1.62 V, under the specification's 300 MHz.
+     - high
+     - The sizing's load model counts 0.9 fF of drain wiring a finger on top of Cfix.
+       The swing falls from 0.74 V to 0.6 V (3.0 kOhm at 200 uA), and the pair grows to 40 fingers, so that ss at 1.62 V gives 346.5 MHz with a gain of 5.14 V/V and noise of 8.90 nV/rtHz.
+     - ``test_swing_of_074_cannot_meet_the_bandwidth_target`` and the ngspice check of every solution in ``tests/test_sizing_sim.py``.
+       The preamplifier's benches after extraction (later part).
+     - fixed in the sizing

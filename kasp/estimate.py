@@ -120,8 +120,17 @@ def _number(pattern, text, what):
     return float(match.group(1))
 
 
-def resistor_terms(kit=tech.KIT):
-    """Nominal values of the res_high_po model: sheet and head resistance,
+def _corner_value(name, text, what):
+    """A corner parameter of the form {nominal+corner_factor*shift}, with the
+    corner factor of 1 that sign-off and the sizing decks set."""
+    match = re.search(rf"{name} = \{{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}}", text)
+    if not match:
+        raise EstimateError(f"{what} not found in the kit's models")
+    return float(match.group(1)) + float(match.group(2))
+
+
+def resistor_terms(kit=tech.KIT, res="nom", process="tt"):
+    """Values of the res_high_po model at a corner: sheet and head resistance,
     the width and length adders, and the body temperature coefficients."""
     folder = tech.kit_root(kit) / "libs.tech/combined/continuous"
     model = tech._read(folder / "models_resistors.spice")
@@ -129,12 +138,15 @@ def resistor_terms(kit=tech.KIT):
     if start < 0:
         raise EstimateError("res_high_po not found in the kit's models")
     body = model[start:model.find(".ends", start)]
-    corner = tech._read(folder / "parameters_res_nom.spice")
+    corner = tech._read(folder / f"parameters_res_{res}.spice")
+    polycd = _corner_value("sw_polycd", tech._read(folder / f"parameters_fet_{process}.spice"), "poly bias")
     return {
-        "sheet": _number(r"sw_sky130_fd_pr__res_high_po_rs = \{([0-9.]+)\+", corner, "sheet resistance"),
-        "head_scale": _number(r"sw_poly_head_res = \{([0-9.]+)\+", corner, "head scale"),
+        "sheet": _corner_value("sw_sky130_fd_pr__res_high_po_rs", corner, "sheet resistance"),
+        "head_scale": _corner_value("sw_poly_head_res", corner, "head scale"),
         "head": _number(r"rhead_ps = ([0-9.]+)", body, "head resistance"),
-        "width_adder": _number(r"rbody_dw = \{([-0-9.]+)\+", body, "body width adder"),
+        "width_adder": (_number(r"rbody_dw = \{([-0-9.]+)\+sw_polycd", body, "body width adder")
+                        + _number(r"rbody_dw = \{[-0-9.]+\+sw_polycd\*([0-9.e]+)\}", body, "poly bias scale")
+                        * polycd),
         "length_adder": _number(r"leff = \{l\+([0-9.]+)\}", body, "body length adder"),
         "head_width_adder": _number(r"rhead_model w = \{weff\+([0-9.]+)\}", body, "head width adder"),
         "tc1": _number(r"tc1sky130_fd_pr__res_generic_pobody\s*=\s*([-0-9.e]+)", model, "tc1"),
@@ -143,13 +155,13 @@ def resistor_terms(kit=tech.KIT):
     }
 
 
-def unit_resistance(width_um, length_um, temp=27.0, kit=tech.KIT):
-    """Resistance in Ohm of one res_high_po unit at the nominal corner: the
-    body's squares at the sheet resistance, and the head of both contacts.
-    Widths under 0.69 um, which the model narrows further, are refused."""
+def unit_resistance(width_um, length_um, temp=27.0, kit=tech.KIT, res="nom", process="tt"):
+    """Resistance in Ohm of one res_high_po unit at a corner: the body's
+    squares at the sheet resistance, and the head of both contacts. Widths
+    under 0.69 um, which the model narrows further, are refused."""
     if width_um < 0.69:
         raise EstimateError(f"width {width_um} um is below the range of this estimate")
-    t = resistor_terms(kit)
+    t = resistor_terms(kit, res, process)
     width = width_um + t["width_adder"]
     rise = temp - t["tnom"]
     body = t["sheet"] * (length_um + t["length_adder"]) / width * (1 + t["tc1"] * rise + t["tc2"] * rise ** 2)

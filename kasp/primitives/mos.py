@@ -204,10 +204,13 @@ def _bus_centre(width, side, index):
 
 def finger_junction(finger_width, length):
     """Drain and source junction of one inner finger, in um and um2: each
-    diffusion stripe is shared by the two fingers beside it."""
+    diffusion stripe is shared by the two fingers beside it. The perimeter
+    holds the gate edge, as Magic extracts it and as the models read it
+    (permod = 1)."""
     stripe = (tech.rule("licon_size") + 2 * tech.rule("licon_gate_space")) / 1000
     area = round(stripe * finger_width / 2, 6)
-    return {"ad": area, "as": area, "pd": stripe, "ps": stripe}
+    perimeter = round(stripe + finger_width, 6)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
 def cell_name(finger_width=1.0, length=0.5, fingers=4, device="nfet_01v8"):

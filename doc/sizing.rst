@@ -1,0 +1,272 @@
+Sizing method
+=============
+
+The preamplifier's input pair, loads and tail current are sized by ``python -m kasp.sizing`` (``make size``) in the manner of the Differential Amplifier Script User Manual (sections 3 to 6).
+One nfet_01v8 is characterised in ngspice at every corner and supply of the specification, and the pair is then solved with the equations of hand analysis, using the simulated device quantities in place of a square law.
+Every solution is simulated again as a resistor-loaded pair.
+
+The request is ``blocks/preamp/sizing.toml``.
+``make size`` writes the answer to ``blocks/preamp/sizing.json``, the report with every figure to ``doc/sizing_report.rst``, and the characterisation tables to ``tests/cases/sizing/``.
+All three are generated files and say so in their first lines.
+The blocks read the ``design`` entry of ``sizing.json``.
+
+Characterisation
+----------------
+
+Each case is one corner of ``signoff/preamp.limits.toml`` at one supply that its rows name, so there are nine cases (tt at 27 C, ss at 125 C with res and cap high, ff at -40 C with res and cap low, each at 1.62, 1.8 and 1.98 V).
+Every deck is built from the kit's continuous model files in the order that sign-off uses: ``parameters_fet_X`` with the res and cap parameter files that the corner names, the model files, and the corner's rescap files.
+The kit's ``.lib`` sections are never used, because they pair the ss and ff processes with nominal resistors.
+
+The swept device is biased as one half of the pair.
+The gate is at the input common mode (VDD - 0.15 V), the drain at the expected output common mode (VDD - Itail R / 2), and the body at VSS.
+The source is fed with half the tail current from a current source and held at AC ground by 1 F, so that it settles at the tail node with the body effect of the real pair.
+Each finger carries the junction of an inner ``cc_pair`` finger of 1.875 um: ad = as = 0.2625 um2 and pd = ps = 2.155 um, the perimeter including the gate edge as Magic extracts it.
+
+The width is swept from 4 to 128 fingers in steps of 4 at a fixed drain current.
+Fingers in parallel share every node, so n fingers at a current I carry exactly n times the quantities of one finger at I / n.
+Each point is therefore run as one finger at I / n, and its quantities are multiplied by n.
+A test holds 40 explicit fingers to the scaled figures within 0.2 % in gm and 1 % in Sid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - from the operating point of one finger (ngspice BSIM4 names)
+   * - gm, gd0
+     - ``gm``, ``gds``
+   * - Cgs
+     - ``cgso - cgs``
+   * - Cgd
+     - ``cgdo - cgd``
+   * - Cgb
+     - ``cgbo - cgb``
+   * - Cdb
+     - ``cdd + capbd + cgd``, so that Cdb + Cgd is the drain's own capacitance
+   * - Sid
+     - the square of the drain noise current density at 10 MHz, from ``.noise`` through a 1 Ohm CCVS in series with the drain source
+
+The same deck measures one res_high_po unit of the load width at 2 um and 20 um of body length.
+The resistance of a unit is affine in its length, so the two runs give the head term and the term per um at that corner and temperature, head resistance and the width bias of the process included.
+
+Each case runs in its own folder, with ``set num_threads=1``, on two workers.
+A run that prints an ngspice error, a missing or repeated figure, or a truncated sweep stops the sizing.
+
+Load model
+----------
+
+Each output sees the drain of its own device, the drain wiring of the layout, a replica stage scaled by alpha and a fixed Cfix.
+With R the load at the case and n the fingers of each device:
+
+.. math::
+
+   R_{out} = \left(\frac{1}{R} + g_{d0}\right)^{-1}, \qquad A_v = g_m R_{out}
+
+   C_{out} = C_{db} + C_{gd} + n\,c_w + \alpha \left(C_{gs} + C_{gb} + (1 + A_v) C_{gd}\right) + C_{fix}
+
+   f_{3dB} = \frac{1}{2 \pi R_{out} C_{out}}, \qquad
+   v_n = \frac{\sqrt{2 \left(S_{id} + 4 k T / R\right)}}{g_m}
+
+where c_w is the drain wiring per finger and v_n is the differential input noise density at 10 MHz.
+The supply current is the tail current plus the 20 uA reference.
+
+The replica is drawn in the check as a real pair of round(alpha n) fingers with its own loads and tail, so the solver uses alpha = round(alpha n) / n for a finished sizing.
+
+Fixed power
+-----------
+
+The tail current is given, and the load is R = Vsw / Itail at tt.
+The body length of each of the two load units follows from the head and length terms at tt and is set on the 5 nm grid.
+At every other case the load is the resistance of the same drawn units, so it follows the res corner and the temperature.
+
+At each case the fingers that just meet the gain target and the noise target are found by interpolating between swept counts.
+The need for the most fingers over all cases and targets is the binding target, and the width is the least swept count (a multiple of 4) that covers it.
+The bandwidth and the supply current must then meet their targets at every case, or the sizing stops with the figure reached.
+
+Fixed bandwidth
+---------------
+
+The bandwidth is given, and the tail current is the answer.
+At a fixed current density every device quantity is proportional to the width, so at each case the gain target sets the highest density, and the width follows from the bandwidth against Cfix:
+
+.. math::
+
+   W = \frac{C_{fix}}{\dfrac{1}{2 \pi r_o f_{3dB}} - c'}
+
+where r_o is R_out times W and c' the output capacitance per width at that density.
+The noise target needs W = 2 (s' + 4 k T / r) / (g'^2 v_n^2), with s', g' and r the noise density, gm and load per width.
+The larger width is kept, and Itail = 2 rho W.
+Where the noise needs the larger width, a lower density can meet every target with less current, so every density from the gain's down to the lowest swept is tried and the least tail kept.
+This departs from the manual, which holds the gain at exactly its target.
+
+Each case gives its own W, R and Itail.
+The tail of the hardest case is raised to the next multiple of the reference current, so that the mirror ratio is whole, and the fixed-power solution at that tail must also meet the bandwidth target at every case.
+Where it does not, the tail is raised by one more step.
+
+Retarget
+--------
+
+The first sweep is made at the request's tail (or its guess for the fixed-bandwidth mode), with each drain at VDD - Vsw / 2.
+After the first solution the sweep is run again at the solved half-tail current, with each drain where that case's load puts it, and the solution is repeated once.
+A stage biased exactly as an earlier one reuses its sweep.
+The committed tables of the first sweeps and the retarget reproduce ``sizing.json`` exactly, and a short characterisation of three widths at tt must match the committed table within 0.5 %, so a stale table fails the tests.
+
+Check
+-----
+
+``kasp.sizing.check`` simulates each final solution at every case as a resistor-loaded pair in ngspice.
+Each device is drawn as separate fingers with the junction above, each load as two res_high_po units in series, the drain wiring and Cfix as a capacitor on each output, and the replica as a scaled pair.
+The tail is an ideal current source and the input a differential source on the input common mode, both bench elements.
+The gain is read at 100 kHz, the bandwidth at the -3 dB point of the differential gain, and the noise from ``.noise`` referred to the differential input.
+The tests hold each solution's gain to its check within 3 %, the bandwidth within 5 % and the noise within 5 %.
+
+Design targets
+--------------
+
+The request leaves margin over each row of the specification for what the layout adds beyond the drain wiring that the load model counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - request
+     - specification
+   * - gain
+     - at least 5 V/V
+     - at least 4 V/V
+   * - bandwidth
+     - at least 340 MHz
+     - at least 300 MHz
+   * - noise at 10 MHz
+     - at most 9 nV/rtHz
+     - at most 10 nV/rtHz
+   * - supply current
+     - at most 240 uA
+     - at most 250 uA
+   * - swing Itail R
+     - 0.6 V
+     -
+   * - load
+     - alpha = 0, Cfix = 60 fF, c_w = 0.9 fF per finger
+     - 50 fF on each output
+
+The bandwidth row loads each output with 50 fF alone, so alpha is 0, and Cfix adds 10 fF for the load array and the routing to it.
+The drain wiring comes from the pair bench at tt, which reads 57.5 fF on each drain of the extracted two-row pair of 32 fingers against 29.0 fF on its schematic.
+That wiring is as large as the devices' own drain capacitance, so it was the swing that gave way.
+At the plan's swing of 0.74 V (3.7 kOhm at 200 uA) the noise needs 40 fingers, and ss at 1.62 V then reaches only 283.6 MHz, under the target and under the specification's 300 MHz.
+The figure is the solver's message in ``test_swing_of_074_cannot_meet_the_bandwidth_target``, which holds that case.
+
+Solved design
+-------------
+
+The request is solved in the fixed-power mode at a tail of 200 uA.
+Both modes give the same sizing: the fixed-bandwidth mode needs 194.6 uA at ss and 1.62 V, which the reference grid raises to 200 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - pair
+     - 40 fingers of 1.875 um per device (W = 75 um), L = 0.5 um
+   * - loads
+     - two res_high_po units of 1.41 um by 5.305 um in series, 2999.3 Ohm at tt
+   * - tail
+     - 200 uA, a 1:10 mirror of the 20 uA reference
+   * - binding target
+     - noise at ss and 1.62 V, which needs 38.2 fingers
+
+The figures below are those of ``make size`` in ``doc/sizing_report.rst``, with the solver's prediction beside the ngspice check of the same sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - gain (V/V)
+     - check
+     - bandwidth (MHz)
+     - check
+     - noise (nV/rtHz)
+     - check
+     - load (Ohm)
+   * - tt, 1.62 V
+     - 5.257
+     - 5.247
+     - 417.7
+     - 420.0
+     - 7.198
+     - 7.212
+     - 2999.3
+   * - tt, 1.8 V
+     - 5.283
+     - 5.273
+     - 420.2
+     - 422.6
+     - 7.182
+     - 7.196
+     - 2999.3
+   * - tt, 1.98 V
+     - 5.306
+     - 5.296
+     - 422.5
+     - 424.9
+     - 7.168
+     - 7.182
+     - 2999.3
+   * - ss, 1.62 V
+     - 5.136
+     - 5.128
+     - 346.5
+     - 347.8
+     - 8.896
+     - 8.910
+     - 3560.2
+   * - ss, 1.8 V
+     - 5.171
+     - 5.162
+     - 348.9
+     - 350.2
+     - 8.874
+     - 8.888
+     - 3560.2
+   * - ss, 1.98 V
+     - 5.201
+     - 5.193
+     - 351.1
+     - 352.3
+     - 8.854
+     - 8.869
+     - 3560.2
+   * - ff, 1.62 V
+     - 5.161
+     - 5.149
+     - 505.2
+     - 510.0
+     - 6.153
+     - 6.167
+     - 2523.6
+   * - ff, 1.8 V
+     - 5.188
+     - 5.177
+     - 507.8
+     - 512.5
+     - 6.138
+     - 6.153
+     - 2523.6
+   * - ff, 1.98 V
+     - 5.213
+     - 5.202
+     - 510.1
+     - 514.8
+     - 6.126
+     - 6.140
+     - 2523.6
+
+The supply current is 220 uA at every case.
+The tightest headroom of the pair (vds - vdsat) is 460 mV at ss and 1.62 V, where the tail node sits at 0.69 V.
+
+Limits of the method
+--------------------
+
+The load model has no series resistance of the layout, and the drain wiring per finger is taken from one pair of 32 fingers in two rows.
+Offset, supply rejection and the tail device's headroom are not part of the solution and are held by the preamplifier's own benches.
+The drain noise density at 10 MHz still holds part of the flicker noise, and it is used as simulated.

@@ -1,0 +1,2 @@
+class SizingError(RuntimeError):
+    pass

@@ -1,0 +1,5 @@
+import sys
+
+from kasp.sizing.run import main
+
+sys.exit(main())
