@@ -6,6 +6,7 @@ Every primitive is a Python function of its parameters that returns a cell, and 
 Lengths are in um and must lie on the 5 nm grid.
 Every rule value that a generator uses is read from the kit's KLayout deck and Magic tech file by ``kasp.tech``, and a generator refuses a parameter set that it cannot draw exactly with a message that names the parameter.
 The cells are built by ``make netlists gds`` into ``build/netlist`` and ``build/gds``, and ``kasp/cells.py`` lists every size that is built and signed off.
+Each transistor finger of a schematic carries the junction of an inner finger, half of each shared diffusion stripe: ad = as = 0.28 um times half the finger width, and pd = ps = 0.28 um plus the finger width, the perimeter including the gate edge as Magic extracts it and as the models read it (``permod = 1``).
 
 .. list-table::
    :header-rows: 1

@@ -45,3 +45,29 @@ def signoff_sim(bench, *options):
                               re.findall(r"(\w+)=([-0-9.e+]+(?:\.\.[-0-9.e+]+)?)", match[2])}
     assert runs, result.stdout + result.stderr
     return runs
+
+
+@pytest.fixture(scope="session")
+def sizing_request():
+    """The preamplifier's sizing request, its limits file found from the root."""
+    import dataclasses
+
+    from kasp.sizing import solve
+
+    request = solve.read_request(ROOT / "blocks/preamp/sizing.toml")
+    return dataclasses.replace(request, limits=str(ROOT / request.limits))
+
+
+@pytest.fixture(scope="session")
+def sizing_cases(sizing_request):
+    from kasp.sizing import spice
+
+    return spice.cases(sizing_request.limits)
+
+
+@pytest.fixture(scope="session")
+def sizing_sweeps(sizing_cases):
+    """The committed retarget sweeps, from which the final solution is solved."""
+    from kasp.sizing import characterise
+
+    return characterise.read_table(ROOT / "tests/cases/sizing/power_retarget.csv", sizing_cases)

@@ -10,26 +10,8 @@ from kasp.primitives.mos import finger_junction
 from kasp.sizing import SizingError, characterise, check, solve, spice
 from conftest import ROOT, signoff_sim
 
-REQUEST = ROOT / "blocks/preamp/sizing.toml"
-TABLES = ROOT / "tests/cases/sizing"
-LIMITS = ROOT / "signoff/preamp.limits.toml"
 FINGERS = 40
 STEP = 1e-3
-
-
-@pytest.fixture(scope="module")
-def request_():
-    return dataclasses.replace(solve.read_request(REQUEST), limits=str(LIMITS))
-
-
-@pytest.fixture(scope="module")
-def cases():
-    return spice.cases(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def sweeps(cases):
-    return characterise.read_table(TABLES / "power_retarget.csv", cases)
 
 
 def finger_deck(sweep, point, body, control, fingers=1):
@@ -64,8 +46,8 @@ def printed(text, *names):
     return found
 
 
-def test_gm_and_gds_match_finite_differences(sweeps, tmp_path):
-    sweep = sweeps["tt_1.80"]
+def test_gm_and_gds_match_finite_differences(sizing_sweeps, tmp_path):
+    sweep = sizing_sweeps["tt_1.80"]
     point = sweep.point(FINGERS)
     gate, drain = sweep.bias.gate, sweep.bias.drain
     control = "\n".join([
@@ -80,10 +62,10 @@ def test_gm_and_gds_match_finite_differences(sweeps, tmp_path):
     assert point.gds == pytest.approx(found["gds"], rel=0.02)
 
 
-def test_capacitances_match_the_ac_terminal_currents(sweeps, tmp_path):
+def test_capacitances_match_the_ac_terminal_currents(sizing_sweeps, tmp_path):
     """Each terminal driven alone at 1 MHz: the gate current gives Cgs, Cgd and
     Cgb, and the drain current the drain's own capacitance."""
-    sweep = sweeps["ss_1.62"]
+    sweep = sizing_sweeps["ss_1.62"]
     point = sweep.point(FINGERS)
     found = {}
     for terminal, names in (("s", {"cgs": "imag(i(vg))"}), ("d", {"cgd": "imag(i(vg))", "cdd": "-imag(i(vd))"}),
@@ -97,10 +79,10 @@ def test_capacitances_match_the_ac_terminal_currents(sweeps, tmp_path):
         assert getattr(point, name) == pytest.approx(found[name], rel=0.05), (name, found)
 
 
-def test_fingers_scale_exactly(sweeps, tmp_path):
+def test_fingers_scale_exactly(sizing_sweeps, tmp_path):
     """Forty fingers at the full current against one finger at a fortieth of it
     scaled forty times, the noise density included."""
-    sweep = sweeps["tt_1.80"]
+    sweep = sizing_sweeps["tt_1.80"]
     point = sweep.point(FINGERS)
     control = "\n".join(["op", f"let gm = @m.x0.msky130_fd_pr__nfet_01v8[gm] * {FINGERS}",
                          "let id = -i(vd)", "print gm id",
@@ -114,47 +96,47 @@ def test_fingers_scale_exactly(sweeps, tmp_path):
     assert point.sid == pytest.approx(found["sid"], rel=0.01)
 
 
-def test_pair_bench_drain_capacitance_matches_the_sweep(built, cases, tmp_path):
+def test_pair_bench_drain_capacitance_matches_the_sweep(built, sizing_cases, tmp_path):
     """The pair bench on the schematic of the 32-finger pair against the
     sweep's drain capacitance at the same bias."""
-    tt = next(case for case in cases if case.label == "tt_1.80")
+    tt = next(case for case in sizing_cases if case.label == "tt_1.80")
     bias = characterise.Bias(100e-6, 1.8 - 0.15, 1.8 - 0.37)
     sweep = characterise.characterise([tt], {"tt_1.80": bias}, 1.875, 0.5, [32], 1.41, tmp_path)["tt_1.80"]
     bench = signoff_sim("pair", "--corner", "tt", "--schematic")["tt"]
     assert sweep.points[0].cdd * 1e15 == pytest.approx(bench["drain_a_ff"], rel=0.01)
 
 
-def test_load_resistance_matches_the_hand_calculation(sweeps, request_):
+def test_load_resistance_matches_the_hand_calculation(sizing_sweeps, sizing_request):
     """The swept res_high_po unit at every corner against the model's sheet,
     head, width bias and temperature terms."""
     for label in ("tt_1.80", "ss_1.80", "ff_1.80"):
-        sweep = sweeps[label]
+        sweep = sizing_sweeps[label]
         case = sweep.case
         for length in (2.0, 5.305):
-            hand = estimate.unit_resistance(request_.load_width, length, case.temp, res=case.res,
+            hand = estimate.unit_resistance(sizing_request.load_width, length, case.temp, res=case.res,
                                             process=case.process)
             assert sweep.unit_resistance(length) == pytest.approx(hand, rel=0.005), (label, length)
-    assert sweeps["ss_1.80"].unit_resistance(5.305) > 1.15 * sweeps["tt_1.80"].unit_resistance(5.305)
+    assert sizing_sweeps["ss_1.80"].unit_resistance(5.305) > 1.15 * sizing_sweeps["tt_1.80"].unit_resistance(5.305)
 
 
-def test_short_characterisation_matches_the_committed_table(sweeps, cases, request_, tmp_path):
-    tt = next(case for case in cases if case.label == "tt_1.80")
+def test_short_characterisation_matches_the_committed_table(sizing_sweeps, sizing_cases, sizing_request, tmp_path):
+    tt = next(case for case in sizing_cases if case.label == "tt_1.80")
     fingers = [8, FINGERS, 128]
-    fresh = characterise.characterise([tt], {"tt_1.80": sweeps["tt_1.80"].bias}, request_.finger_width,
-                                      request_.length, fingers, request_.load_width, tmp_path)["tt_1.80"]
-    assert fresh.head_ohm == pytest.approx(sweeps["tt_1.80"].head_ohm, rel=0.005)
-    assert fresh.ohm_per_um == pytest.approx(sweeps["tt_1.80"].ohm_per_um, rel=0.005)
+    fresh = characterise.characterise([tt], {"tt_1.80": sizing_sweeps["tt_1.80"].bias}, sizing_request.finger_width,
+                                      sizing_request.length, fingers, sizing_request.load_width, tmp_path)["tt_1.80"]
+    assert fresh.head_ohm == pytest.approx(sizing_sweeps["tt_1.80"].head_ohm, rel=0.005)
+    assert fresh.ohm_per_um == pytest.approx(sizing_sweeps["tt_1.80"].ohm_per_um, rel=0.005)
     for point in fresh.points:
-        committed = sweeps["tt_1.80"].point(point.fingers)
+        committed = sizing_sweeps["tt_1.80"].point(point.fingers)
         for name in characterise.POINT_FIELDS[2:]:
             assert getattr(point, name) == pytest.approx(getattr(committed, name), rel=0.005), (point.fingers, name)
 
 
-def test_every_generated_deck_runs_one_thread(sweeps, request_):
-    sweep = sweeps["tt_1.80"]
-    solution = solve.solve_power(request_, sweeps, request_.tail)
+def test_every_generated_deck_runs_one_thread(sizing_sweeps, sizing_request):
+    sweep = sizing_sweeps["tt_1.80"]
+    solution = solve.solve_power(sizing_request, sizing_sweeps, sizing_request.tail)
     for deck in (characterise.sweep_deck(sweep.case, sweep.bias, 1.875, 0.5, [4, 8], 1.41),
-                 check.check_deck(request_, solution, sweep.case)):
+                 check.check_deck(sizing_request, solution, sweep.case)):
         block = re.search(r"(?s)\.control(.*?)\.endc", deck)[1]
         assert "set num_threads=1" in block
     assert "ad=0.2625 as=0.2625 pd=2.155 ps=2.155" in characterise.sweep_deck(
@@ -164,8 +146,8 @@ def test_every_generated_deck_runs_one_thread(sweeps, request_):
 # what ngspice prints
 
 @pytest.fixture(scope="module")
-def sweep_output(cases, tmp_path_factory):
-    tt = next(case for case in cases if case.label == "tt_1.80")
+def sweep_output(sizing_cases, tmp_path_factory):
+    tt = next(case for case in sizing_cases if case.label == "tt_1.80")
     bias = characterise.Bias(100e-6, 1.65, 1.5)
     folder = tmp_path_factory.mktemp("sweep")
     return spice.run(characterise.sweep_deck(tt, bias, 1.875, 0.5, [4, 8], 1.41), folder), tt, bias
@@ -209,11 +191,11 @@ def test_garbled_check_output_fails(text, message):
 # the check
 
 @pytest.fixture(scope="module")
-def checked(request_, sweeps, tmp_path_factory):
+def checked(sizing_request, sizing_sweeps, tmp_path_factory):
     folder = tmp_path_factory.mktemp("check")
-    return {mode: (solution, check.check(request_, sweeps, solution, folder))
-            for mode, solution in (("power", solve.solve_power(request_, sweeps, request_.tail)),
-                                   ("bandwidth", solve.solve_bandwidth(request_, sweeps)))}
+    return {mode: (solution, check.check(sizing_request, sizing_sweeps, solution, folder))
+            for mode, solution in (("power", solve.solve_power(sizing_request, sizing_sweeps, sizing_request.tail)),
+                                   ("bandwidth", solve.solve_bandwidth(sizing_request, sizing_sweeps)))}
 
 
 @pytest.mark.parametrize("mode", ["power", "bandwidth"])
@@ -227,21 +209,21 @@ def test_each_solution_matches_its_ac_check_at_every_case(checked, mode):
         assert found.noise == pytest.approx(predicted.noise, rel=0.05), label
 
 
-def test_check_at_ss_uses_the_high_resistors(request_, sweeps, checked, cases, tmp_path):
+def test_check_at_ss_uses_the_high_resistors(sizing_request, sizing_sweeps, checked, sizing_cases, tmp_path):
     """The same sizing at ss with the nominal resistor files must read a
     higher bandwidth and a lower gain, by the ratio of the two loads."""
     solution, simulated = checked["power"]
-    ss = next(case for case in cases if case.label == "ss_1.80")
+    ss = next(case for case in sizing_cases if case.label == "ss_1.80")
     nominal = dataclasses.replace(ss, res="nom", cap="nom")
-    text = spice.run(check.check_deck(request_, solution, nominal), tmp_path)
+    text = spice.run(check.check_deck(sizing_request, solution, nominal), tmp_path)
     plain = check.parse_check(text, "ss_1.80 nominal")
     high = simulated["ss_1.80"]
 
-    sweep = sweeps["ss_1.80"]
+    sweep = sizing_sweeps["ss_1.80"]
     point = sweep.point(solution.fingers)
     loads = {res: 2 * estimate.unit_resistance(1.41, solution.load_length, 125.0, res=res, process="ss")
              for res in ("high", "nom")}
-    predicted = {res: solve.figures(request_, sweep, point, solution.tail, load, 0) for res, load in loads.items()}
+    predicted = {res: solve.figures(sizing_request, sweep, point, solution.tail, load, 0) for res, load in loads.items()}
     assert high.bandwidth == pytest.approx(predicted["high"].bandwidth, rel=0.02)
     assert plain.bandwidth == pytest.approx(predicted["nom"].bandwidth, rel=0.02)
     assert plain.bandwidth / high.bandwidth == pytest.approx(
@@ -249,15 +231,15 @@ def test_check_at_ss_uses_the_high_resistors(request_, sweeps, checked, cases, t
     assert plain.bandwidth > 1.1 * high.bandwidth and plain.gain < high.gain
 
 
-def test_replica_load_matches_its_check(request_, sweeps, tmp_path):
+def test_replica_load_matches_its_check(sizing_request, sizing_sweeps, tmp_path):
     """A scaled replica stage of an eighth on each output, simulated as a real
     pair with its own loads and tail."""
-    replica = dataclasses.replace(request_, alpha=0.125, bandwidth=250e6)
-    solution = solve.solve_power(replica, sweeps, replica.tail)
+    replica = dataclasses.replace(sizing_request, alpha=0.125, bandwidth=250e6)
+    solution = solve.solve_power(replica, sizing_sweeps, replica.tail)
     assert solution.replica_fingers == round(solution.fingers / 8)
-    simulated = check.check(replica, {label: sweeps[label] for label in ("tt_1.80", "ss_1.62", "ff_1.98")},
+    simulated = check.check(replica, {label: sizing_sweeps[label] for label in ("tt_1.80", "ss_1.62", "ff_1.98")},
                             solution, tmp_path)
-    plain = solve.solve_power(dataclasses.replace(replica, alpha=0.0), sweeps, replica.tail)
+    plain = solve.solve_power(dataclasses.replace(replica, alpha=0.0), sizing_sweeps, replica.tail)
     for label, found in simulated.items():
         predicted = solution.figures[label]
         assert predicted.bandwidth < 0.85 * plain.figures[label].bandwidth, label
@@ -265,12 +247,12 @@ def test_replica_load_matches_its_check(request_, sweeps, tmp_path):
         assert found.bandwidth == pytest.approx(predicted.bandwidth, rel=0.05), label
 
 
-def test_swing_of_074_cannot_meet_the_bandwidth_target(request_, cases, tmp_path):
+def test_swing_of_074_cannot_meet_the_bandwidth_target(sizing_request, sizing_cases, tmp_path):
     """The swing of the first plan (0.74 V) with the extracted drain wiring
     counted: the noise sets 40 fingers, and ss misses 340 MHz."""
-    wide = dataclasses.replace(request_, swing=0.74)
-    sweeps = characterise.characterise(cases, solve.first_biases(wide, cases, wide.tail), wide.finger_width,
+    wide = dataclasses.replace(sizing_request, swing=0.74)
+    sizing_sweeps = characterise.characterise(sizing_cases, solve.first_biases(wide, sizing_cases, wide.tail), wide.finger_width,
                                        wide.length, [32, 36, 40, 44], wide.load_width, tmp_path)
     with pytest.raises(SizingError, match=r"infeasible: bandwidth at ss_1.62 needs 340 MHz; the best reached is "
                                           r"28\d\.\d MHz at 40 fingers"):
-        solve.solve_power(wide, sweeps, wide.tail)
+        solve.solve_power(wide, sizing_sweeps, wide.tail)

@@ -102,11 +102,14 @@ def check(request, sweeps, solution, folder, jobs=2, kit=tech.KIT):
 
     def one(sweep):
         case = sweep.case
-        print(f"check {solution.mode} {case.label}: {solution.fingers} fingers, "
-              f"{solution.tail * 1e6:.1f} uA", file=sys.stderr, flush=True)
         text = spice.run(check_deck(request, solution, case, length, kit), folder / solution.mode / case.label,
                          "check")
-        return case.label, parse_check(text, case.label)
+        found = parse_check(text, case.label)
+        predicted = solution.figures[case.label]
+        print(f"check {solution.mode} {case.label}: gain {predicted.gain:.3f} solved, {found.gain:.3f} simulated; "
+              f"bandwidth {predicted.bandwidth * 1e-6:.1f} and {found.bandwidth * 1e-6:.1f} MHz; noise "
+              f"{predicted.noise * 1e9:.3f} and {found.noise * 1e9:.3f} nV/rtHz", file=sys.stderr, flush=True)
+        return case.label, found
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, sweeps.values()))
