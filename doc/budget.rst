@@ -76,5 +76,5 @@ The measured column is filled in as each design reaches sign-off, from a run pin
 
 The whole ``.ci/run`` on a clean clone took 109 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).
-``make size`` runs outside CI: 27 sweeps of 32 widths and 18 checks took 10.8 s on 2 cores.
+``make size`` runs outside CI: 27 sweeps of 32 widths and 9 checks took 6.3 s on 2 cores.
 The planned sum is 28 to 43 minutes.

@@ -114,6 +114,7 @@ Check
 -----
 
 ``kasp.sizing.check`` simulates each final solution at every case as a resistor-loaded pair in ngspice.
+Where both modes land on the same sizing from the same sweep, it is simulated once.
 Each device is drawn as separate fingers with the junction above, each load as two res_high_po units in series, the drain wiring and Cfix as a capacitor on each output, and the replica as a scaled pair.
 The tail is an ideal current source and the input a differential source on the input common mode, both bench elements.
 The gain is read at 100 kHz, the bandwidth at the -3 dB point of the differential gain, and the noise from ``.noise`` referred to the differential input.

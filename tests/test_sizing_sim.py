@@ -6,7 +6,6 @@ import re
 import pytest
 
 from kasp import estimate
-from kasp.primitives.mos import finger_junction
 from kasp.sizing import SizingError, characterise, check, solve, spice
 from conftest import ROOT, signoff_sim
 
@@ -17,11 +16,8 @@ STEP = 1e-3
 def finger_deck(sweep, point, body, control, fingers=1):
     """Fingers of the swept device at the table's operating point, every
     terminal held by a voltage source."""
-    junction = finger_junction(sweep.finger_width, sweep.length)
-    devices = "\n".join(
-        f"x{index} d g s b sky130_fd_pr__nfet_01v8 w={sweep.finger_width} l={sweep.length} nf=1 "
-        f"ad={junction['ad']} as={junction['as']} pd={junction['pd']} ps={junction['ps']}"
-        for index in range(fingers))
+    devices = "\n".join(spice.finger(f"x{index}", "d", "g", "s", "b", sweep.finger_width, sweep.length)
+                        for index in range(fingers))
     return f"""* one operating point of the sweep
 {spice.model_header(sweep.case)}
 vd d 0 {sweep.bias.drain} {body.get('d', '')}

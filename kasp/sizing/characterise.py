@@ -5,7 +5,6 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from kasp import tech
-from kasp.primitives.mos import finger_junction
 from kasp.sizing import SizingError, spice
 
 DEVICE = "m.x1.msky130_fd_pr__nfet_01v8"
@@ -73,7 +72,6 @@ def finger_counts(least, most, step=4):
 
 
 def sweep_deck(case, bias, finger_width, length, fingers, load_width, kit=tech.KIT):
-    junction = finger_junction(finger_width, length)
     resistor = f"sky130_fd_pr__res_high_po_{tech.res_code(round(load_width * 1000))}"
     values = " ".join(f"$&{name}" for name in OP_VALUES)
     loop = "\n".join([
@@ -98,7 +96,7 @@ vb b 0 0
 is s 0 {bias.half_current:.9g}
 cs s 0 1
 hsense sense 0 vd 1
-x1 d g s b sky130_fd_pr__nfet_01v8 w={finger_width} l={length} nf=1 ad={junction['ad']} as={junction['as']} pd={junction['pd']} ps={junction['ps']}
+{spice.finger("x1", "d", "g", "s", "b", finger_width, length)}
 vshort rshort 0 1
 xshort rshort 0 0 {resistor} l={RESISTOR_LENGTHS[0]}
 vlong rlong 0 1

@@ -4,7 +4,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kasp import tech
-from kasp.primitives.mos import finger_junction
 from kasp.sizing import SizingError, solve, spice
 
 FIGURES = ("gain", "bw_mhz", "vn_nv")
@@ -18,10 +17,7 @@ class Simulated:
 
 
 def _fingers(prefix, drain, gate, source, count, width, length):
-    junction = finger_junction(width, length)
-    return [f"x{prefix}{index} {drain} {gate} {source} 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 "
-            f"ad={junction['ad']} as={junction['as']} pd={junction['pd']} ps={junction['ps']}"
-            for index in range(count)]
+    return [spice.finger(f"x{prefix}{index}", drain, gate, source, "0", width, length) for index in range(count)]
 
 
 def _load(prefix, top, bottom, units, width, length):

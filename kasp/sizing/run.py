@@ -23,8 +23,7 @@ def _matches(sweeps, biases, request, fingers, path):
     for label, bias in biases.items():
         sweep = sweeps[label]
         found = sweep.bias
-        if (abs(found.half_current - bias.half_current) > 1e-6 * bias.half_current
-                or abs(found.gate - bias.gate) > 1e-6 or abs(found.drain - bias.drain) > 1e-6):
+        if not spice.same_bias(found, bias, 1e-6):
             raise SizingError(f"{path} is stale: {label} was swept at {found.half_current * 1e6:.3f} uA with "
                               f"the drain at {found.drain:.6f} V, the solution asks for "
                               f"{bias.half_current * 1e6:.3f} uA and {bias.drain:.6f} V")
@@ -43,15 +42,10 @@ def size(request_path, tables, run_folder, jobs=2, from_tables=False, simulate=T
 
     swept = []
 
-    def same(one, other):
-        return all(abs(one[label].half_current - other[label].half_current) <= 1e-9 * one[label].half_current
-                   and abs(one[label].drain - other[label].drain) <= 1e-9
-                   and abs(one[label].gate - other[label].gate) <= 1e-9 for label in one)
-
     def sweeps(mode, stage, biases):
         # a stage biased exactly as an earlier one reuses its sweep and writes no table
         for earlier, found in swept:
-            if same(earlier, biases):
+            if all(spice.same_bias(earlier[label], bias) for label, bias in biases.items()):
                 return found
         found = _sweeps(mode, stage, biases)
         swept.append((biases, found))
@@ -70,6 +64,18 @@ def size(request_path, tables, run_folder, jobs=2, from_tables=False, simulate=T
         # solve from the table as written, so that the committed tables reproduce the answer exactly
         return characterise.read_table(path, cases)
 
+    simulations = []
+
+    def checked(retarget, solution):
+        # both modes often land on one sizing from one sweep, which is simulated once
+        key = (solution.fingers, solution.tail, solution.load_length, solution.replica_fingers)
+        for earlier, sweeps_used, found in simulations:
+            if earlier == key and sweeps_used is retarget:
+                return found
+        found = check.check(request, retarget, solution, run_folder / "check", jobs, kit)
+        simulations.append((key, retarget, found))
+        return found
+
     results = {}
     for mode in MODES:
         tail = request.tail if mode == "power" else request.tail_guess
@@ -77,7 +83,7 @@ def size(request_path, tables, run_folder, jobs=2, from_tables=False, simulate=T
         opening = solve_mode(request, mode, first)
         retarget = sweeps(mode, "retarget", solve.retarget_biases(request, first, opening))
         final = solve_mode(request, mode, retarget)
-        simulated = check.check(request, retarget, final, run_folder / "check", jobs, kit) if simulate else None
+        simulated = checked(retarget, final) if simulate else None
         print(f"solve {mode}: {final.fingers} fingers of {final.finger_width} um, tail {final.tail * 1e6:.1f} uA, "
               f"R {final.resistance:.1f} Ohm, bound by {final.binding.target} at {final.binding.case}",
               file=sys.stderr, flush=True)

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from kasp import tech
+from kasp.primitives.mos import finger_junction
 from kasp.sizing import SizingError
 
 CONTINUOUS = "libs.tech/combined/continuous"
@@ -94,6 +95,18 @@ def model_header(case, kit=tech.KIT):
         lines.append(f".include {path}")
     lines.append(f".temp {case.temp:g}")
     return "\n".join(lines)
+
+
+def finger(name, drain, gate, source, body, width, length):
+    """One nfet_01v8 finger with the junction of an inner cc_pair finger."""
+    junction = finger_junction(width, length)
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__nfet_01v8 w={width} l={length} nf=1 "
+            f"ad={junction['ad']} as={junction['as']} pd={junction['pd']} ps={junction['ps']}")
+
+
+def same_bias(one, other, tolerance=1e-9):
+    return (abs(one.half_current - other.half_current) <= tolerance * other.half_current
+            and abs(one.gate - other.gate) <= tolerance and abs(one.drain - other.drain) <= tolerance)
 
 
 def run(deck, folder, name="run"):
