@@ -1,12 +1,9 @@
 import tomllib
 from pathlib import Path
 
-from kasp.sizing import SizingError
+from kasp.sizing import SizingError, solve
 
-ROWS = [("gain", "gain", "ac.gain", "V/V", 1.0),
-        ("bandwidth", "bandwidth_mhz", "ac.bw_mhz", "MHz", 1e-6),
-        ("noise", "noise_nv", "noise.vn_nv", "nV/rtHz", 1e9),
-        ("supply", "supply_ua", "op.supply_ua", "uA", 1e6)]
+ROWS = [("gain", "ac.gain"), ("bandwidth", "ac.bw_mhz"), ("noise", "noise.vn_nv"), ("supply", "op.supply_ua")]
 
 
 def _table(header, rows, widths=None):
@@ -106,7 +103,8 @@ def write(request, data):
     lines.append("--------------")
     lines.append("")
     rows = []
-    for name, key, figure, unit, scale in ROWS:
+    for name, figure in ROWS:
+        unit, scale = solve.UNITS[name]
         value = request.target(name) * scale
         kind = "at least" if name in ("gain", "bandwidth") else "at most"
         rows.append([name, f"{kind} {value:g} {unit}", f"{bounds.get(figure, 'none')} {unit}"])
