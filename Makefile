@@ -34,6 +34,7 @@ checks: netlists gds
 
 signoff: netlists gds
 	signoff run signoff/primitives.toml
+	signoff run signoff/preamp.toml
 
 test: setup
 	$(VENV)/bin/python -m pytest -q

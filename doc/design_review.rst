@@ -80,9 +80,9 @@ The last column names the test or run that covers the fix or, where the fix belo
 Second review
 -------------
 
-Five further cases were worked through the plan, the signed-off primitives and the sizing.
+Six further cases were worked through the plan, the signed-off primitives, the sizing and the preamplifier's schematic.
 C1 and C2 were shown by reasoning alone, and nothing was simulated for them.
-C3 was shown by simulation of the extracted one-row pair, C4 by the analytical resistor estimate of ``kasp.estimate``, and C5 by the pair bench on the extracted pair and the sizing's load model.
+C3 was shown by simulation of the extracted one-row pair, C4 by the analytical resistor estimate of ``kasp.estimate``, C5 by the pair bench on the extracted pair and the sizing's load model, and C6 by the crossing runs of the preamplifier's schematic.
 The status column says whether the fix is built.
 
 .. list-table::
@@ -131,9 +131,10 @@ The status column says whether the fix is built.
        Computed with the analytical estimate ``kasp.estimate.unit_resistance`` from the kit's model at each corner, and nothing was simulated.
      - medium
      - The preamplifier's fault test must expect about 0.59 Av rather than 0.54 Av.
-       The sizing's gains are 5.14 to 5.31 V/V at every case, so the faulted output falls to about 3.1 V/V.
-     - Later part (preamplifier), with the figures of ``doc/sizing.rst``.
-     - open
+       The schematic's gains are 5.40 to 5.70 V/V at the specification's corners, so the faulted output falls to about 3.3 V/V.
+     - ``test_half_length_load_parts_the_gains`` holds the ac bench on a netlist copy with one load at half its length to (R' parallel 1/gds) / (R parallel 1/gds) within 5 %; it read 0.599 of nominal at tt against 0.604 by hand.
+       The planted layout fault waits for the preamplifier's layout.
+     - open until the layout fault is built
    * - C5
      - The plan's bandwidth estimate (465 MHz at ss) counted the devices and 50 fF but no layout wiring.
        The pair bench reads 57.5 fF on each drain of the extracted two-row pair of 32 fingers against 29.0 fF on its schematic, so the wiring adds 0.9 fF a finger, as much as the devices.
@@ -141,6 +142,15 @@ The status column says whether the fix is built.
      - high
      - The sizing's load model counts 0.9 fF of drain wiring a finger on top of Cfix.
        The swing falls from 0.74 V to 0.6 V (3.0 kOhm at 200 uA), and the pair grows to 40 fingers, so that ss at 1.62 V gives 346.5 MHz with a gain of 5.14 V/V and noise of 8.90 nV/rtHz.
+       C6 later raised the swing to 0.66 V with a tail of 220 uA, which keeps the load and the width and gives 348.0 MHz.
      - ``test_swing_of_074_cannot_meet_the_bandwidth_target`` and the ngspice check of every solution in ``tests/test_sizing_sim.py``.
        The preamplifier's benches after extraction (later part).
      - fixed in the sizing
+   * - C6
+     - The sizing held its gain target only at the specification's corners, where ss runs with high resistors.
+       At ss and 125 C with low resistors and capacitors, a crossing outside those corners, the schematic of the first sizing (0.6 V at 200 uA) gave 3.86 V/V at 1.62 V against the specification's 4 V/V, because the load falls to 0.753 of its value at the ss corner.
+     - medium
+     - The gain target of the sizing rose from 5.0 to 5.4 V/V (4 / 0.765 and 3 % more), with the swing at 0.66 V and the tail at 220 uA (a 1:11 mirror), so that the bandwidth and the load stay.
+       The crossing is a corner of ``signoff/preamp.toml`` (``ss_passives_low``), so every row without its own corners holds there.
+     - ``signoff run signoff/preamp.toml`` and the crossing runs of ``doc/crossings.rst``.
+     - fixed on the schematic

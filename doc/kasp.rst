@@ -252,9 +252,9 @@ The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extracti
      - 1 %
      - 0.57 % (ff)
    * - ``mirror_ratio``
-     - ``mirror_nfet_w1000_l1000_f2_n10_o1_d2``, the preamplifier tail 1:10
+     - ``mirror_nfet_w500_l1000_f4_n11_o1_d2``, the preamplifier tail 1:11
      - 2 %
-     - 0.98 % (ff, 1.98 V)
+     - 1.00 % (ff, 1.98 V)
    * - ``mirror_dual_ratio``
      - ``mirror_nfet_w500_l500_f2_n4_o2_d2``
      - 2 %
@@ -285,10 +285,10 @@ The load benches hold each resistor across 0.37 V, and the capacitor benches dri
      - 234.03 and 233.32 fF
      - 4 x 53.05 fF of MIM area and edge, plus the extracted wiring of each plate
    * - tail mirror output at 1.8 V
-     - 200.23 uA
-     - 10 x 20 uA
+     - 220.27 uA
+     - 11 x 20 uA
 
 The bench reads the load 0.55 % above the model alone, because Magic's resistance extraction also counts the slot contacts of each head and the wiring.
 These comparisons are held by ``tests/test_estimates.py``.
 
-The reference of the tail mirror settles at 0.87 to 0.90 V over the corners, and that of the pfet mirror at a source-gate voltage of 1.06 to 1.25 V.
+The reference of the tail mirror settles at 0.86 to 0.91 V over the corners, and that of the pfet mirror at a source-gate voltage of 1.06 to 1.25 V.

@@ -132,7 +132,7 @@ The request leaves margin over each row of the specification for what the layout
      - request
      - specification
    * - gain
-     - at least 5 V/V
+     - at least 5.4 V/V
      - at least 4 V/V
    * - bandwidth
      - at least 340 MHz
@@ -144,7 +144,7 @@ The request leaves margin over each row of the specification for what the layout
      - at most 240 uA
      - at most 250 uA
    * - swing Itail R
-     - 0.6 V
+     - 0.66 V
      -
    * - load
      - alpha = 0, Cfix = 60 fF, c_w = 0.9 fF per finger
@@ -156,11 +156,17 @@ That wiring is as large as the devices' own drain capacitance, so it was the swi
 At the plan's swing of 0.74 V (3.7 kOhm at 200 uA) the noise needs 40 fingers, and ss at 1.62 V then reaches only 283.6 MHz, under the target and under the specification's 300 MHz.
 The figure is the solver's message in ``test_swing_of_074_cannot_meet_the_bandwidth_target``, which holds that case.
 
+The gain target is set by a crossing that the specification's corners do not hold.
+The gain is close to the swing times gm/Id, and at ss and 125 C with low resistors (doc/crossings.rst) the load falls to 0.753 of its value at the ss corner and the gain to 0.765 of its value, so a design of 5.05 V/V at 0.6 V and 200 uA read 3.86 V/V there.
+The target is therefore 4 / 0.765 with 3 % more, 5.4 V/V.
+Because the bandwidth goes as Itail / (Vsw C), the swing and the tail rise together, to 0.66 V and 220 uA, and the load, the bandwidth and the width stay where they were.
+The cost is 20 uA of supply current.
+
 Solved design
 -------------
 
-The request is solved in the fixed-power mode at a tail of 200 uA.
-Both modes give the same sizing: the fixed-bandwidth mode needs 194.6 uA at ss and 1.62 V, which the reference grid raises to 200 uA.
+The request is solved in the fixed-power mode at a tail of 220 uA.
+Both modes give the same sizing: the fixed-bandwidth mode needs 205.0 uA at ss and 1.62 V for the noise, which the reference grid raises to 220 uA.
 
 .. list-table::
    :header-rows: 1
@@ -172,9 +178,9 @@ Both modes give the same sizing: the fixed-bandwidth mode needs 194.6 uA at ss a
    * - loads
      - two res_high_po units of 1.41 um by 5.305 um in series, 2999.3 Ohm at tt
    * - tail
-     - 200 uA, a 1:10 mirror of the 20 uA reference
+     - 220 uA, a 1:11 mirror of the 20 uA reference
    * - binding target
-     - noise at ss and 1.62 V, which needs 38.2 fingers
+     - gain at ss and 1.62 V, which needs 36.3 fingers, rounded up to 40
 
 The figures below are those of ``make size`` in ``doc/sizing_report.rst``, with the solver's prediction beside the ngspice check of the same sizing.
 
@@ -190,80 +196,80 @@ The figures below are those of ``make size`` in ``doc/sizing_report.rst``, with 
      - check
      - load (Ohm)
    * - tt, 1.62 V
-     - 5.257
-     - 5.247
-     - 417.7
-     - 420.0
-     - 7.198
-     - 7.212
+     - 5.643
+     - 5.631
+     - 419.1
+     - 420.8
+     - 7.025
+     - 7.040
      - 2999.3
    * - tt, 1.8 V
-     - 5.283
-     - 5.273
-     - 420.2
-     - 422.6
-     - 7.182
-     - 7.196
+     - 5.672
+     - 5.660
+     - 421.6
+     - 423.4
+     - 7.010
+     - 7.025
      - 2999.3
    * - tt, 1.98 V
-     - 5.306
-     - 5.296
-     - 422.5
-     - 424.9
-     - 7.168
-     - 7.182
+     - 5.698
+     - 5.686
+     - 423.9
+     - 425.7
+     - 6.997
+     - 7.012
      - 2999.3
    * - ss, 1.62 V
-     - 5.136
-     - 5.128
-     - 346.5
-     - 347.8
-     - 8.896
-     - 8.910
+     - 5.506
+     - 5.497
+     - 348.0
+     - 348.8
+     - 8.648
+     - 8.664
      - 3560.2
    * - ss, 1.8 V
-     - 5.171
-     - 5.162
-     - 348.9
-     - 350.2
-     - 8.874
-     - 8.888
+     - 5.545
+     - 5.535
+     - 350.4
+     - 351.2
+     - 8.628
+     - 8.643
      - 3560.2
    * - ss, 1.98 V
-     - 5.201
-     - 5.193
-     - 351.1
-     - 352.3
-     - 8.854
-     - 8.869
+     - 5.579
+     - 5.569
+     - 352.6
+     - 353.3
+     - 8.610
+     - 8.625
      - 3560.2
    * - ff, 1.62 V
-     - 5.161
-     - 5.149
-     - 505.2
-     - 510.0
-     - 6.153
-     - 6.167
+     - 5.555
+     - 5.542
+     - 506.8
+     - 510.5
+     - 6.023
+     - 6.037
      - 2523.6
    * - ff, 1.8 V
-     - 5.188
-     - 5.177
-     - 507.8
-     - 512.5
-     - 6.138
-     - 6.153
+     - 5.586
+     - 5.573
+     - 509.3
+     - 513.1
+     - 6.009
+     - 6.024
      - 2523.6
    * - ff, 1.98 V
-     - 5.213
-     - 5.202
-     - 510.1
-     - 514.8
-     - 6.126
-     - 6.140
+     - 5.615
+     - 5.602
+     - 511.6
+     - 515.4
+     - 5.997
+     - 6.011
      - 2523.6
 
-The supply current is 220 uA at every case.
-The tightest headroom of the pair (vds - vdsat) is 460 mV at ss and 1.62 V, where the tail node sits at 0.69 V.
+The supply current is 240 uA at every case.
+The tightest headroom of the pair (vds - vdsat) is 426 mV at ss and 1.62 V, where the tail node sits at 0.69 V.
 
 Limits of the method
 --------------------

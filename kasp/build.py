@@ -12,6 +12,7 @@ MODULES = {
     "cap_array": "capacitors",
     "mirror": "mirror",
     "guard": "guard",
+    "preamp": "preamp",
 }
 
 
@@ -33,7 +34,7 @@ def netlists(folder):
     import hdl21
 
     folder.mkdir(parents=True, exist_ok=True)
-    for name, params in cells.PRIMITIVES:
+    for name, params in cells.PRIMITIVES + cells.BLOCKS:
         module = generator(name, "schematic")(**params)
         with open(folder / f"{module.name}.spice", "w") as out:
             hdl21.netlist(module, out, fmt="spice")

@@ -175,3 +175,57 @@ def mim_capacitance(width_um, length_um, kit=tech.KIT):
     area = _number(r"sw_cap_mim_ca = \{([0-9.e-]+)\+", corner, "MIM area capacitance")
     adder = _number(r"sw_cap_mim_dw = \{([0-9.e-]+)\+", corner, "MIM edge adder") * 1e6
     return area * (width_um + adder) * (length_um + adder)
+
+
+def mismatch_terms(kit=tech.KIT):
+    """Pelgrom coefficients of the kit: the nfet_01v8 threshold (V um) with the
+    geometry factor of its delvto, and the res_high_po body and head sheets
+    (relative, over um and over the root of um)."""
+    folder = tech.kit_root(kit) / "libs.tech/combined/continuous"
+    global_text = tech._read(folder / "models_global.spice")
+    fets = tech._read(folder / "models_fet.spice")
+    start = fets.find(".subckt  sky130_fd_pr__nfet_01v8  ")
+    if start < 0:
+        raise EstimateError("nfet_01v8 not found in the kit's models")
+    body = fets[start:fets.find(".ends", start)]
+    factor = re.search(r"\+ delvto = \{swx_vth\*([-+*/0-9.()wl ]+)\}", body)
+    if not factor:
+        raise EstimateError("the nfet_01v8 threshold geometry factor not found in the kit's models")
+    return {
+        "vth": _number(r"sw_mm_vth0_sky130_fd_pr__nfet_01v8 = ([0-9.e+-]+)", global_text, "nfet threshold mismatch"),
+        "vth_geometry": factor.group(1),
+        "body": _number(r"sw_mm_sky130_fd_pr__res_high_po = ([0-9.e+-]+)", global_text, "resistor body mismatch"),
+        "head": _number(r"sw_mm_sky130_fd_pr__res_generic_po_head = ([0-9.e+-]+)", global_text,
+                        "resistor head mismatch"),
+    }
+
+
+def threshold_sigma(width_um, length_um, kit=tech.KIT):
+    """Threshold sigma in V of one finger of nfet_01v8."""
+    terms = mismatch_terms(kit)
+    geometry = re.sub(r"\bw\b", repr(width_um), terms["vth_geometry"])
+    geometry = re.sub(r"\bl\b", repr(length_um), geometry)
+    return terms["vth"] * _evaluate(geometry, {}) / (width_um * length_um) ** 0.5
+
+
+def resistor_sigma(width_um, length_um, temp=27.0, kit=tech.KIT, res="nom", process="tt"):
+    """Resistance sigma in Ohm of one res_high_po unit: body and head drawn
+    independently, each over the drawn size as the kit's model takes it."""
+    terms = mismatch_terms(kit)
+    total = unit_resistance(width_um, length_um, temp, kit, res, process)
+    values = resistor_terms(kit, res, process)
+    head = values["head"] * values["head_scale"] / (width_um + values["width_adder"] + values["head_width_adder"])
+    body = total - head
+    return ((body * terms["body"] / (width_um * length_um) ** 0.5) ** 2
+            + (head * terms["head"] / width_um ** 0.5) ** 2) ** 0.5
+
+
+def offset_sigma(finger_width, length, fingers, load_width, load_length, load_units, id_over_gm,
+                 temp=27.0, kit=tech.KIT, res="nom", process="tt"):
+    """Input offset sigma in V of a resistor-loaded pair: the threshold
+    difference of the two devices, and the load difference referred to the
+    input through Id/gm."""
+    device = threshold_sigma(finger_width, length, kit) / fingers ** 0.5
+    load = resistor_sigma(load_width, load_length, temp, kit, res, process) * load_units ** 0.5
+    resistance = load_units * unit_resistance(load_width, load_length, temp, kit, res, process)
+    return 2 ** 0.5 * (device ** 2 + (id_over_gm * load / resistance) ** 2) ** 0.5

@@ -40,7 +40,7 @@ def test_mim_capacitance_matches_area_and_edge_terms_and_wiring(built):
 
 def test_mirror_output_is_the_reference_times_the_ratio(built):
     runs = signoff_sim("mirror", "--corner", "tt", "--at", "vdd=1.8")
-    assert runs["tt vdd=1.8"]["out_ua"] == pytest.approx(20 * 10, rel=0.03)
+    assert runs["tt vdd=1.8"]["out_ua"] == pytest.approx(20 * 11, rel=0.03)
     runs = signoff_sim("pmirror_single", "--corner", "tt", "--at", "vdd=1.8")
     assert runs["tt vdd=1.8"]["out_ua"] == pytest.approx(20 * 2, rel=0.03)
 

@@ -45,11 +45,11 @@ def test_garbled_limits_fail(tmp_path, text, message):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("swing = 0.6", ""), "targets.swing is missing"),
+    (("swing = 0.66", ""), "targets.swing is missing"),
     (('mode = "power"', 'mode = "speed"'), "must be power or bandwidth"),
-    (("tail_ua = 200", "tail_ua = 210"), "whole multiple"),
+    (("tail_ua = 220", "tail_ua = 210"), "whole multiple"),
     (("noise_nv = 9.0", "noise_nv = -9.0"), "noise must be positive"),
-    (("gain = 5.0", 'gain = "five"'), "is not a float"),
+    (("gain = 5.4", 'gain = "five"'), "is not a float"),
     (("fingers = [4, 128]", "fingers = 4"), "least, most"),
 ])
 def test_bad_requests_fail(tmp_path, change, message):
@@ -141,8 +141,8 @@ def test_stale_table_fails(tmp_path, monkeypatch):
     for name in ("power_first", "bandwidth_first"):
         (tmp_path / f"{name}.csv").write_text((TABLES / f"{name}.csv").read_text())
     text = (TABLES / "power_retarget.csv").read_text()
-    assert "ss_1.62,0.0001,1.470000,1.263977," in text
-    (tmp_path / "power_retarget.csv").write_text(text.replace(",1.263977,", ",1.300000,"))
+    assert "ss_1.62,0.00011,1.470000,1.228375," in text
+    (tmp_path / "power_retarget.csv").write_text(text.replace(",1.228375,", ",1.300000,"))
     with pytest.raises(SizingError, match="stale: ss_1.62"):
         run.size("blocks/preamp/sizing.toml", tmp_path, "build/sizing_test", from_tables=True, simulate=False)
 
@@ -235,7 +235,7 @@ def test_infeasible_gain_names_the_target_and_the_best_value(sizing_request, siz
 
 def test_infeasible_bandwidth_names_the_target(sizing_request, sizing_sweeps):
     with pytest.raises(SizingError, match=r"infeasible: bandwidth at ss_1.62 needs 500 MHz; the best reached is "
-                                          r"3\d\d.\d MHz at 40 fingers"):
+                                          r"3\d\d(\.\d)? MHz at 40 fingers"):
         solve.solve_power(dataclasses.replace(sizing_request, bandwidth=500e6), sizing_sweeps, sizing_request.tail)
 
 
@@ -249,8 +249,8 @@ def test_bandwidth_just_past_the_least_case_fails(sizing_request, sizing_sweeps)
 
 def test_supply_just_past_its_target_fails(sizing_request, sizing_sweeps):
     with pytest.raises(SizingError, match="infeasible: supply"):
-        solve.solve_power(dataclasses.replace(sizing_request, supply=219.9e-6), sizing_sweeps, sizing_request.tail)
-    solve.solve_power(dataclasses.replace(sizing_request, supply=220e-6), sizing_sweeps, sizing_request.tail)
+        solve.solve_power(dataclasses.replace(sizing_request, supply=239.9e-6), sizing_sweeps, sizing_request.tail)
+    solve.solve_power(dataclasses.replace(sizing_request, supply=240e-6), sizing_sweeps, sizing_request.tail)
 
 
 # fixed bandwidth
@@ -273,7 +273,7 @@ def test_fixed_bandwidth_case_solutions_meet_their_targets(sizing_request, sizin
 
 def test_fixed_bandwidth_takes_the_least_tail_on_the_grid(sizing_request, sizing_sweeps):
     solution = solve.solve_bandwidth(sizing_request, sizing_sweeps)
-    assert solution.tail == pytest.approx(200e-6) and solution.fingers % 4 == 0
+    assert solution.tail == pytest.approx(220e-6) and solution.fingers % 4 == 0
     assert solution.tail_binding.startswith("noise at ss_1.62")
     with pytest.raises(SizingError, match="infeasible"):
         solve.solve_power(sizing_request, sizing_sweeps, solution.tail - sizing_request.reference, extra=("bandwidth",))

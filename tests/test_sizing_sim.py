@@ -244,9 +244,9 @@ def test_replica_load_matches_its_check(sizing_request, sizing_sweeps, tmp_path)
 
 
 def test_swing_of_074_cannot_meet_the_bandwidth_target(sizing_request, sizing_cases, tmp_path):
-    """The swing of the first plan (0.74 V) with the extracted drain wiring
-    counted: the noise sets 40 fingers, and ss misses 340 MHz."""
-    wide = dataclasses.replace(sizing_request, swing=0.74)
+    """The load of the first plan (0.74 V at 200 uA) with the extracted drain
+    wiring counted: the noise sets 40 fingers, and ss misses 340 MHz."""
+    wide = dataclasses.replace(sizing_request, swing=0.74, tail=200e-6, gain=5.0)
     sizing_sweeps = characterise.characterise(sizing_cases, solve.first_biases(wide, sizing_cases, wide.tail), wide.finger_width,
                                        wide.length, [32, 36, 40, 44], wide.load_width, tmp_path)
     with pytest.raises(SizingError, match=r"infeasible: bandwidth at ss_1.62 needs 340 MHz; the best reached is "

@@ -20,7 +20,8 @@ def test_every_signoff_configuration_runs_ngspice_on_one_thread():
 
 
 def test_every_bench_control_block_sets_one_thread():
-    decks = [path for path in (ROOT / "benches").iterdir() if ".control" in path.read_text()]
+    decks = [path for path in [*(ROOT / "benches").iterdir(), *(ROOT / "tests/cases").glob("*.sp")]
+             if ".control" in path.read_text()]
     assert decks
     for path in decks:
         block = re.search(r"(?s)\.control(.*?)\.endc", path.read_text())[1]

@@ -1,0 +1,155 @@
+Crossings
+=========
+
+The specification's corners pair each process with one temperature and with the passives that move the same way (ss with high resistors and capacitors at 125 C, ff with low ones at -40 C).
+The crossings below break those pairings, so that a design that meets the rows only where its weaknesses cancel is found.
+They are run on the preamplifier's schematic outside CI, and they are run again on the extracted netlist once the layout exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - temperature
+     - resistors and capacitors
+     - case
+   * - ``slow_cold``
+     - ss
+     - -40 C
+     - high
+     - slow and cold
+   * - ``fast_hot``
+     - ff
+     - 125 C
+     - low
+     - fast and hot at low supply
+   * - ``ss_passives_low``
+     - ss
+     - 125 C
+     - low
+     - passives against transistors
+   * - ``ff_passives_high``
+     - ff
+     - -40 C
+     - high
+     - passives against transistors
+   * - ``tt_passives_low``
+     - tt
+     - 27 C
+     - low
+     - passives against transistors
+   * - ``tt_passives_high``
+     - tt
+     - 27 C
+     - high
+     - passives against transistors
+
+Configuration
+-------------
+
+``blocks/preamp/crossings.toml`` includes ``signoff/preamp.toml``, and through it the locked limits, unchanged.
+It adds five of the corners, and ``ss_passives_low`` comes from ``signoff/preamp.toml`` itself.
+Every row runs at 1.62, 1.8 and 1.98 V at each corner, and psrr at 1.8 V.
+The locked offset row names its corners, so the configuration adds the row ``offset_crossings`` with the same bound, 40 mismatch samples and the six crossing corners.
+
+The figures below come from this command, run on 2026-12-25 pinned to two cores (``taskset -c 0,1``), which took 426 s for 780 runs:
+
+.. code-block:: sh
+
+   signoff sim blocks/preamp/crossings.toml op ac noise offset psrr --schematic \
+       --corner slow_cold,fast_hot,ss_passives_low,ff_passives_high,tt_passives_low,tt_passives_high \
+       --out build/study/crossings
+
+Results
+-------
+
+Each figure is the worst of the three supplies at its corner, and the supply where it falls is given in parentheses.
+Every row is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (V/V)
+     - bandwidth (MHz)
+     - supply (uA)
+     - noise (nV/rtHz)
+     - offset sigma (mV)
+     - pair margin (mV)
+     - tail margin (mV)
+   * - limit
+     - at least 4
+     - at least 300
+     - at most 250
+     - at most 10
+     - at most 4
+     - at least 50
+     - at least 50
+   * - ``slow_cold``
+     - 6.838 (1.62)
+     - 576.1 (1.62)
+     - 239.9 (1.98)
+     - 6.116 (1.62)
+     - 1.081 (1.98)
+     - 589 (1.62)
+     - 381 (1.62)
+   * - ``fast_hot``
+     - 4.316 (1.62)
+     - 745.4 (1.62)
+     - 243.2 (1.98)
+     - 8.640 (1.62)
+     - 1.164 (1.98)
+     - 487 (1.62)
+     - 429 (1.62)
+   * - ``ss_passives_low``
+     - 4.142 (1.62)
+     - 715.3 (1.62)
+     - 241.5 (1.98)
+     - 8.817 (1.62)
+     - 1.174 (1.98)
+     - 529 (1.62)
+     - 336 (1.62)
+   * - ``ff_passives_high``
+     - 7.103 (1.62)
+     - 600.8 (1.62)
+     - 241.6 (1.98)
+     - 6.015 (1.62)
+     - 1.074 (1.98)
+     - 545 (1.62)
+     - 453 (1.62)
+   * - ``tt_passives_low``
+     - 4.776 (1.62)
+     - 765.2 (1.62)
+     - 241.5 (1.98)
+     - 7.116 (1.62)
+     - 1.118 (1.98)
+     - 593 (1.62)
+     - 407 (1.62)
+   * - ``tt_passives_high``
+     - 6.234 (1.62)
+     - 571.3 (1.62)
+     - 241.5 (1.98)
+     - 7.049 (1.62)
+     - 1.113 (1.98)
+     - 502 (1.62)
+     - 406 (1.62)
+
+The supply rejection reads 199.96 to 200.0 dB at every crossing, the floor of a balanced schematic.
+The gain is the row with the least margin, 3.6 % at ``ss_passives_low`` and 1.62 V, where the transistors are slow and hot and the loads are low.
+Noise is next, 8.82 nV/rtHz at the same corner.
+The bandwidth on the schematic has no layout wiring and stays far above its row.
+
+The first sizing missed
+-----------------------
+
+The same command on the first sizing (40 fingers, 3.0 kOhm loads, a swing of 0.6 V at a 200 uA tail with a 1:10 mirror) gave 3.863 V/V at ``ss_passives_low`` and 1.62 V, 3.927 V/V at 1.8 V and 3.982 V/V at 1.98 V, under the row's 4 V/V.
+Every other figure met its row at every crossing, the least margins being noise at 9.066 nV/rtHz and gain at ``fast_hot`` with 4.014 V/V, both at 1.62 V.
+
+The gain of a resistor-loaded pair is close to gm/Id times half the swing, so it falls with the load.
+At ss and 125 C the low resistors give 0.753 of the load of the ss corner, and the gain fell to 0.765 of its value there.
+The design was mended through the sizing: its gain target rose from 5.0 to 5.4 V/V (4 / 0.765 and 3 % more), and the swing and the tail rose together to 0.66 V and 220 uA.
+The bandwidth goes as Itail / (Vsw C), so the load, the width and the bandwidth stayed where they were, and the cost is 20 uA of supply current.
+The tail mirror became 1:11, with four reference fingers of 0.5 um, so that the reference keeps its 2 um at 20 uA.
+
+The case is kept as the corner ``ss_passives_low`` of ``signoff/preamp.toml``, so every row without its own corners holds there in CI.
+The least supply margin of the mended design is 243.2 uA at ``fast_hot`` and 1.98 V, 2.7 % under the row's 250 uA.

@@ -1,0 +1,44 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from kasp.sizing import SizingError
+
+ANSWER = Path(__file__).resolve().parents[2] / "blocks" / "preamp" / "sizing.json"
+
+
+@dataclass(frozen=True)
+class Design:
+    finger_width: float
+    length: float
+    fingers: int
+    load_width: float
+    load_length: float
+    load_units: int
+    tail_ua: float
+    reference_ua: float
+    ratio: int
+
+
+def read_design(path=ANSWER):
+    """The solved design of a sizing answer, as the schematic and layout take it."""
+    try:
+        chosen = json.loads(Path(path).read_text())["design"]
+        pair, load = chosen["pair"], chosen["load"]
+        design = Design(finger_width=float(pair["finger_width"]), length=float(pair["length"]),
+                        fingers=_whole(pair["fingers"]), load_width=float(load["width"]),
+                        load_length=float(load["length"]), load_units=_whole(load["units"]),
+                        tail_ua=float(chosen["tail_ua"]), reference_ua=float(chosen["reference_ua"]),
+                        ratio=_whole(chosen["ratio"]))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"{path}: no readable design ({type(error).__name__}: {error})") from None
+    if abs(design.reference_ua * design.ratio - design.tail_ua) > 1e-6 * design.tail_ua:
+        raise SizingError(f"{path}: tail_ua = {design.tail_ua} is not reference_ua times ratio "
+                          f"({design.reference_ua} x {design.ratio})")
+    return design
+
+
+def _whole(value):
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise ValueError(f"{value!r} is not a whole count")
+    return value

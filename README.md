@@ -33,7 +33,7 @@ Every cell in `kasp/cells.py` is signed off in `signoff/primitives.toml`. The ce
 | `res_array_w690_l4000_u4_d2` | four units of 0.69 um by 4 um each (9.7 kOhm at tt) | `load_narrow_match` |
 | `cap_array_s5000_u4_r2` | four 5 um units each, two rows (234 fF at tt) | `cap_match` |
 | `cap_array_s3000_u2_r1` | two 3 um units each, one row (48 fF at tt) | `cap_row_match` |
-| `mirror_nfet_w1000_l1000_f2_n10_o1_d2` | preamplifier tail 1:10, fingers of 1 um, L = 1 um | `mirror_ratio` |
+| `mirror_nfet_w500_l1000_f4_n11_o1_d2` | preamplifier tail 1:11, four reference fingers of 0.5 um, L = 1 um | `mirror_ratio` |
 | `mirror_nfet_w500_l500_f2_n4_o2_d2` | 1:4 with two outputs, fingers of 0.5 um, L = 0.5 um | `mirror_dual_ratio` |
 | `mirror_pfet_w4000_l1000_f4_n1_o8_d2` | the column's bias: eight 1:1 outputs, fingers of 4 um, L = 1 um | `pmirror_ratio` |
 | `mirror_pfet_w2000_l1000_f2_n2_o1_d2` | 1:2, fingers of 2 um, L = 1 um | `pmirror_single_ratio` |
@@ -55,19 +55,77 @@ These figures come from `signoff sim signoff/primitives.toml pair` and `pair_row
 
 The preamplifier is sized by a characterise-then-solve script in the manner of the Differential Amplifier Script User Manual. `make size` sweeps the width of one nfet_01v8 at half the tail current in ngspice at every corner and supply, solves for the width, the load and the tail current in the fixed-power and the fixed-bandwidth modes, sweeps again at the solved current and solves once more, and checks each solution in ngspice as a resistor-loaded pair. It writes `blocks/preamp/sizing.json`, `doc/sizing_report.rst` and the tables in `tests/cases/sizing/`, which say in their first lines that they are generated. The method, its equations and the solved design are in doc/sizing.rst.
 
-| item | solved design (fixed power, 200 uA) |
+| item | solved design (fixed power, 220 uA) |
 |---|---|
 | pair | 40 fingers of 1.875 um per device (W = 75 um), L = 0.5 um |
 | loads | two res_high_po units of 1.41 um by 5.305 um in series, 3.0 kOhm at tt |
-| tail | 200 uA, a 1:10 mirror of the 20 uA reference |
-| binding target | noise at ss and 1.62 V |
-| predicted at the worst case | gain 5.14 V/V (ss, 1.62 V), bandwidth 346.5 MHz (ss, 1.62 V), noise 8.90 nV/rtHz (ss, 1.62 V) |
+| tail | 220 uA, a 1:11 mirror of the 20 uA reference |
+| binding target | gain at ss and 1.62 V |
+| predicted at the worst case | gain 5.51 V/V (ss, 1.62 V), bandwidth 348.0 MHz (ss, 1.62 V), noise 8.65 nV/rtHz (ss, 1.62 V) |
 
-The predicted figures come from `make size`, whose ngspice check of the same sizing agrees within 0.22 % in gain, 0.94 % in bandwidth and 0.23 % in noise at every case. The load model counts 0.9 fF of drain wiring a finger, taken from the extracted pair, because that wiring is as large as the devices' own drain capacitance.
+The predicted figures come from `make size`, whose ngspice check of the same sizing agrees within 0.24 % in gain, 0.75 % in bandwidth and 0.25 % in noise at every case. The load model counts 0.9 fF of drain wiring a finger, taken from the extracted pair, because that wiring is as large as the devices' own drain capacitance. The gain target (5.4 V/V against the specification's 4) and the swing of 0.66 V come from the crossing study, where ss at 125 C with low resistors cuts the gain to 0.765 of its value at the ss corner.
+
+## Preamplifier
+
+The preamplifier is a resistor-loaded nfet pair with a mirrored tail, drawn only from the primitives. `kasp/schematics/preamp.py` reads the sizes from `blocks/preamp/sizing.json`, so a new sizing answer flows straight into the netlist, and `make netlists` writes `build/netlist/preamp.spice`. The layout follows in a later part, so sign-off holds the schematic to every row for now.
+
+| pin | function |
+|---|---|
+| INP, INN | bitline and reference bitline, at VDD - 0.15 V |
+| OUTP, OUTN | to the latch; OUTP - OUTN follows INP - INN |
+| IBIAS | 20 uA into the pin, sunk by the reference device of the tail mirror |
+| VDD, VSS | 1.8 V nominal |
+
+| instance | cell | use |
+|---|---|---|
+| `pair` | `cc_pair_w1875_l500_f40_d2_r2` | input pair, 40 fingers of 1.875 um per device, two rows; OUTN on the INP device |
+| `loads` | `res_array_w1410_l5305_u2_d1` | two loads of two units each, from VDD to OUTN and OUTP |
+| `bias` | `mirror_nfet_w500_l1000_f4_n11_o1_d2` | 1:11 tail mirror, 220 uA from the 20 uA reference |
+| `ring` | `guard_p_60000x60000` | p+ ring on VSS; it holds no device, and the layout sets its box |
+
+The benches are plain ngspice decks under `benches/`, each run by `signoff/preamp.toml` at every corner and at 1.62, 1.8 and 1.98 V. `preamp_drive.inc` feeds 20 uA into IBIAS from the supply, splits one differential source about VDD - 0.15 V and loads each output with 50 fF.
+
+| bench | prints | how |
+|---|---|---|
+| `op` | `supply_ua`, `tail_ua`, `out_cm`, `tail_v`, `pair_margin_mv` (each input device), `tail_margin_mv` | .op; vds - vdsat is read on one finger of each device held at its match's bias, because the extracted netlist renumbers the devices |
+| `ac` | `gain` three times (the differential gain, twice the gain at OUTP and twice at OUTN), `bw_mhz` | .ac from 100 kHz; a faulted load parts the three gains |
+| `noise` | `vn_nv` | .noise of v(OUTP, OUTN) referred to the one differential source, at 10 MHz |
+| `offset` | `offset_mv` | .dc of the differential input over +-20 mV in 2.5 mV steps, the null interpolated; one run a mismatch sample |
+| `psrr` | `psrr_db`, `supply_diff`, `supply_gain_p`, `supply_gain_n` | .ac at 1 MHz, first from the input, then from VDD; 1e-10 of the wanted gain is added to the differential supply gain, so a balanced schematic reads just under 200 dB and never inf |
+
+The worst schematic figures of `signoff run signoff/preamp.toml` (SIGNOFF OPEN, 217 s on 2 cores) are given below, with the prediction of the sizing beside them. The sizing counts 0.9 fF of drain wiring a finger and 60 fF a side where the schematic has 50 fF and no wiring, so its bandwidth is the one that the layout has to keep.
+
+| row | limit | worst on the schematic | where | sizing |
+|---|---|---|---|---|
+| gain | at least 4 V/V | 5.40 V/V (4.14 V/V at ss_passives_low) | ss, 1.62 V | 5.51 V/V |
+| bandwidth | at least 300 MHz | 532.0 MHz | ss, 1.62 V | 348.0 MHz with the wiring |
+| supply current | at most 250 uA | 241.6 uA | ff, 1.98 V | 240 uA |
+| noise | at most 10 nV/rtHz | 8.72 nV/rtHz (8.82 at ss_passives_low) | ss, 1.62 V | 8.65 nV/rtHz |
+| offset, sigma of 40 samples | at most 4 mV | 1.167 mV | ss, 1.98 V | 1.15 mV at tt (Pelgrom) |
+| psrr (stretch) | at least 40 dB | 199.9 dB (floor of a balanced schematic) | ss | |
+| pair vds - vdsat (own) | at least 50 mV | 434 mV | ss, 1.62 V | 426 mV |
+| tail vds - vdsat (own) | at least 50 mV | 335 mV | ss, 1.62 V | |
+
+`ss_passives_low` (ss, 125 C, resistors and capacitors low) is the project's fourth corner in `signoff/preamp.toml`, taken from the crossing study (doc/crossings.rst), where the first sizing missed the gain. Every row without its own corners holds there too. The two margin rows are the project's own. Until the layout exists their extracted items can only stand open and the pending list takes no new rows, so they are stretch rows whose worst schematic figures are bounded by two goals of 50 mV.
+
+The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 27 C, 1.8 V) gave the following.
+
+| figure | bench | hand or second simulation | test allows |
+|---|---|---|---|
+| gain | 5.624 V/V, three equal values | 5.648 V/V, gm (R parallel 1/gds) from the operating point | 5 % |
+| bandwidth | 657.1 MHz | 647.1 MHz, 1 / (2 pi R_out C_out) with C_out = 50 fF + 40 (cdd + capbd + cgdo) = 86.0 fF | 10 % |
+| noise | 7.036 nV/rtHz | 7.010 nV/rtHz, sqrt(2 (Sid + 4kT/R)) / gm from the sizing's characterisation at 40 fingers | 15 % |
+| supply current | 238.7 uA | 240 uA, 20 uA x (1 + 11) | 3 % |
+| pair vds - vdsat | 566.02 mV on the replica | 566.08 mV on the device's own vdsat | 1 mV |
+| offset null, samples 1 and 2 | -0.45355 and 0.06645 mV | the same within 10 uV, by a .dc sweep in 10 uV steps of the same samples | 0.05 mV |
+| offset sigma, 40 samples | 1.114 mV | 1.152 mV, Pelgrom from the kit's threshold (3.36 mV um) and res_high_po body and head mismatch | 35 % |
+| twice the gain at OUTP, OUTP load at half length | 0.599 of nominal (3.37 V/V) | 0.604, (R' parallel 1/gds) / (R parallel 1/gds) with R' / R = 0.593 | 5 % |
+
+With the halved load the differential gain reads 0.805 of nominal (4.53 V/V), still above the row, and twice the gain at OUTN 1.011, so only the single-ended values catch the fault, as design review R2 and C4 expect. The psrr bench then reads 63.7 dB, a finite figure, and its differential supply gain equals the difference of the two single-ended ones. The half-length load is planted by `tests/faults/half_load_netlist.patch` on a copy of the netlist. The figures come from the runs of `tests/test_preamp_sim.py` in `build/test/preamp/`.
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
+The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `make signoff` runs both, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
 
 LVS does not compare resistor bodies, so `make checks` also reads every res_high_po body from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. `.ci/run` runs it before sign-off.
 
@@ -98,10 +156,13 @@ On a fresh machine:
 | `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
 | `kasp/cells.py` | the cells that are built and signed off |
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
-| `kasp/estimate.py` | hand calculations of a drain capacitance, a load resistance at any corner and a MIM capacitance |
-| `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution) |
-| `blocks/preamp/` | `sizing.toml`, the sizing request, and `sizing.json`, its answer (generated by `make size`) |
+| `kasp/estimate.py` | hand calculations of a drain capacitance, a load resistance at any corner, a MIM capacitance and the Pelgrom offset of a resistor-loaded pair |
+| `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests |
+| `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
+| `blocks/preamp/` | `sizing.toml`, the sizing request, `sizing.json`, its answer (generated by `make size`), and `crossings.toml`, the configuration of the crossing study |
 | `benches/` | ngspice benches of the specification's rows |
+| `tests/faults/` | planted faults, each a patch that a test applies to a copy |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | library manual, sizing method and its generated report, design review and CI budget |
 | `tests/cases/sizing/` | the characterisation tables that `make size` wrote, from which the tests solve again |
+| `tests/cases/preamp_*` | the configuration and decks of the preamplifier's hand-calculation tests |
