@@ -23,21 +23,21 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - under 1 s
      - (in the row for all designs)
      - 14.8 s for the whole ``signoff run signoff/primitives.toml``
-   * - preamp ac, op, noise (3 corners x 3 supplies)
-     - 27
-     - about 0.3 s, more after extraction
+   * - preamp ac, op, noise (4 corners x 3 supplies, the fourth the project's ``ss_passives_low``)
+     - 36
+     - about 1 s of CPU, more after extraction
      - under 0.5
-     - not built yet
-   * - preamp psrr (stretch, 3 corners)
-     - 3
+     - in the row below
+   * - preamp psrr (stretch, 4 corners)
+     - 4
      - same
      - under 0.1
-     - not built yet
+     - in the row below
    * - preamp offset (40 samples x 3 corners x 3 supplies)
      - 360
-     - same
+     - about 1.1 s of CPU
      - 1 to 3
-     - not built yet
+     - 225 s for the whole ``signoff run signoff/preamp.toml`` on the schematic (400 runs)
    * - preamp half-length fault (gain row)
      - 9
      - same
@@ -72,9 +72,11 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 8
-     - 1.5 (venvs from an empty cache, 310 tests in 35.4 s with the sizing's 65, netlists, layouts and the layout checks)
+     - 2.0 (venvs from an empty cache, 344 tests in 58.2 s with the sizing's 65 and the preamplifier's 34, netlists, layouts and the layout checks)
 
-The whole ``.ci/run`` on a clean clone took 109 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` as its only sign-off configuration.
+The whole ``.ci/run`` on a clean clone took 352 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` and ``signoff/preamp.toml`` as its sign-off configurations.
+A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds 146 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
+The 11 ngspice cases of the preamplifier run four calls of ``signoff sim``, among them 40 offset samples and two fine sweeps, in about 30 s.
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).
 ``make size`` runs outside CI: 27 sweeps of 32 widths and 9 checks took 6.3 s on 2 cores.
 The planned sum is 28 to 43 minutes.

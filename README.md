@@ -106,6 +106,8 @@ The worst schematic figures of `signoff run signoff/preamp.toml` (SIGNOFF OPEN, 
 | pair vds - vdsat (own) | at least 50 mV | 434 mV | ss, 1.62 V | 426 mV |
 | tail vds - vdsat (own) | at least 50 mV | 335 mV | ss, 1.62 V | |
 
+On the balanced schematic the psrr bench reads only its floor. Over 40 mismatch samples at tt (`signoff sim blocks/preamp/psrr_mismatch.toml psrr --schematic --corner tt --samples 40`, 25 s on 2 cores) the worst sample reads 79.4 dB and the best 117.4 dB, and the single-ended supply gain of either output is 0.9995 to 1.0001 V/V, because each output follows VDD through its load. The same samples move the differential gain from 5.43 to 5.96 V/V, mostly through the mismatch of the tail mirror.
+
 `ss_passives_low` (ss, 125 C, resistors and capacitors low) is the project's fourth corner in `signoff/preamp.toml`, taken from the crossing study (doc/crossings.rst), where the first sizing missed the gain. Every row without its own corners holds there too. The two margin rows are the project's own. Until the layout exists their extracted items can only stand open and the pending list takes no new rows, so they are stretch rows whose worst schematic figures are bounded by two goals of 50 mV.
 
 The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 27 C, 1.8 V) gave the following.
