@@ -67,3 +67,41 @@ def test_estimates_refuse_what_they_cannot_give():
 
 def test_mim_estimate_by_hand_values():
     assert estimate.mim_capacitance(5.0, 5.0) == pytest.approx(2e-15 * 5.15 * 5.15, rel=1e-9)
+
+
+def test_threshold_mismatch_by_hand_values():
+    width, length = 1.875, 0.5
+    geometry = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    assert estimate.threshold_sigma(width, length) == pytest.approx(3.356e-3 * geometry / (width * length) ** 0.5,
+                                                                    rel=1e-9)
+
+
+def test_resistor_mismatch_by_hand_values():
+    terms = estimate.resistor_terms()
+    head = 345.8312 / (1.41 + terms["width_adder"] + 0.1558)
+    body = estimate.unit_resistance(1.41, 5.305) - head
+    hand = ((body * 0.0206 / (1.41 * 5.305) ** 0.5) ** 2 + (head * 0.063 / 1.41 ** 0.5) ** 2) ** 0.5
+    assert estimate.resistor_sigma(1.41, 5.305) == pytest.approx(hand, rel=1e-9)
+
+
+def test_offset_terms_add_in_quadrature():
+    threshold = 2 ** 0.5 * estimate.threshold_sigma(1.875, 0.5) / 40 ** 0.5
+    alone = estimate.offset_sigma(1.875, 0.5, 40, 1.41, 5.305, 2, 0.0)
+    assert alone == pytest.approx(threshold, rel=1e-9)
+    load = 2 ** 0.5 * estimate.resistor_sigma(1.41, 5.305) * 2 ** 0.5 / (2 * estimate.unit_resistance(1.41, 5.305))
+    both = estimate.offset_sigma(1.875, 0.5, 40, 1.41, 5.305, 2, 0.05)
+    assert both == pytest.approx((threshold ** 2 + (0.05 * load) ** 2) ** 0.5, rel=1e-9)
+    assert estimate.offset_sigma(1.875, 0.5, 10, 1.41, 5.305, 2, 0.0) == pytest.approx(2 * alone, rel=1e-9)
+
+
+def test_mismatch_terms_refuse_a_kit_they_cannot_read(monkeypatch):
+    with pytest.raises(tech.KitError, match="nokit"):
+        estimate.offset_sigma(1.875, 0.5, 40, 1.41, 5.305, 2, 0.05, kit="nokit")
+    real = tech._read
+
+    def without_threshold(path):
+        return real(path).replace("sw_mm_vth0_sky130_fd_pr__nfet_01v8 =", "sw_mm_vth0_removed =")
+
+    monkeypatch.setattr(tech, "_read", without_threshold)
+    with pytest.raises(estimate.EstimateError, match="nfet threshold mismatch"):
+        estimate.threshold_sigma(1.875, 0.5)

@@ -49,3 +49,31 @@ def test_signoff_missing_from_path_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(runs.RunError, match="signoff is not on PATH"):
         runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out")
+
+
+def stand_in_signoff(folder, printed):
+    """A signoff on PATH that leaves one run of ac and ends as a missed row does."""
+    script = folder / "signoff"
+    script.write_text("#!/bin/sh\n"
+                      "out=$(echo \"$@\" | sed 's/.*--out \\([^ ]*\\).*/\\1/')\n"
+                      "mkdir -p \"$out/spec/ac/tt\"\n"
+                      "echo 'gain = 3.1' > \"$out/spec/ac/tt/run.log\"\n"
+                      f"echo '{printed}'\n"
+                      "exit 1\n")
+    script.chmod(0o755)
+
+
+def test_a_missed_row_fails_unless_a_miss_is_expected(tmp_path, monkeypatch):
+    stand_in_signoff(tmp_path, "row gain, missed on the schematic: 3.1 V/V (at least 4)")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(runs.RunError, match="failed"):
+        runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out")
+    found = runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out", misses=True)
+    assert runs.printed(found["ac"]["tt"], ["gain"]) == {"gain": [3.1]}
+
+
+def test_a_run_that_measured_nothing_fails_even_when_a_miss_is_expected(tmp_path, monkeypatch):
+    stand_in_signoff(tmp_path, "row gain, missed on the schematic; row bandwidth, not measured")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(runs.RunError, match="failed"):
+        runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out", misses=True)
