@@ -37,7 +37,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 360
      - about 1.1 s of CPU
      - 1 to 3
-     - 225 s for the whole ``signoff run signoff/preamp.toml`` on the schematic (400 runs)
+     - 211 s for the whole ``signoff run signoff/preamp.toml`` on the schematic (400 runs)
    * - preamp half-length fault (gain row)
      - 9
      - same
@@ -72,9 +72,9 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 8
-     - 2.0 (venvs from an empty cache, 344 tests in 58.2 s with the sizing's 65 and the preamplifier's 34, netlists, layouts and the layout checks)
+     - 2.0 (venvs from an empty cache, 350 tests in 71.8 s with the sizing's 65 and the preamplifier's 40, netlists, layouts and the layout checks)
 
-The whole ``.ci/run`` on a clean clone took 352 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` and ``signoff/preamp.toml`` as its sign-off configurations.
+The whole ``.ci/run`` on a clean clone took 369 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` and ``signoff/preamp.toml`` as its sign-off configurations.
 A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds 146 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
 The 11 ngspice cases of the preamplifier run four calls of ``signoff sim``, among them 40 offset samples and two fine sweeps, in about 30 s.
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).
