@@ -132,7 +132,7 @@ The status column says whether the fix is built.
      - medium
      - The preamplifier's fault test must expect about 0.59 Av rather than 0.54 Av.
        The schematic's gains are 5.40 to 5.70 V/V at the specification's corners, so the faulted output falls to about 3.3 V/V.
-     - ``test_half_length_load_parts_the_gains`` holds the ac bench on a netlist copy with one load at half its length to (R' parallel 1/gds) / (R parallel 1/gds) within 5 %; it read 0.599 of nominal at tt against 0.604 by hand.
+     - ``test_half_length_load_parts_the_gains`` holds the ac bench on a netlist copy with one load at half its length to (R' parallel 1/gds) / (R parallel 1/gds) within 5 %; it read 0.599 of nominal at tt, and the test's estimate from the resistor model and the device's gds gave 0.604.
        The planted layout fault waits for the preamplifier's layout.
      - open until the layout fault is built
    * - C5

@@ -165,7 +165,12 @@ def unit_resistance(width_um, length_um, temp=27.0, kit=tech.KIT, res="nom", pro
     width = width_um + t["width_adder"]
     rise = temp - t["tnom"]
     body = t["sheet"] * (length_um + t["length_adder"]) / width * (1 + t["tc1"] * rise + t["tc2"] * rise ** 2)
-    return body + t["head"] * t["head_scale"] / (width + t["head_width_adder"])
+    return body + head_resistance(width_um, t)
+
+
+def head_resistance(width_um, terms):
+    """Both contact heads of one res_high_po unit, from resistor_terms."""
+    return terms["head"] * terms["head_scale"] / (width_um + terms["width_adder"] + terms["head_width_adder"])
 
 
 def mim_capacitance(width_um, length_um, kit=tech.KIT):
@@ -213,8 +218,7 @@ def resistor_sigma(width_um, length_um, temp=27.0, kit=tech.KIT, res="nom", proc
     independently, each over the drawn size as the kit's model takes it."""
     terms = mismatch_terms(kit)
     total = unit_resistance(width_um, length_um, temp, kit, res, process)
-    values = resistor_terms(kit, res, process)
-    head = values["head"] * values["head_scale"] / (width_um + values["width_adder"] + values["head_width_adder"])
+    head = head_resistance(width_um, resistor_terms(kit, res, process))
     body = total - head
     return ((body * terms["body"] / (width_um * length_um) ** 0.5) ** 2
             + (head * terms["head"] / width_um ** 0.5) ** 2) ** 0.5

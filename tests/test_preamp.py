@@ -3,8 +3,9 @@ import re
 
 import pytest
 
+from kasp.primitives import mirror as tail_layout, pair as pair_layout, resistors as load_layout
 from kasp.sizing import SizingError
-from kasp.sizing.design import ANSWER, read_design
+from kasp.sizing.design import ANSWER, TAIL_LENGTH, read_design
 from conftest import ROOT
 from test_ports import subcircuit_ports
 
@@ -80,11 +81,9 @@ def test_the_netlist_has_the_block_ports_in_order(netlist):
 def test_the_subcells_are_the_sized_primitives(netlist):
     design = read_design()
     found = {master: nets for nets, master, _ in instances(netlist, "preamp").values()}
-    width, length = round(design.finger_width * 1000), round(design.length * 1000)
-    pair = f"cc_pair_w{width}_l{length}_f{design.fingers}_d2_r2"
-    load = f"res_array_w{round(design.load_width * 1000)}_l{round(design.load_length * 1000)}_u{design.load_units}_d1"
-    fingers = 2 if design.ratio % 2 == 0 else 4
-    tail = f"mirror_nfet_w{2000 // fingers}_l1000_f{fingers}_n{design.ratio}_o1_d2"
+    pair = pair_layout.cell_name(design.finger_width, design.length, design.fingers, 2, 2)
+    load = load_layout.cell_name(design.load_width, design.load_length, design.load_units, 1)
+    tail = tail_layout.cell_name("nfet_01v8", design.tail_finger_width, TAIL_LENGTH, design.tail_fingers, design.ratio, 1, 2)
     assert found[pair] == ["OUTN", "OUTP", "INP", "INN", "tail", "VSS"]
     assert found[load] == ["VDD", "OUTN", "VDD", "OUTP", "VSS"]
     assert found[tail] == ["IBIAS", "tail", "VSS"]
@@ -114,3 +113,10 @@ def test_the_op_replicas_are_the_drawn_fingers(netlist):
     tail = next(name for name in subcircuit_ports(netlist) if name.startswith("mirror"))
     assert device_size(netlist, pair, "xma0") == {"w": float(values["pair_width"]), "l": float(values["pair_length"])}
     assert device_size(netlist, tail, "xmout_0") == {"w": float(values["tail_width"]), "l": float(values["tail_length"])}
+
+
+@pytest.mark.parametrize("ratio, tail, fingers, width", [(10, 200.0, 2, 1.0), (11, 220.0, 4, 0.5)])
+def test_the_tail_reference_keeps_its_width_at_either_parity(tmp_path, ratio, tail, fingers, width):
+    path = answer(tmp_path, lambda design: design.update(ratio=ratio, tail_ua=tail))
+    design = read_design(path)
+    assert (design.tail_fingers, design.tail_finger_width) == (fingers, width)

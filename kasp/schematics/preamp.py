@@ -5,23 +5,15 @@ from kasp.schematics.guard import guard
 from kasp.schematics.mirror import mirror
 from kasp.schematics.pair import cc_pair
 from kasp.schematics.resistors import res_array
-from kasp.sizing.design import ANSWER, read_design
+from kasp.sizing.design import ANSWER, TAIL_LENGTH, read_design
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
-TAIL = dict(device="nfet_01v8", length=1.0, dummies=2)
-REFERENCE_WIDTH = 2.0
 PAIR_DUMMIES = 2
 PAIR_ROWS = 2
 LOAD_DUMMIES = 1
 
 # the ring holds no device, so its box (set by the layout) leaves the netlist unchanged
 RING = (60.0, 60.0)
-
-
-def tail_fingers(ratio):
-    """Reference fingers: an odd ratio needs two reference units, so that
-    reference and tail share a centroid."""
-    return 2 if ratio % 2 == 0 else 4
 
 
 def preamp(sizing=ANSWER, ring=RING, kit=tech.KIT):
@@ -34,11 +26,8 @@ def preamp(sizing=ANSWER, ring=RING, kit=tech.KIT):
 
     pair = cc_pair(sizes.finger_width, sizes.length, sizes.fingers, PAIR_DUMMIES, PAIR_ROWS, kit)
     loads = res_array(sizes.load_width, sizes.load_length, sizes.load_units, LOAD_DUMMIES, kit)
-    # the reference keeps 2 um at 20 uA whatever its fingers, so its vgs, and with it the
-    # tail's ratio error, stays where the mirror was signed off
-    fingers = tail_fingers(sizes.ratio)
-    bias = mirror(finger_width=REFERENCE_WIDTH / fingers, fingers=fingers, ratio=sizes.ratio, outputs=1, kit=kit,
-                  **TAIL)
+    bias = mirror("nfet_01v8", sizes.tail_finger_width, TAIL_LENGTH, sizes.tail_fingers, sizes.ratio, outputs=1,
+                  dummies=2, kit=kit)
 
     # OUTP is the drain of the INN device, so that OUTP - OUTN follows INP - INN
     module.add(pair(DA=module.OUTN, DB=module.OUTP, GA=module.INP, GB=module.INN, S=module.tail,

@@ -6,6 +6,11 @@ from kasp.sizing import SizingError
 
 ANSWER = Path(__file__).resolve().parents[2] / "blocks" / "preamp" / "sizing.json"
 
+# the tail mirror's reference keeps 2 um at L = 1 um whatever its fingers, so its vgs, and
+# with it the tail's ratio error, stays where the mirror was signed off
+REFERENCE_WIDTH = 2.0
+TAIL_LENGTH = 1.0
+
 
 @dataclass(frozen=True)
 class Design:
@@ -18,6 +23,16 @@ class Design:
     tail_ua: float
     reference_ua: float
     ratio: int
+
+    @property
+    def tail_fingers(self):
+        """Reference fingers of the tail mirror: an odd ratio needs two
+        reference units, so that reference and tail share a centroid."""
+        return 2 if self.ratio % 2 == 0 else 4
+
+    @property
+    def tail_finger_width(self):
+        return REFERENCE_WIDTH / self.tail_fingers
 
 
 def read_design(path=ANSWER):
