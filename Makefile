@@ -14,7 +14,16 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install $(PIP_FLAGS) -e ".[test]"
 	touch $@
 
+# hdl21 7.0.0 installs on these versions only, and pip's own message on others is misleading
+HDL21_PYTHONS := 3.11 3.12
+
 $(HDL21_VENV)/.installed:
+	@version=$$($(PYTHON) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \
+	case " $(HDL21_PYTHONS) " in *" $$version "*) ;; *) \
+		echo "setup: hdl21 7.0.0 needs Python 3.11 or 3.12, and $(PYTHON) is $${version:-not found};" \
+			"name one with make PYTHON=python3.12" >&2; \
+		exit 1 ;; \
+	esac
 	$(PYTHON) -m venv $(HDL21_VENV)
 	$(HDL21_VENV)/bin/pip install $(PIP_FLAGS) hdl21==7.0.0 sky130-hdl21==7.0.0 klayout
 	touch $@

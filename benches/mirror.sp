@@ -1,7 +1,7 @@
 mirror ratio, preamplifier tail mirror 1:11
 .param iref=20u ratio=11
 .csparam iref={iref} ratio={ratio}
-xdut in out 0 mirror_nfet_w500_l1000_f4_n11_o1_d2
+xdut in out 0 mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6
 vsupply vdd 0 {vdd}
 iref vdd in {iref}
 vout out 0 {vdd/2}

@@ -4,7 +4,7 @@ xdut inp inn outp outn ibias vdd 0 preamp
 
 * one finger of each device, held at the bias of its match in xdut, reports vdsat;
 * the extracted netlist renumbers the devices, so xdut's own cannot be probed
-.param pair_width=1.875 pair_length=0.5 tail_width=0.5 tail_length=1
+.param pair_width=1.875 pair_length=0.5 tail_width=1.0 tail_length=3
 xpair_a replica_da replica_ga replica_s 0 sky130_fd_pr__nfet_01v8 w={pair_width} l={pair_length}
 xpair_b replica_db replica_gb replica_s 0 sky130_fd_pr__nfet_01v8 w={pair_width} l={pair_length}
 xtail replica_dt replica_gt 0 0 sky130_fd_pr__nfet_01v8 w={tail_width} l={tail_length}

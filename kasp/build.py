@@ -17,14 +17,17 @@ MODULES = {
 
 
 def generator(name, view="layout"):
-    """Layout or schematic generator of a primitive, by its name."""
-    package = "kasp.primitives" if view == "layout" else "kasp.schematics"
+    """Layout or schematic generator of a primitive or a block, by its name."""
+    if view == "layout":
+        package = "kasp.blocks" if name in dict(cells.BLOCKS) else "kasp.primitives"
+    else:
+        package = "kasp.schematics"
     return getattr(importlib.import_module(f"{package}.{MODULES[name]}"), name)
 
 
 def layouts(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for name, params in cells.PRIMITIVES:
+    for name, params in cells.PRIMITIVES + cells.BLOCKS:
         cell = generator(name)(**params)
         cell.layout().write(str(folder / f"{cell.name}.gds"))
         print(f"gds {cell.name}")

@@ -9,8 +9,8 @@ PRIMITIVES = [
     ("res_array", dict(width=0.69, length=4.0, units=4, dummies=2)),
     ("cap_array", dict(size=5.0, units=4, rows=2)),
     ("cap_array", dict(size=3.0, units=2, rows=1)),
-    ("mirror", dict(device="nfet_01v8", finger_width=0.5, length=1.0, fingers=4, ratio=11, outputs=1,
-                    dummies=2)),
+    ("mirror", dict(device="nfet_01v8", finger_width=1.0, length=3.0, fingers=4, ratio=11, outputs=1,
+                    dummies=2, rows=6)),
     ("mirror", dict(device="pfet_01v8", finger_width=4.0, length=1.0, fingers=4, ratio=1, outputs=8,
                     dummies=2)),
     ("mirror", dict(device="nfet_01v8", finger_width=0.5, length=0.5, fingers=2, ratio=4, outputs=2,
@@ -34,7 +34,7 @@ PRIMITIVES = [
                     dummies=2)),
 ]
 
-# blocks drawn from the primitives, schematic only until their layouts exist
+# blocks placed from the primitives
 BLOCKS = [
     ("preamp", {}),
 ]

@@ -38,12 +38,14 @@ def printed(text, names, label="run"):
 
 
 def simulate(config, benches, out, corner=None, at=None, samples=None, defines=None, cores=1,
-             misses=False, root=ROOT):
-    """Run benches on the schematic with signoff sim and return the log of
-    every run, by bench and then by run folder (tt_vdd_1.8, tt_sample_3).
-    With misses, a row missed on the schematic is expected (a planted fault),
-    but a run that measured nothing still fails."""
-    command = ["signoff", "sim", str(config), *benches, "--schematic", "--out", str(out), "-j", str(cores)]
+             misses=False, root=ROOT, schematic=True):
+    """Run benches with signoff sim, on the schematic or on the extracted
+    netlist, and return the log of every run, by bench and then by run folder
+    (tt_vdd_1.8, tt_sample_3). With misses, a missed row is expected (a
+    planted fault), but a run that measured nothing still fails."""
+    command = ["signoff", "sim", str(config), *benches, "--out", str(out), "-j", str(cores)]
+    if schematic:
+        command.append("--schematic")
     if corner:
         command += ["--corner", corner]
     if at:
@@ -56,7 +58,7 @@ def simulate(config, benches, out, corner=None, at=None, samples=None, defines=N
         result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:
         raise RunError("signoff is not on PATH") from None
-    missed_only = (misses and result.returncode == 1 and "missed on the schematic" in result.stdout
+    missed_only = (misses and result.returncode == 1 and re.search(r"(?m)^row \S+, missed", result.stdout)
                    and "not measured" not in result.stdout)
     if result.returncode and not missed_only:
         raise RunError(f"{' '.join(command)} failed (exit {result.returncode}): {result.stdout[-2000:]}"

@@ -5,7 +5,7 @@ import pytest
 
 from kasp.primitives import mirror as tail_layout, pair as pair_layout, resistors as load_layout
 from kasp.sizing import SizingError
-from kasp.sizing.design import ANSWER, TAIL_LENGTH, read_design
+from kasp.sizing.design import ANSWER, TAIL_LENGTH, TAIL_ROWS, read_design
 from conftest import ROOT
 from test_ports import subcircuit_ports
 
@@ -83,7 +83,8 @@ def test_the_subcells_are_the_sized_primitives(netlist):
     found = {master: nets for nets, master, _ in instances(netlist, "preamp").values()}
     pair = pair_layout.cell_name(design.finger_width, design.length, design.fingers, 2, 2)
     load = load_layout.cell_name(design.load_width, design.load_length, design.load_units, 1)
-    tail = tail_layout.cell_name("nfet_01v8", design.tail_finger_width, TAIL_LENGTH, design.tail_fingers, design.ratio, 1, 2)
+    tail = tail_layout.cell_name("nfet_01v8", design.tail_finger_width, TAIL_LENGTH, design.tail_fingers, design.ratio, 1, 2,
+                                     TAIL_ROWS)
     assert found[pair] == ["OUTN", "OUTP", "INP", "INN", "tail", "VSS"]
     assert found[load] == ["VDD", "OUTN", "VDD", "OUTP", "VSS"]
     assert found[tail] == ["IBIAS", "tail", "VSS"]
@@ -115,7 +116,7 @@ def test_the_op_replicas_are_the_drawn_fingers(netlist):
     assert device_size(netlist, tail, "xmout_0") == {"w": float(values["tail_width"]), "l": float(values["tail_length"])}
 
 
-@pytest.mark.parametrize("ratio, tail, fingers, width", [(10, 200.0, 2, 1.0), (11, 220.0, 4, 0.5)])
+@pytest.mark.parametrize("ratio, tail, fingers, width", [(10, 200.0, 2, 2.0), (11, 220.0, 4, 1.0)])
 def test_the_tail_reference_keeps_its_width_at_either_parity(tmp_path, ratio, tail, fingers, width):
     path = answer(tmp_path, lambda design: design.update(ratio=ratio, tail_ua=tail))
     design = read_design(path)

@@ -1,17 +1,20 @@
 import math
+import os
 import shutil
 import statistics
 import subprocess
+import sys
 
 import pytest
 
-from kasp import estimate, runs
+from kasp import estimate, runs, tech
 from kasp.sizing import characterise, spice
 from kasp.sizing.design import read_design
-from conftest import ROOT
+from conftest import HDL21_PYTHON, ROOT
 
 CHECKS = "tests/cases/preamp_checks.toml"
 NOMINAL = dict(corner="tt", at="vdd=1.8")
+NO_MISMATCH = dict(NOMINAL, samples=0)
 TEMP = 27.0
 OUTPUT_LOAD = 50e-15
 SAMPLES = 40
@@ -26,7 +29,8 @@ def figures(logs, *names):
 
 @pytest.fixture(scope="module")
 def nominal(built):
-    found = runs.simulate(CHECKS, ["op", "ac", "noise", "psrr", "devices"], "build/test/preamp/nominal", **NOMINAL)
+    found = runs.simulate(CHECKS, ["op", "ac", "noise", "psrr", "devices"], "build/test/preamp/nominal",
+                          **NO_MISMATCH)
     return {
         "op": figures(found["op"], "supply_ua", "tail_ua", "pair_margin_mv", "tail_margin_mv"),
         "ac": figures(found["ac"], "gain", "bw_mhz"),
@@ -97,30 +101,55 @@ def test_supply_rejection_is_floored_not_infinite(nominal):
     assert psrr["supply_gain_p"][0] == pytest.approx(psrr["supply_gain_n"][0], rel=1e-6)
 
 
+def extract(root):
+    """The block's GDS from the sources under root, and its extracted netlist."""
+    write = subprocess.run([sys.executable, "-c", "from kasp.blocks.preamp import preamp\n"
+                            "preamp().layout().write('build/gds/preamp.gds')"],
+                           cwd=root, capture_output=True, text=True)
+    assert write.returncode == 0, write.stderr
+    result = subprocess.run(["signoff", "extract", "signoff/preamp.toml", "preamp"], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and (root / "build/extracted/preamp.spice").exists(), \
+        result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def extracted_gain(built):
+    extract(ROOT)
+    found = runs.simulate(CHECKS, ["ac"], "build/test/preamp/extracted", schematic=False, **NO_MISMATCH)
+    return figures(found["ac"], "gain")["gain"]
+
+
 @pytest.fixture(scope="module")
 def half_load(built, tmp_path_factory):
-    """The ac and psrr benches on a copy of the netlist whose OUTP load is half its length."""
-    folder = ROOT / "build/test/preamp/half_load_netlist"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copy(ROOT / "build/netlist/preamp.spice", folder)
-    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/half_load_netlist.patch")],
+    """The ac and psrr benches on the extracted netlist of a copy of the project
+    with the planted half_length_load fault (layout and schematic twin), at tt."""
+    folder = tmp_path_factory.mktemp("half_length_load")
+    for name in ("kasp", "blocks", "benches", "signoff", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "build/netlist", folder / "build/netlist")
+    (folder / "build/gds").mkdir()
+    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/half_length_load.patch")],
                            cwd=folder, capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
-    found = runs.simulate(CHECKS, ["ac", "psrr", "devices"], "build/test/preamp/half_load",
-                          defines={"netlists": folder.relative_to(ROOT)}, misses=True, **NOMINAL)
+    netlist = subprocess.run([str(HDL21_PYTHON), "-m", "kasp.build", "netlist", "build/netlist"], cwd=folder,
+                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
+    assert netlist.returncode == 0, netlist.stderr
+    extract(folder)
+    found = runs.simulate(CHECKS, ["ac", "psrr"], "build/test/half_load", misses=True, root=folder,
+                          schematic=False, **NO_MISMATCH)
     return {"ac": figures(found["ac"], "gain"),
-            "psrr": figures(found["psrr"], "psrr_db", "supply_diff", "supply_gain_p", "supply_gain_n"),
-            "devices": {name: values[0] for name, values in figures(found["devices"], "gds").items()}}
+            "psrr": figures(found["psrr"], "psrr_db", "supply_diff", "supply_gain_p", "supply_gain_n")}
 
 
-def test_half_length_load_parts_the_gains(nominal, half_load, design):
-    """Twice the gain at OUTP falls by the load's own ratio (design review C4,
-    about 0.59 for two units with their heads), and OUTN's stays."""
-    nominal_gain = nominal["ac"]["gain"][0]
-    devices = half_load["devices"]
-    ratio = (output_resistance(design, devices, design.load_length / 2)
-             / output_resistance(design, nominal["devices"]))
+def test_half_length_load_parts_the_gains(nominal, extracted_gain, half_load, design):
+    """On the extracted netlist, twice the gain at OUTP falls by the load's own
+    ratio (design review C4, about 0.59 for two units with their heads), and
+    OUTN's stays."""
+    nominal_gain = extracted_gain[0]
+    devices = nominal["devices"]
+    half = math.floor(design.load_length * 1000 / 2 / tech.GRID) * tech.GRID / 1000
+    ratio = output_resistance(design, devices, half) / output_resistance(design, devices)
     differential, outp, outn = half_load["ac"]["gain"]
     assert outp / nominal_gain == pytest.approx(ratio, rel=0.05)
     assert 0.55 < outp / nominal_gain < 0.65
@@ -138,7 +167,9 @@ def test_half_length_load_gives_a_finite_supply_rejection(half_load):
 
 def sample_values(bench, name, samples, out):
     found = runs.simulate(CHECKS, [bench], out, samples=samples, cores=2, **NOMINAL)[bench]
-    return {label: runs.printed(text, [name], label)[name][0] for label, text in found.items()}
+    # a row of the bench without mismatch adds a nominal run, which is left out
+    return {label: runs.printed(text, [name], label)[name][0] for label, text in found.items()
+            if "_sample_" in label}
 
 
 @pytest.fixture(scope="module")

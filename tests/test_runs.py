@@ -63,8 +63,10 @@ def stand_in_signoff(folder, printed):
     script.chmod(0o755)
 
 
-def test_a_missed_row_fails_unless_a_miss_is_expected(tmp_path, monkeypatch):
-    stand_in_signoff(tmp_path, "row gain, missed on the schematic: 3.1 V/V (at least 4)")
+@pytest.mark.parametrize("printed", ["row gain, missed on the schematic: 3.1 V/V (at least 4)",
+                                     "row gain, missed: 3.1 V/V (at least 4)"])
+def test_a_missed_row_fails_unless_a_miss_is_expected(tmp_path, monkeypatch, printed):
+    stand_in_signoff(tmp_path, printed)
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(runs.RunError, match="failed"):
         runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out")
@@ -77,3 +79,10 @@ def test_a_run_that_measured_nothing_fails_even_when_a_miss_is_expected(tmp_path
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(runs.RunError, match="failed"):
         runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out", misses=True)
+
+
+def test_an_error_that_misses_no_row_fails_even_when_a_miss_is_expected(tmp_path, monkeypatch):
+    stand_in_signoff(tmp_path, "SIGNOFF ERROR: the extracted netlist is missing")
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(runs.RunError, match="failed"):
+        runs.simulate("signoff/preamp.toml", ["ac"], tmp_path / "out", misses=True, schematic=False)

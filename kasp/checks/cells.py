@@ -23,6 +23,10 @@ def main(argv=None):
             failed += ring.main([gds, cell]) != 0
         if name == "res_array":
             failed += bodies.main([gds, str(args.netlist / f"{cell}.spice"), cell]) != 0
+
+    # a block named here must have its layout, so a missing file fails
+    for name, _ in cells.BLOCKS:
+        failed += ring.main([str(args.gds / f"{name}.gds"), name]) != 0
     print(f"checks: {failed} failed")
     return 1 if failed else 0
 

@@ -7,9 +7,9 @@ from kasp.schematics.devices import fet
 
 
 def mirror(device="nfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=10, outputs=1,
-           dummies=2, kit=tech.KIT):
+           dummies=2, rows=1, kit=tech.KIT):
     tech.kit_root(kit)
-    name = layout.cell_name(device, finger_width, length, fingers, ratio, outputs, dummies)
+    name = layout.cell_name(device, finger_width, length, fingers, ratio, outputs, dummies, rows)
     module = h.Module(name=name)
     ports = layout.ports(device, outputs)
     for port in ports:
@@ -20,6 +20,8 @@ def mirror(device="nfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=10
         for index in range(2 * units):
             module.add(unit(d=getattr(module, drain), g=module.IN, s=rail, b=rail),
                        name=f"m{drain.lower()}_{index}")
-    for index in range(2 * dummies):
+
+    # dummies at both ends of every row
+    for index in range(2 * dummies * rows):
         module.add(unit(d=rail, g=rail, s=rail, b=rail), name=f"mdummy{index}")
     return module

@@ -1,22 +1,17 @@
 import hdl21 as h
 
 from kasp import tech
+from kasp.blocks.preamp import ring_size
 from kasp.schematics.guard import guard
 from kasp.schematics.mirror import mirror
 from kasp.schematics.pair import cc_pair
 from kasp.schematics.resistors import res_array
-from kasp.sizing.design import ANSWER, TAIL_LENGTH, read_design
+from kasp.sizing.design import ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_LENGTH, TAIL_ROWS, read_design
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
-PAIR_DUMMIES = 2
-PAIR_ROWS = 2
-LOAD_DUMMIES = 1
-
-# the ring holds no device, so its box (set by the layout) leaves the netlist unchanged
-RING = (60.0, 60.0)
 
 
-def preamp(sizing=ANSWER, ring=RING, kit=tech.KIT):
+def preamp(sizing=ANSWER, kit=tech.KIT):
     tech.kit_root(kit)
     sizes = read_design(sizing)
     module = h.Module(name="preamp")
@@ -27,7 +22,7 @@ def preamp(sizing=ANSWER, ring=RING, kit=tech.KIT):
     pair = cc_pair(sizes.finger_width, sizes.length, sizes.fingers, PAIR_DUMMIES, PAIR_ROWS, kit)
     loads = res_array(sizes.load_width, sizes.load_length, sizes.load_units, LOAD_DUMMIES, kit)
     bias = mirror("nfet_01v8", sizes.tail_finger_width, TAIL_LENGTH, sizes.tail_fingers, sizes.ratio, outputs=1,
-                  dummies=2, kit=kit)
+                  dummies=2, rows=TAIL_ROWS, kit=kit)
 
     # OUTP is the drain of the INN device, so that OUTP - OUTN follows INP - INN
     module.add(pair(DA=module.OUTN, DB=module.OUTP, GA=module.INP, GB=module.INN, S=module.tail,
@@ -35,5 +30,5 @@ def preamp(sizing=ANSWER, ring=RING, kit=tech.KIT):
     module.add(loads(A1=module.VDD, A2=module.OUTN, B1=module.VDD, B2=module.OUTP, VSS=module.VSS),
                name="loads")
     module.add(bias(IN=module.IBIAS, OUT=module.tail, VSS=module.VSS), name="bias")
-    module.add(guard(*ring, kind="p", kit=kit)(VSS=module.VSS), name="ring")
+    module.add(guard(*ring_size(sizing), kind="p", kit=kit)(VSS=module.VSS), name="ring")
     return module

@@ -6,10 +6,15 @@ from kasp.sizing import SizingError
 
 ANSWER = Path(__file__).resolve().parents[2] / "blocks" / "preamp" / "sizing.json"
 
-# the tail mirror's reference keeps 2 um at L = 1 um whatever its fingers, so its vgs, and
-# with it the tail's ratio error, stays where the mirror was signed off
-REFERENCE_WIDTH = 2.0
-TAIL_LENGTH = 1.0
+# the tail mirror's reference keeps 4 um at L = 3 um whatever its fingers. Its 12 um2 hold the
+# tail's spread under mismatch (design review F6), and six rows keep the array as wide as the pair
+REFERENCE_WIDTH = 4.0
+TAIL_LENGTH = 3.0
+TAIL_ROWS = 6
+
+PAIR_DUMMIES = 2
+PAIR_ROWS = 2
+LOAD_DUMMIES = 1
 
 
 @dataclass(frozen=True)

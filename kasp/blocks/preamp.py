@@ -1,0 +1,240 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from kasp import draw, tech
+from kasp.draw import rect
+from kasp.primitives import pair as pair_layout
+from kasp.primitives.guard import guard, ring_width
+from kasp.primitives.mirror import mirror
+from kasp.primitives.pair import cc_pair
+from kasp.primitives.resistors import res_array
+from kasp.sizing.design import (ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_LENGTH, TAIL_ROWS,
+                                read_design)
+
+# spacing between the rings of the primitives, and from them to the outer ring
+RING_SPACE = 600
+OUTER_SPACE = 600
+OUT_WIDTH = 500
+TAIL_WIDTH = 800
+TAIL_STRAPS = 5
+SUPPLY_WIDTH = 1000
+BRIDGE_WIDTH = 500
+
+
+@dataclass
+class Placed:
+    """A primitive placed in the block, with its pins in block coordinates."""
+    cell: kdb.Cell
+    dx: int
+    dy: int
+
+    @property
+    def box(self):
+        return self.cell.bbox().moved(self.dx, self.dy)
+
+    def pin(self, name):
+        return pin_boxes(self.cell)[name][1].moved(self.dx, self.dy)
+
+    def shapes(self, layer):
+        """Drawn shapes of a layer, unmerged, in block coordinates."""
+        index = self.cell.layout().layer(*tech.LAYERS[layer])
+        return kdb.Region(self.cell.begin_shapes_rec(index)).moved(self.dx, self.dy)
+
+    def covers(self, layer, x, y):
+        return not (self.shapes(layer) & kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+
+
+def pin_boxes(cell):
+    """Metal and box of each labelled pin of a cell."""
+    found = {}
+    for metal in draw.METALS:
+        index = draw.layer(cell, metal + ".pin")
+        boxes = [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = shape.text_pos
+                box = next(box for box in boxes if box.contains(point))
+                found[shape.text_string] = (metal, box)
+    return found
+
+
+def via3(cell, x, y, count=1):
+    """Via3 cuts in a row along x, centred on a point, with their met3 and met4 pads."""
+    rule = tech.rule
+    size = rule("via3_size")
+    pitch = size + rule("via3_space")
+    span = count * pitch - rule("via3_space")
+    left = tech.snap(x - span // 2, up=False)
+    for index in range(count):
+        rect(cell, "via3", left + index * pitch, y - size // 2, left + index * pitch + size, y + size // 2)
+    for metal, grow in (("met3", tech.snap(max(rule("met3_via3_end"), rule("met3_via2_enclosure")))),
+                        ("met4", tech.snap(rule("met4_via3_enclosure")))):
+        rect(cell, metal, left - grow, y - size // 2 - grow, left + span + grow, y + size // 2 + grow)
+
+
+def tracks(placed, layer, left, right):
+    """Horizontal shapes of a layer that span a stretch of x, by centre y."""
+    found = {}
+    for polygon in placed.shapes(layer).each():
+        box = polygon.bbox()
+        if box.left <= left and box.right >= right:
+            found[box.center().y] = box
+    return found
+
+
+def primitives(sizing=ANSWER):
+    sizes = read_design(sizing)
+    return {
+        "pair": cc_pair(sizes.finger_width, sizes.length, sizes.fingers, PAIR_DUMMIES, PAIR_ROWS),
+        "loads": res_array(sizes.load_width, sizes.load_length, sizes.load_units, LOAD_DUMMIES),
+        "bias": mirror("nfet_01v8", sizes.tail_finger_width, TAIL_LENGTH, sizes.tail_fingers, sizes.ratio,
+                       outputs=1, dummies=2, rows=TAIL_ROWS),
+    }
+
+
+def floorplan(cells):
+    """Offsets of the primitives: loads over the pair over the tail, all on the
+    pair's centre line, and the inner box of the outer ring."""
+    pair = cells["pair"].bbox()
+    centre = pair.center().x
+    places = {"pair": (0, 0)}
+    loads = cells["loads"].bbox()
+    places["loads"] = (tech.snap(centre - loads.center().x), pair.top + RING_SPACE - loads.bottom)
+    bias = cells["bias"].bbox()
+    places["bias"] = (tech.snap(centre - bias.center().x), pair.bottom - RING_SPACE - bias.top)
+    outline = kdb.Box()
+    for name, (dx, dy) in places.items():
+        outline += cells[name].bbox().moved(dx, dy)
+    inner = outline.enlarged(OUTER_SPACE, OUTER_SPACE)
+    return places, inner
+
+
+def ring_size(sizing=ANSWER):
+    """Inner width and height of the block's outer ring, in um."""
+    _, inner = floorplan(primitives(sizing))
+    return inner.width() / 1000, inner.height() / 1000
+
+
+def preamp(sizing=ANSWER, kit=tech.KIT):
+    tech.kit_root(kit)
+    cells = primitives(sizing)
+    layout = draw.new_layout()
+    top = layout.create_cell("preamp")
+    places, inner = floorplan(cells)
+    placed = {}
+    for name, cell in cells.items():
+        copy = layout.create_cell(cell.name)
+        copy.copy_tree(cell)
+        dx, dy = places[name]
+        top.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans(dx, dy)))
+        placed[name] = Placed(copy, dx, dy)
+    width, height = inner.width() / 1000, inner.height() / 1000
+    ring_cell = guard(width, height, "p", kit)
+    ring = layout.create_cell(ring_cell.name)
+    ring.copy_tree(ring_cell)
+    top.insert(kdb.CellInstArray(ring.cell_index(), kdb.Trans(inner.left, inner.bottom)))
+    outer = inner.enlarged(ring_width(), ring_width())
+
+    pair, loads, bias = placed["pair"], placed["loads"], placed["bias"]
+    _outputs(top, pair, loads)
+    _supply(top, loads, outer)
+    _inputs(top, pair, outer)
+    _tail(top, pair, bias)
+    _bias(top, bias, outer)
+    _grounds(top, placed, inner, outer)
+    return top
+
+
+def _outputs(top, pair, loads):
+    """OUTN from the A strap on the left and OUTP from the B strap on the right,
+    each up the pair's side in met4 and across to its load's track, as mirror
+    images about the pair's centre line."""
+    da, db = pair.pin("DA"), pair.pin("DB")
+    centre = pair.box.center().x
+    strap = {"DA": -pair_layout.DRAIN_STRAP, "DB": 2 * centre + pair_layout.DRAIN_STRAP}
+    a2, b2 = loads.pin("A2"), loads.pin("B2")
+    rise = b2.center().y - a2.center().y
+
+    # the B strap joins the lower row's B bus to the upper row's, just under the upper A
+    # bus; the A via sits lower by the tracks' offset, so that both risers are equal
+    buses = sorted(tracks(pair, "met3", da.left + 1, da.right - 1), reverse=True)
+    upper_b = buses[buses.index(da.center().y) + 1]
+    ends = {"DA": (strap["DA"], upper_b - rise, a2, a2.left + OUT_WIDTH),
+            "DB": (strap["DB"], upper_b, b2, b2.right - OUT_WIDTH)}
+    for net, (x, y, track, landing) in ends.items():
+        if not pair.covers("met3", x, y):
+            raise draw.DrawError(f"the {net} strap of the pair does not reach {x},{y}")
+        via3(top, x, y)
+        top_y = track.center().y
+        draw.strap(top, "met4", (x, y - OUT_WIDTH // 2), (x, top_y + OUT_WIDTH // 2), OUT_WIDTH)
+        draw.strap(top, "met4", (min(x, landing), top_y), (max(x, landing), top_y), OUT_WIDTH)
+        via3(top, landing, top_y)
+    draw.pin(top, "met4", "OUTN", _box(strap["DA"], upper_b - rise, OUT_WIDTH))
+    draw.pin(top, "met4", "OUTP", _box(strap["DB"], upper_b, OUT_WIDTH))
+
+
+def _box(x, y, width):
+    half = width // 2
+    return kdb.Box(x - half, y - half, x + width - half, y + width - half)
+
+
+def _supply(top, loads, outer):
+    """VDD to both load heads from a met4 riser on the centre line, up across the
+    outer ring."""
+    a1, b1 = loads.pin("A1"), loads.pin("B1")
+    x = a1.center().x
+    for track in (a1, b1):
+        via3(top, x, track.center().y, 3)
+    bar = draw.strap(top, "met4", (x, a1.bottom), (x, outer.top), SUPPLY_WIDTH)
+    draw.pin(top, "met4", "VDD", kdb.Box(bar.left, outer.top - SUPPLY_WIDTH, bar.right, outer.top))
+
+
+def _inputs(top, pair, outer):
+    """INP and INN in met2 from the gate straps out across the outer ring, on the
+    same line."""
+    ga, gb = pair.pin("GA"), pair.pin("GB")
+    centre = pair.box.center().x
+    y = tech.snap(pair.box.center().y)
+    width = tech.rule("via_size") + 2 * tech.rule("met2_via_enclosure")
+    for net, x, edge in (("INP", -pair_layout.GATE_STRAP, outer.left),
+                         ("INN", 2 * centre + pair_layout.GATE_STRAP, outer.right)):
+        wire = draw.strap(top, "met2", (min(x, edge), y), (max(x, edge), y), width)
+        end = kdb.Box(edge, wire.bottom, edge + width, wire.top) if edge == outer.left \
+            else kdb.Box(edge - width, wire.bottom, edge, wire.top)
+        draw.pin(top, "met2", net, end)
+
+
+def _tail(top, pair, bias):
+    """Met4 straps from the pair's lowest source bus down to the tail's output bus."""
+    out = bias.pin("OUT")
+    buses = tracks(pair, "met3", pair.pin("S").left + 1, pair.pin("S").right - 1)
+    low = buses[min(buses)]
+    span = min(low.right, out.right) - max(low.left, out.left)
+    left = max(low.left, out.left)
+    step = span // TAIL_STRAPS
+    for index in range(TAIL_STRAPS):
+        x = tech.snap(left + step * index + step // 2)
+        via3(top, x, low.center().y, 2)
+        via3(top, x, out.center().y, 2)
+        bar = draw.strap(top, "met4", (x, out.center().y), (x, low.center().y), TAIL_WIDTH)
+        if index == TAIL_STRAPS // 2:
+            draw.pin(top, "met4", "tail", kdb.Box(bar.left, out.top, bar.right, low.bottom))
+
+
+def _bias(top, bias, outer):
+    """IBIAS from the reference's pin out across the left side of the outer ring."""
+    pin = bias.pin("IN")
+    wire = rect(top, "met3", outer.left, pin.bottom, pin.right, pin.top)
+    draw.pin(top, "met3", "IBIAS", kdb.Box(outer.left, wire.bottom, outer.left + wire.height(), wire.top))
+
+
+def _grounds(top, placed, inner, outer):
+    """Met1 bridges from each primitive's ring to the outer ring at both sides;
+    the outer ring's bottom side carries the VSS pin."""
+    for item in placed.values():
+        box = item.box
+        y = tech.snap(box.center().y)
+        for x1, x2 in ((inner.left, box.left + 500), (box.right - 500, inner.right)):
+            rect(top, "met1", x1, y - BRIDGE_WIDTH // 2, x2, y + BRIDGE_WIDTH // 2)
+    draw.pin(top, "met1", "VSS", kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom))
