@@ -3,7 +3,7 @@ Crossings
 
 The specification's corners pair each process with one temperature and with the passives that move the same way (ss with high resistors and capacitors at 125 C, ff with low ones at -40 C).
 The crossings below break those pairings, so that a design that meets the rows only where its weaknesses cancel is found.
-They are run on the preamplifier's schematic outside CI, and they are run again on the extracted netlist once the layout exists.
+They are run outside CI, first on the preamplifier's schematic and then on its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ It adds five of the corners, and ``ss_passives_low`` comes from ``signoff/preamp
 Every row runs at 1.62, 1.8 and 1.98 V at each corner, and psrr at 1.8 V.
 The locked offset row names its corners, so the configuration adds the row ``offset_crossings`` with the same bound, 40 mismatch samples and the six crossing corners.
 
-The figures below come from this command, run on 2026-12-25 pinned to two cores (``taskset -c 0,1``), which took 426 s for 780 runs:
+The schematic figures below come from this command, run on 2026-12-25 pinned to two cores (``taskset -c 0,1``), which took 426 s for 780 runs:
 
 .. code-block:: sh
 
@@ -60,9 +60,10 @@ The figures below come from this command, run on 2026-12-25 pinned to two cores 
        --corner slow_cold,fast_hot,ss_passives_low,ff_passives_high,tt_passives_low,tt_passives_high \
        --out build/study/crossings
 
-Results
--------
+Results on the schematic
+------------------------
 
+These figures are those of the first tail mirror (1 um fingers of 0.5 um width), before design review F6 enlarged it.
 Each figure is the worst of the three supplies at its corner, and the supply where it falls is given in parentheses.
 Every row is met at every crossing.
 
@@ -138,6 +139,102 @@ The supply rejection reads 199.96 to 200.0 dB at every crossing, the floor of a 
 The gain is the row with the least margin, 3.6 % at ``ss_passives_low`` and 1.62 V, where the transistors are slow and hot and the loads are low.
 Noise is next, 8.82 nV/rtHz at the same corner.
 The bandwidth on the schematic has no layout wiring and stays far above its row.
+
+After extraction
+----------------
+
+The same configuration was run on the extracted block (``c`` extraction, as signed off) on 2026-12-25, pinned to two cores, and took 558 s for 1038 runs.
+The configuration now also holds the project's rows ``systematic_offset``, ``output_pole_match`` and ``supply_current_mismatch`` of ``signoff/preamp.toml``, and sign-off ran the last at the crossing corners too.
+
+.. code-block:: sh
+
+   signoff sim blocks/preamp/crossings.toml op ac noise offset psrr \
+       --corner slow_cold,fast_hot,ss_passives_low,ff_passives_high,tt_passives_low,tt_passives_high \
+       --out build/study/crossings_extracted
+
+Every row is met at every crossing.
+Each figure is the worst of the three supplies, and the supply where it falls is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain (V/V)
+     - bandwidth (MHz)
+     - supply (uA)
+     - noise (nV/rtHz)
+     - offset sigma (mV)
+     - pair margin (mV)
+     - tail margin (mV)
+     - supply, mean + 3 sigma (uA)
+   * - limit
+     - at least 4
+     - at least 300
+     - at most 250
+     - at most 10
+     - at most 4
+     - at least 50
+     - at least 50
+     - at most 250
+   * - ``slow_cold``
+     - 6.944 (1.62)
+     - 376.8 (1.62)
+     - 239.7 (1.98)
+     - 6.093 (1.62)
+     - 1.074 (1.98)
+     - 582 (1.62)
+     - 337 (1.62)
+     - 245.9 (1.98)
+   * - ``fast_hot``
+     - 4.333 (1.62)
+     - 472.0 (1.62)
+     - 240.9 (1.98)
+     - 8.631 (1.62)
+     - 1.147 (1.62)
+     - 486 (1.62)
+     - 345 (1.62)
+     - 245.6 (1.98)
+   * - ``ss_passives_low``
+     - 4.186 (1.62)
+     - 461.7 (1.62)
+     - 240.2 (1.98)
+     - 8.785 (1.62)
+     - 1.156 (1.62)
+     - 525 (1.62)
+     - 287 (1.62)
+     - 244.6 (1.98)
+   * - ``ff_passives_high``
+     - 7.174 (1.62)
+     - 385.7 (1.62)
+     - 240.4 (1.98)
+     - 6.001 (1.62)
+     - 1.067 (1.98)
+     - 542 (1.62)
+     - 386 (1.62)
+     - 246.9 (1.98)
+   * - ``tt_passives_low``
+     - 4.825 (1.62)
+     - 490.4 (1.62)
+     - 240.3 (1.98)
+     - 7.096 (1.62)
+     - 1.104 (1.98)
+     - 590 (1.62)
+     - 342 (1.62)
+     - 245.7 (1.98)
+   * - ``tt_passives_high``
+     - 6.296 (1.62)
+     - 370.5 (1.62)
+     - 240.3 (1.98)
+     - 7.029 (1.62)
+     - 1.102 (1.98)
+     - 499 (1.62)
+     - 342 (1.62)
+     - 245.7 (1.98)
+
+The supply rejection reads 139.2 to 142.1 dB, the single-ended poles differ by 0.19 to 0.21 %, and the systematic offset stays below 2e-9 mV, at every crossing.
+The gain keeps the least margin, 4.6 % at ``ss_passives_low`` and 1.62 V, a little more than on the schematic because the extracted block's gain is 1.1 % higher there.
+The bandwidth falls to 370.5 MHz at ``tt_passives_high``, where the resistors are high, against 348.2 MHz at the specification's ss corner, so the extracted wiring leaves no crossing under the row.
+No crossing needed a mend, and no row was added.
 
 The first sizing missed
 -----------------------

@@ -80,7 +80,7 @@ The last column names the test or run that covers the fix or, where the fix belo
 Second review
 -------------
 
-Six further cases were worked through the plan, the signed-off primitives, the sizing and the preamplifier's schematic.
+Six further cases were worked through the plan, the signed-off primitives, the sizing and the preamplifier's schematic, and C4 and C5 were closed on its layout.
 C1 and C2 were shown by reasoning alone, and nothing was simulated for them.
 C3 was shown by simulation of the extracted one-row pair, C4 by the analytical resistor estimate of ``kasp.estimate``, C5 by the pair bench on the extracted pair and the sizing's load model, and C6 by the crossing runs of the preamplifier's schematic.
 The status column says whether the fix is built.
@@ -128,13 +128,14 @@ The status column says whether the fix is built.
        The model gives a load drawn at half its length 0.575 of its value at tt for units of 1.41 um by 6.8 um, not the 0.54 of one unit, because of the second head and the model's 0.247 um length adder.
        With the sized loads (two units of 1.41 um by 5.305 um, 3.0 kOhm at tt) the factor is 0.593 at tt, 0.589 at ss and 125 C and 0.596 at ff and -40 C.
        Twice the gain at the faulted output is then about 0.59 Av, which stays under the specification's 4 V/V only while the nominal gain is below 6.7 V/V.
-       Computed with the analytical estimate ``kasp.estimate.unit_resistance`` from the kit's model at each corner, and nothing was simulated.
+       Computed with the analytical estimate ``kasp.estimate.unit_resistance`` from the kit's model at each corner.
      - medium
-     - The preamplifier's fault test must expect about 0.59 Av rather than 0.54 Av.
-       The schematic's gains are 5.40 to 5.70 V/V at the specification's corners, so the faulted output falls to about 3.3 V/V.
-     - ``test_half_length_load_parts_the_gains`` holds the ac bench on a netlist copy with one load at half its length to (R' parallel 1/gds) / (R parallel 1/gds) within 5 %; it read 0.599 of nominal at tt, and the test's estimate from the resistor model and the device's gds gave 0.604.
-       The planted layout fault waits for the preamplifier's layout.
-     - open until the layout fault is built
+     - The preamplifier's fault test expects about 0.59 Av rather than 0.54 Av.
+       Sign-off's LVS turned out to compare resistor lengths after merging series units: a load drawn at half its length in the layout alone failed LVS ("xloads/xrb0 is res_high_po W=1.41 L=10.61 in the schematic and W=1.41 L=5.3 in the layout").
+       The planted fault ``half_length_load`` therefore halves the OUTP load in the layout and in its schematic twin alike, so that LVS matches and only the gain row can catch it.
+     - The ``[[fault]]`` ``half_length_load`` of ``signoff/preamp.toml`` (caught by ``spec:gain`` in ``signoff run signoff/preamp.toml``).
+       ``test_half_length_load_parts_the_gains`` plants the same patch in a copy, extracts it and holds twice the gain at OUTP on the extracted netlist at tt to (R' parallel 1/gds) / (R parallel 1/gds) within 5 %; it read 3.381 against 5.644 V/V (0.599), against an estimate of 0.604.
+     - fixed
    * - C5
      - The plan's bandwidth estimate (465 MHz at ss) counted the devices and 50 fF but no layout wiring.
        The pair bench reads 57.5 fF on each drain of the extracted two-row pair of 32 fingers against 29.0 fF on its schematic, so the wiring adds 0.9 fF a finger, as much as the devices.
@@ -143,9 +144,11 @@ The status column says whether the fix is built.
      - The sizing's load model counts 0.9 fF of drain wiring a finger on top of Cfix.
        The swing falls from 0.74 V to 0.6 V (3.0 kOhm at 200 uA), and the pair grows to 40 fingers, so that ss at 1.62 V gives 346.5 MHz with a gain of 5.14 V/V and noise of 8.90 nV/rtHz.
        C6 later raised the swing to 0.66 V with a tail of 220 uA, which keeps the load and the width and gives 348.0 MHz.
+       The extracted block carries 41.97 fF of wiring on OUTP and 41.95 fF on OUTN (1.05 fF a finger, 17 % over the model's 0.9 fF, within the 25 % that would call for a new sizing), of which 24.0 fF is to the tail.
+       Its worst bandwidth is 348.2 MHz at ss and 1.62 V, against the sizing's 348.0 MHz.
      - ``test_swing_of_074_cannot_meet_the_bandwidth_target`` and the ngspice check of every solution in ``tests/test_sizing_sim.py``.
-       The preamplifier's benches after extraction (later part).
-     - fixed in the sizing
+       ``signoff run signoff/preamp.toml`` on the extracted block, and the wiring summed from ``build/extracted/preamp.spice`` with ``kasp.estimate.read_capacitors``.
+     - fixed
    * - C6
      - The sizing held its gain target only at the specification's corners, where ss runs with high resistors.
        At ss and 125 C with low resistors and capacitors, a crossing outside those corners, the schematic of the first sizing (0.6 V at 200 uA) gave 3.86 V/V at 1.62 V against the specification's 4 V/V, because the load falls to 0.753 of its value at the ss corner.
@@ -154,3 +157,32 @@ The status column says whether the fix is built.
        The crossing is a corner of ``signoff/preamp.toml`` (``ss_passives_low``), so every row without its own corners holds there.
      - ``signoff run signoff/preamp.toml`` and the crossing runs of ``doc/crossings.rst``.
      - fixed on the schematic
+
+Review of the column plan and the preamplifier layout
+-----------------------------------------------------
+
+F1 to F5 concern the ROM column and are taken up with it.
+F6 was found by a mismatch probe of the op bench on the schematic, outside the review's own cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F6
+     - The supply row is judged without mismatch.
+       With the first tail mirror (four reference fingers of 0.5 um by 1 um, 2 um2) the op bench gave a mean of 241.7 uA and a sigma of 8.4 uA over the 40 sign-off samples at ff, -40 C and 1.98 V on the schematic, with the largest sample at 269.0 uA and the mean plus 3 sigma at 267.0 uA.
+       The spread is the threshold mismatch of the reference against the output, 4.2 mV in sigma, times gm/Id.
+     - medium
+     - The reference grows to four fingers of 1 um by 3 um (12 um2, W/L of 1.33 against 2), with 44 like fingers in the output, drawn as a six-row mirror (``mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6``).
+       The threshold difference falls to 1.26 mV in sigma and gm/Id to about 5.1.
+       On the extracted block the sigma is 1.74 uA at tt, 1.42 uA at ss and 2.11 uA at ff at 1.98 V, and the worst mean plus 3 sigma is 246.9 uA at ff.
+       ``mirror_ratio`` reads at most 0.52 % and the tail margin at least 286 mV.
+     - The own row ``supply_current_mismatch`` of ``signoff/preamp.toml`` in ``signoff run signoff/preamp.toml``.
+       ``test_supply_spread_matches_pelgrom`` holds the sampled sigma at tt and 1.8 V on the schematic (1.69 uA) to the Pelgrom estimate from the kit's threshold mismatch and the reference's gm/Id (1.41 uA) within 35 %.
+     - fixed

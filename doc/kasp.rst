@@ -68,6 +68,11 @@ All fingers are grouped in two-finger units that share a drain.
 One half of the row holds half the units of every device, spread evenly along it, the odd unit of the reference (if any) sits in the middle, and the second half is the first mirrored.
 Every device therefore has its centroid at the middle of the row.
 
+With ``rows`` above 1 the units sit on a grid of that many rows, each with its dummies at both ends.
+The grid is point-symmetric about its centre, the reference takes the central places, and every centroid coincides in x and y.
+The gates and the reference drains join on a met2 strap at the left end, the output buses on one at the right end, and each row's source bus reaches the ring at both ends.
+The preamplifier's tail, ``mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6``, is drawn this way in six rows of four units (43.9 um by 23.5 um), so that it is as wide as the input pair.
+
 .. list-table::
    :header-rows: 1
 
@@ -84,7 +89,9 @@ Every device therefore has its centroid at the middle of the row.
    * - ``outputs``
      - count of outputs
    * - ``dummies``
-     - dummy fingers at each end of the row
+     - dummy fingers at each end of each row
+   * - ``rows``
+     - rows of the grid, a divisor of the unit count (default 1)
 
 .. list-table::
    :header-rows: 1
@@ -252,9 +259,9 @@ The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extracti
      - 1 %
      - 0.57 % (ff)
    * - ``mirror_ratio``
-     - ``mirror_nfet_w500_l1000_f4_n11_o1_d2``, the preamplifier tail 1:11
+     - ``mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6``, the preamplifier tail 1:11
      - 2 %
-     - 1.00 % (ff, 1.98 V)
+     - 0.52 % (ss, 1.62 V)
    * - ``mirror_dual_ratio``
      - ``mirror_nfet_w500_l500_f2_n4_o2_d2``
      - 2 %
@@ -285,10 +292,10 @@ The load benches hold each resistor across 0.37 V, and the capacitor benches dri
      - 234.03 and 233.32 fF
      - 4 x 53.05 fF of MIM area and edge, plus the extracted wiring of each plate
    * - tail mirror output at 1.8 V
-     - 220.27 uA
+     - 219.79 uA
      - 11 x 20 uA
 
 The bench reads the load 0.55 % above the model alone, because Magic's resistance extraction also counts the slot contacts of each head and the wiring.
 These comparisons are held by ``tests/test_estimates.py``.
 
-The reference of the tail mirror settles at 0.86 to 0.91 V over the corners, and that of the pfet mirror at a source-gate voltage of 1.06 to 1.25 V.
+The reference of the tail mirror sits at 0.93 V at tt and 1.8 V, and that of the pfet mirror at a source-gate voltage of 1.06 to 1.25 V.

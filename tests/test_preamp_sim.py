@@ -9,7 +9,7 @@ import pytest
 
 from kasp import estimate, runs, tech
 from kasp.sizing import characterise, spice
-from kasp.sizing.design import read_design
+from kasp.sizing.design import TAIL_LENGTH, read_design
 from conftest import HDL21_PYTHON, ROOT
 
 CHECKS = "tests/cases/preamp_checks.toml"
@@ -37,7 +37,8 @@ def nominal(built):
         "noise": figures(found["noise"], "vn_nv"),
         "psrr": figures(found["psrr"], "psrr_db", "supply_diff", "supply_gain_p", "supply_gain_n"),
         "devices": {name: values[0] for name, values in figures(
-            found["devices"], "id", "gm", "gds", "cdd", "capbd", "cgdo", "vdsat", "outn", "tail").items()},
+            found["devices"], "id", "gm", "gds", "cdd", "capbd", "cgdo", "vdsat", "tail_id", "tail_gm", "outn",
+            "tail").items()},
     }
 
 
@@ -194,3 +195,16 @@ def test_offset_sigma_matches_pelgrom(offsets, nominal, design):
                                  design.load_length, design.load_units, devices["id"] / devices["gm"], TEMP)
     sigma = statistics.stdev(offsets.values()) * 1e-3
     assert sigma == pytest.approx(hand, rel=0.35)
+
+
+def test_supply_spread_matches_pelgrom(nominal, design):
+    """The supply's spread is the tail mirror's threshold mismatch, reference
+    against output, through the reference's gm/Id (design review F6)."""
+    supply = sample_values("op", "supply_ua", SAMPLES, "build/test/preamp/supply")
+    assert len(supply) == SAMPLES
+    finger = estimate.threshold_sigma(design.tail_finger_width, TAIL_LENGTH)
+    reference = finger / design.tail_fingers ** 0.5
+    output = finger / (design.tail_fingers * design.ratio) ** 0.5
+    devices = nominal["devices"]
+    hand = design.tail_ua * devices["tail_gm"] / devices["tail_id"] * math.hypot(reference, output)
+    assert statistics.stdev(supply.values()) == pytest.approx(hand, rel=0.35)

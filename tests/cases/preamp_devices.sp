@@ -12,8 +12,10 @@ let cdd = @m.xdut.xpair.xma0.msky130_fd_pr__nfet_01v8[cdd]
 let capbd = @m.xdut.xpair.xma0.msky130_fd_pr__nfet_01v8[capbd]
 let cgdo = @m.xdut.xpair.xma0.msky130_fd_pr__nfet_01v8[cgdo]
 let vdsat = @m.xdut.xpair.xma0.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_id = @m.xdut.xbias.xmin_0.msky130_fd_pr__nfet_01v8[id]
+let tail_gm = @m.xdut.xbias.xmin_0.msky130_fd_pr__nfet_01v8[gm]
 let outn = v(outn)
 let tail = v(xdut.tail)
-print id gm gds cdd capbd cgdo vdsat outn tail
+print id gm gds cdd capbd cgdo vdsat tail_id tail_gm outn tail
 .endc
 .end

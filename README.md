@@ -10,7 +10,7 @@ All five primitives of the request are drawn and signed off in several sizes: th
 |---|---|---|---|
 | `mos` | `finger_width`, `length` (um), `fingers` (even), `device` (`nfet_01v8` or `pfet_01v8`) | D G S VSS (VDD for the pfet) | shared diffusion, contacts on every source and drain, gate contacts on both poly ends, p+ ring (n+ ring in an n-well for the pfet) |
 | `cc_pair` | `finger_width`, `length` (um), `fingers` per device (a multiple of 4), `dummies` per end, `rows` (1 or 2) | DA DB GA GB S VSS | two-finger units sharing a drain, ABBA in one row or ABBA over BAAB in two rows, so both centroids coincide exactly; rows end on source stripes; end dummies with gate on VSS and diffusion on S; every met3 bus spans the whole row |
-| `mirror` | `device`, `finger_width`, `length` (um), `fingers` of the reference (even), `ratio` (1 to 16), `outputs`, `dummies` per end | IN, OUT or OUT1 to OUTn, VSS (VDD for the pfet) | two-finger units of the reference and every output in a mirrored order, so all centroids coincide; diode-connected reference; dummies at both ends on the rail |
+| `mirror` | `device`, `finger_width`, `length` (um), `fingers` of the reference (even), `ratio` (1 to 16), `outputs`, `dummies` per end, `rows` (a divisor of the unit count) | IN, OUT or OUT1 to OUTn, VSS (VDD for the pfet) | two-finger units of the reference and every output in a mirrored order, or on a point-symmetric grid of rows with the reference at the centre, so all centroids coincide; diode-connected reference; dummies at both ends of each row on the rail |
 | `res_array` | `width` (a kit width), `length` (um), `units` per resistor (even), `dummies` per end | A1 A2 B1 B2 VSS | equal units in series, ABAB then BABA, so both centroids coincide; equal slot-contact heads; dummies tied to the p+ ring |
 | `cap_array` | `size` (um), `units` per capacitor, `rows` | CA CB BOT | columns of units in ABAB then BABA order on one bottom plate; equal met4 straps and buses; a ring of dummy units tied to the bottom plate |
 | `guard` | `inner_width`, `inner_height` (um), `kind` (`p` or `n`) | VSS (p) or VDD (n) | continuous tap ring in li1 and met1, contacted along its whole length; the n+ ring sits in an n-well |
@@ -33,7 +33,7 @@ Every cell in `kasp/cells.py` is signed off in `signoff/primitives.toml`. The ce
 | `res_array_w690_l4000_u4_d2` | four units of 0.69 um by 4 um each (9.7 kOhm at tt) | `load_narrow_match` |
 | `cap_array_s5000_u4_r2` | four 5 um units each, two rows (234 fF at tt) | `cap_match` |
 | `cap_array_s3000_u2_r1` | two 3 um units each, one row (48 fF at tt) | `cap_row_match` |
-| `mirror_nfet_w500_l1000_f4_n11_o1_d2` | preamplifier tail 1:11, four reference fingers of 0.5 um, L = 1 um | `mirror_ratio` |
+| `mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6` | preamplifier tail 1:11, four reference fingers of 1 um, L = 3 um, six rows | `mirror_ratio` |
 | `mirror_nfet_w500_l500_f2_n4_o2_d2` | 1:4 with two outputs, fingers of 0.5 um, L = 0.5 um | `mirror_dual_ratio` |
 | `mirror_pfet_w4000_l1000_f4_n1_o8_d2` | the column's bias: eight 1:1 outputs, fingers of 4 um, L = 1 um | `pmirror_ratio` |
 | `mirror_pfet_w2000_l1000_f2_n2_o1_d2` | 1:2, fingers of 2 um, L = 1 um | `pmirror_single_ratio` |
@@ -67,7 +67,7 @@ The predicted figures come from `make size`, whose ngspice check of the same siz
 
 ## Preamplifier
 
-The preamplifier is a resistor-loaded nfet pair with a mirrored tail, drawn only from the primitives. `kasp/schematics/preamp.py` reads the sizes from `blocks/preamp/sizing.json`, so a new sizing answer flows straight into the netlist, and `make netlists` writes `build/netlist/preamp.spice`. The layout follows in a later part, so sign-off holds the schematic to every row for now.
+The preamplifier is a resistor-loaded nfet pair with a mirrored tail, drawn only from the primitives. `kasp/schematics/preamp.py` and the layout generator `kasp/blocks/preamp.py` read the sizes from `blocks/preamp/sizing.json`, so a new sizing answer flows into both views. `make netlists` writes `build/netlist/preamp.spice` and `make gds` writes `build/gds/preamp.gds`.
 
 | pin | function |
 |---|---|
@@ -80,56 +80,94 @@ The preamplifier is a resistor-loaded nfet pair with a mirrored tail, drawn only
 |---|---|---|
 | `pair` | `cc_pair_w1875_l500_f40_d2_r2` | input pair, 40 fingers of 1.875 um per device, two rows; OUTN on the INP device |
 | `loads` | `res_array_w1410_l5305_u2_d1` | two loads of two units each, from VDD to OUTN and OUTP |
-| `bias` | `mirror_nfet_w500_l1000_f4_n11_o1_d2` | 1:11 tail mirror, 220 uA from the 20 uA reference |
-| `ring` | `guard_p_60000x60000` | p+ ring on VSS; it holds no device, and the layout sets its box |
+| `bias` | `mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6` | 1:11 tail mirror, 220 uA from the 20 uA reference, six rows |
+| `ring` | `guard_p_45120x53025` | the block's outer p+ ring on VSS; the layout sets its box |
+
+### Layout
+
+The block is 46.2 um by 54.1 um (2498.6 um2). The loads sit at the top, the pair in the middle and the tail mirror at the bottom, each in its own p+ ring and all on the pair's vertical centre line, with the outer ring around the three. Each inner ring is bridged to the outer ring in met1 on both sides.
+
+| net | route |
+|---|---|
+| OUTN, OUTP | met4 from the pair's drain straps at its left and right ends, up the pair's sides and across to the A2 and B2 tracks of the loads; the two routes are mirror images about the centre line, of equal length, and the via on the A strap sits 1.4 um lower to take up the offset of the two tracks |
+| INP, INN | met2 from the pair's gate straps out across the outer ring, on one line |
+| VDD | one met4 riser on the centre line from both supply tracks of the loads up across the outer ring |
+| tail | five met4 straps from the pair's lowest source bus down to the mirror's output bus, labelled `tail` |
+| IBIAS | met3 from the reference bus of the mirror out across the left side of the outer ring |
+| VSS | the outer ring's met1, labelled on its bottom side |
+
+The pair's drain buses are kept as the primitive draws them. Every port and the `tail` net are labelled on metal in the top cell.
+
+### Benches and figures
 
 The benches are plain ngspice decks under `benches/`, each run by `signoff/preamp.toml` at every corner and at 1.62, 1.8 and 1.98 V. `preamp_drive.inc` feeds 20 uA into IBIAS from the supply, splits one differential source about VDD - 0.15 V and loads each output with 50 fF.
 
 | bench | prints | how |
 |---|---|---|
 | `op` | `supply_ua`, `tail_ua`, `out_cm`, `tail_v`, `pair_margin_mv` (each input device), `tail_margin_mv` | .op; vds - vdsat is read on one finger of each device held at its match's bias, because the extracted netlist renumbers the devices |
-| `ac` | `gain` three times (the differential gain, twice the gain at OUTP and twice at OUTN), `bw_mhz` | .ac from 100 kHz; a faulted load parts the three gains |
+| `ac` | `gain` three times (the differential gain, twice the gain at OUTP and twice at OUTN), `bw_mhz`, `outp_bw_mhz`, `outn_bw_mhz`, `pole_split_pct` | .ac from 100 kHz at 100 points a decade; a faulted load parts the three gains, and unequal output capacitance parts the two single-ended poles |
 | `noise` | `vn_nv` | .noise of v(OUTP, OUTN) referred to the one differential source, at 10 MHz |
 | `offset` | `offset_mv` | .dc of the differential input over +-20 mV in 2.5 mV steps, the null interpolated; one run a mismatch sample |
-| `psrr` | `psrr_db`, `supply_diff`, `supply_gain_p`, `supply_gain_n` | .ac at 1 MHz, first from the input, then from VDD; 1e-10 of the wanted gain is added to the differential supply gain, so a balanced schematic reads just under 200 dB and never inf |
+| `psrr` | `psrr_db`, `supply_diff`, `supply_gain_p`, `supply_gain_n` | .ac at 1 MHz, first from the input, then from VDD; 1e-10 of the wanted gain is added to the differential supply gain, so a balanced netlist never reads inf |
 
-The worst schematic figures of `signoff run signoff/preamp.toml` (SIGNOFF OPEN, 217 s on 2 cores) are given below, with the prediction of the sizing beside them. The sizing counts 0.9 fF of drain wiring a finger and 60 fF a side where the schematic has 50 fF and no wiring, so its bandwidth is the one that the layout has to keep.
+The block is extracted with "c": resistance extraction split it into about 22,000 resistors and made each run 3 to 20 times slower, and at tt it moved the bandwidth by 1.4 % and the gain by 0.6 %. The figures below come from `signoff run signoff/preamp.toml` on the extracted block (SIGNOFF PASS once the pending list was narrowed, 286 s on 2 cores), with the schematic's worst from the run of the previous part beside them.
 
-| row | limit | worst on the schematic | where | sizing |
+| row | limit | worst after extraction | where | schematic |
 |---|---|---|---|---|
-| gain | at least 4 V/V | 5.40 V/V (4.14 V/V at ss_passives_low) | ss, 1.62 V | 5.51 V/V |
-| bandwidth | at least 300 MHz | 532.0 MHz | ss, 1.62 V | 348.0 MHz with the wiring |
-| supply current | at most 250 uA | 241.6 uA | ff, 1.98 V | 240 uA |
-| noise | at most 10 nV/rtHz | 8.72 nV/rtHz (8.82 at ss_passives_low) | ss, 1.62 V | 8.65 nV/rtHz |
-| offset, sigma of 40 samples | at most 4 mV | 1.167 mV | ss, 1.98 V | 1.15 mV at tt (Pelgrom) |
-| psrr (stretch) | at least 40 dB | 199.9 dB (floor of a balanced schematic) | ss | |
-| pair vds - vdsat (own) | at least 50 mV | 434 mV | ss, 1.62 V | 426 mV |
-| tail vds - vdsat (own) | at least 50 mV | 335 mV | ss, 1.62 V | |
+| gain | at least 4 V/V | 4.186 V/V (5.456 at the ss corner) | ss_passives_low, 1.62 V | 4.14 V/V (5.40) |
+| bandwidth | at least 300 MHz | 348.2 MHz | ss, 1.62 V | 532.0 MHz |
+| supply current | at most 250 uA | 240.4 uA | ff, 1.98 V | 241.6 uA (first tail) |
+| noise | at most 10 nV/rtHz | 8.785 nV/rtHz (8.690 at ss) | ss_passives_low, 1.62 V | 8.82 (8.72) |
+| offset, sigma of 40 samples | at most 4 mV | 1.153 mV | ss, 1.62 V | 1.167 mV |
+| psrr (stretch) | at least 40 dB | 139.2 dB | ss, 1.8 V | 199.9 dB (floor) |
+| area (stretch) | at most 2500 um2 | 2498.6 um2 | | |
+| pair vds - vdsat (own) | at least 50 mV | 429.9 mV | ss, 1.62 V | 434 mV |
+| tail vds - vdsat (own) | at least 50 mV | 286.5 mV | ss, 1.62 V | 335 mV (first tail) |
+| supply current, mean + 3 sigma of 40 samples (own) | at most 250 uA | 246.9 uA | ff, 1.98 V | |
+| systematic offset (own) | -0.25 to 0.25 mV | below 1e-9 mV | every corner | |
+| output pole match (own) | at most 2 % | 0.210 % | ff, 1.98 V | |
 
-On the balanced schematic the psrr bench reads only its floor. Over 40 mismatch samples at tt (`signoff sim blocks/preamp/psrr_mismatch.toml psrr --schematic --corner tt --samples 40`, 25 s on 2 cores) the worst sample reads 79.4 dB and the best 117.4 dB, and the single-ended supply gain of either output is 0.9995 to 1.0001 V/V, because each output follows VDD through its load. The same samples move the differential gain from 5.43 to 5.96 V/V, mostly through the mismatch of the tail mirror.
+The systematic offset reads zero within the solver's precision, because "c" extraction gives both halves the same devices and no wiring resistance; the row holds the drawn devices, and with the wiring resistance ("rc") the same bench read -0.015 mV at tt and 1.8 V. The two single-ended poles differ by about 0.2 % at every corner.
 
-`ss_passives_low` (ss, 125 C, resistors and capacitors low) is the project's fourth corner in `signoff/preamp.toml`, taken from the crossing study (doc/crossings.rst), where the first sizing missed the gain. Every row without its own corners holds there too. The two margin rows are the project's own. Until the layout exists their extracted items can only stand open and the pending list takes no new rows, so they are stretch rows whose worst schematic figures are bounded by two goals of 50 mV.
+`ss_passives_low` (ss, 125 C, resistors and capacitors low) is the project's fourth corner in `signoff/preamp.toml`, taken from the crossing study (doc/crossings.rst), where the first sizing missed the gain. Every row without its own corners holds there too. The crossings after extraction are in doc/crossings.rst.
 
-The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 27 C, 1.8 V) gave the following.
+The supply row is judged without mismatch, so the project's row `supply_current_mismatch` holds the mean plus 3 sigma of 40 samples at tt, ss and ff at 1.98 V (design review F6). The first tail mirror (four 0.5 um by 1 um reference fingers) gave a sigma of 8.4 uA at ff and 1.98 V on the schematic, mean plus 3 sigma 267.0 uA; the six-row mirror of 1 um by 3 um fingers gives 2.1 uA there after extraction.
+
+### Planted faults
+
+Each fault is a `[[fault]]` of `signoff/preamp.toml`, a patch in `tests/faults/` that sign-off plants in a copy of the project, and each was caught in the run above.
+
+| fault | patch | caught by |
+|---|---|---|
+| `half_length_load` | the OUTP load at half its length, in the layout and in its schematic twin | `spec:gain` (twice the gain at OUTP falls to about 0.59 of nominal) |
+| `tail_contact_open` | the diffusion contacts of the tail mirror's source stripes left out | `lvs` |
+| `guard_ring_deleted` | the block's outer ring never placed | `make checks`, which prints `no tap loop around the whole block` |
+
+Sign-off's LVS compares resistor lengths after merging series units, so a load halved in the layout alone fails LVS; the first fault halves it in both views so that only the gain row can catch it.
+
+### Hand calculations
+
+The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 27 C, 1.8 V, on the schematic unless the row says extracted) gave the following. The figures come from the runs of `make test` in `build/test/preamp/`.
 
 | figure | bench | hand or second simulation | test allows |
 |---|---|---|---|
-| gain | 5.624 V/V, three equal values | 5.648 V/V, gm (R parallel 1/gds) from the operating point | 5 % |
-| bandwidth | 657.1 MHz | 647.1 MHz, 1 / (2 pi R_out C_out) with C_out = 50 fF + 40 (cdd + capbd + cgdo) = 86.0 fF | 10 % |
-| noise | 7.036 nV/rtHz | 7.010 nV/rtHz, sqrt(2 (Sid + 4kT/R)) / gm from the sizing's characterisation at 40 fingers | 15 % |
-| supply current | 238.7 uA | 240 uA, 20 uA x (1 + 11) | 3 % |
-| pair vds - vdsat | 566.02 mV on the replica | 566.08 mV on the device's own vdsat | 1 mV |
-| offset null, samples 1 and 2 | -0.45355 and 0.06645 mV | the same within 10 uV, by a .dc sweep in 10 uV steps of the same samples | 0.05 mV |
-| offset sigma, 40 samples | 1.114 mV | 1.152 mV, Pelgrom from the kit's threshold (3.36 mV um) and res_high_po body and head mismatch | 35 % |
-| twice the gain at OUTP, OUTP load at half length | 0.599 of nominal (3.37 V/V) | 0.604, (R' parallel 1/gds) / (R parallel 1/gds) with R' / R = 0.593 | 5 % |
+| gain | 5.632 V/V, three equal values | 5.656 V/V, gm (R parallel 1/gds) from the operating point | 5 % |
+| bandwidth | 657.0 MHz | 647.1 MHz, 1 / (2 pi R_out C_out) with C_out = 50 fF + 40 (cdd + capbd + cgdo) = 86.0 fF | 10 % |
+| noise | 7.033 nV/rtHz | 7.010 nV/rtHz, sqrt(2 (Sid + 4kT/R)) / gm from the sizing's characterisation at 40 fingers | 15 % |
+| supply current | 239.2 uA | 240 uA, 20 uA x (1 + 11) | 3 % |
+| pair vds - vdsat | 565.44 mV on the replica | 565.50 mV on the device's own vdsat | 1 mV |
+| offset null, samples 1 and 2 | -0.45609 and 0.06810 mV | the same within 10 uV, by a .dc sweep in 10 uV steps of the same samples | 0.05 mV |
+| supply sigma, 40 samples | 1.69 uA | 1.41 uA, 220 uA x gm/Id of the reference (5.06) x the Pelgrom threshold difference of reference and output (1.26 mV) | 35 % |
+| offset sigma, 40 samples | 1.114 mV | 1.153 mV, Pelgrom from the kit's threshold (3.36 mV um) and res_high_po body and head mismatch | 35 % |
+| twice the gain at OUTP, OUTP load at half length, extracted | 0.599 of nominal (3.381 against 5.644 V/V) | 0.604, (R' parallel 1/gds) / (R parallel 1/gds) with R' / R = 0.592 | 5 % |
 
-With the halved load the differential gain reads 0.805 of nominal (4.53 V/V), still above the row, and twice the gain at OUTN 1.011, so only the single-ended values catch the fault, as design review R2 and C4 expect. The psrr bench then reads 63.7 dB, a finite figure, and its differential supply gain equals the difference of the two single-ended ones. The half-length load is planted by `tests/faults/half_load_netlist.patch` on a copy of the netlist. The figures come from the runs of `tests/test_preamp_sim.py` in `build/test/preamp/`.
+With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), still above the row, and twice the gain at OUTN 1.011, so only the single-ended values catch the fault, as design review R2 and C4 expect. The psrr bench then reads 63.7 dB, a finite figure, and its differential supply gain equals the difference of the two single-ended ones.
 
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `make signoff` runs both, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
 
-LVS does not compare resistor bodies, so `make checks` also reads every res_high_po body from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. `.ci/run` runs it before sign-off.
+`make checks` reads every res_high_po body of the primitives from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. In a block it wants every transistor gate and resistor body inside a closed, contacted tap loop that holds no device of another primitive, and one more such loop around the whole block (`kasp.checks.ring`). `.ci/run` runs it before sign-off.
 
 ## Tools
 
@@ -138,7 +176,7 @@ LVS does not compare resistor bodies, so `make checks` also reads every res_high
 | `signoff` | DRC (KLayout and Magic), LVS (netgen), extraction (Magic) and the specification's benches |
 | ngspice 45, Magic, netgen, KLayout | run by `signoff` |
 | sky130A under `$PDK_ROOT` | device models, DRC decks and Magic tech file |
-| Python 3.11 | `.venv` with klayout, numpy, scipy, matplotlib and pytest; `.venv-hdl21` with hdl21 7.0.0, sky130-hdl21 7.0.0 and klayout |
+| Python 3.11 or 3.12 | `.venv` with klayout, numpy, scipy, matplotlib and pytest; `.venv-hdl21` with hdl21 7.0.0, sky130-hdl21 7.0.0 and klayout |
 
 All packages that the request names are served. Note that the generic `Nmos` of hdl21 maps to nfet_20v0 under sky130-hdl21, so the schematic generators use the kit's `NMOS_1p8V_STD` and `PMOS_1p8V_STD` directly.
 
@@ -149,12 +187,13 @@ On a fresh machine:
     make
     make test
 
-`make` creates both venvs, sizes the preamplifier (`make size`), writes every netlist to `build/netlist/` and every layout to `build/gds/`, runs the layout checks and runs sign-off. `make test` runs the pytest suite. `.ci/run` runs the tests, the builds, the layout checks and sign-off on a clean clone and prints `signoff/pending`. It does not size again, because the tests solve the committed tables again and hold the answer to `sizing.json`, and a short characterisation to the tables.
+`make` creates both venvs with the first `python3` on the PATH, which must be 3.11 or 3.12 for hdl21 7.0.0 (name another with `make PYTHON=python3.12`), sizes the preamplifier (`make size`), writes every netlist to `build/netlist/` and every layout to `build/gds/`, runs the layout checks and runs sign-off. `make test` runs the pytest suite. `.ci/run` runs the tests, the builds, the layout checks and sign-off on a clean clone and prints `signoff/pending`. It does not size again, because the tests solve the committed tables again and hold the answer to `sizing.json`, and a short characterisation to the tables.
 
 | path | contents |
 |---|---|
 | `kasp/tech.py`, `kasp/draw.py` | layers and design rules of the kit; rectangles, cuts, vias and pins |
 | `kasp/primitives/` | layout generators |
+| `kasp/blocks/` | block layouts placed from the primitives |
 | `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
 | `kasp/cells.py` | the cells that are built and signed off |
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
@@ -163,7 +202,7 @@ On a fresh machine:
 | `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
 | `blocks/preamp/` | `sizing.toml`, the sizing request, `sizing.json`, its answer (generated by `make size`), and `crossings.toml`, the configuration of the crossing study |
 | `benches/` | ngspice benches of the specification's rows |
-| `tests/faults/` | planted faults, each a patch that a test applies to a copy |
+| `tests/faults/` | planted faults, each a patch that sign-off or a test applies to a copy |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | library manual, sizing method and its generated report, design review and CI budget |
 | `tests/cases/sizing/` | the characterisation tables that `make size` wrote, from which the tests solve again |
