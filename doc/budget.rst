@@ -22,7 +22,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 54
      - under 1 s
      - (in the row for all designs)
-     - 14.8 s for the whole ``signoff run signoff/primitives.toml``
+     - about 64 s for the whole ``signoff run signoff/primitives.toml`` in the CI run below (spec 22 s)
    * - preamp ac, op, noise (4 corners x 3 supplies, the fourth the project's ``ss_passives_low``)
      - 36
      - about 1 s of CPU, more after extraction
@@ -33,16 +33,21 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - same
      - under 0.1
      - in the row below
-   * - preamp offset (40 samples x 3 corners x 3 supplies)
-     - 360
+   * - preamp offset (40 samples x 3 corners x 3 supplies) and systematic offset (4 corners x 3 supplies)
+     - 372
      - about 1.1 s of CPU
      - 1 to 3
-     - 211 s for the whole ``signoff run signoff/preamp.toml`` on the schematic (400 runs)
-   * - preamp half-length fault (gain row)
-     - 9
+     - 278 s for the spec check of ``signoff run signoff/preamp.toml`` on the extracted block (532 runs)
+   * - preamp supply under mismatch (40 samples x 3 corners at 1.98 V)
+     - 120
      - same
-     - under 0.2
-     - not built yet
+     - 1
+     - in the row above
+   * - preamp faults (half-length load, open tail contacts, deleted outer ring), each in a copy of the project
+     - 3 builds and checks
+     - a rebuild, then the gain row, LVS or the ring check
+     - under 1
+     - 18 s
    * - romcol read, short form (3 x 3)
      - 9
      - 30 to 75 s (estimate)
@@ -67,16 +72,17 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - primitives only, within the 14.8 s above
+     - 41 s for the primitives and 7 s for the preamplifier
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - 2.0 (venvs from an empty cache, 350 tests in 71.8 s with the sizing's 65 and the preamplifier's 40, netlists, layouts and the layout checks)
+     - about 3.5 (venvs from an empty cache, 385 tests in 125.9 s, netlists, layouts and the layout checks)
 
-The whole ``.ci/run`` on a clean clone took 369 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with ``signoff/primitives.toml`` and ``signoff/preamp.toml`` as its sign-off configurations.
-A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds 146 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
-The 11 ngspice cases of the preamplifier run four calls of ``signoff sim``, among them 40 offset samples and two fine sweeps, in about 30 s.
+The whole ``.ci/run`` on a clean clone took 514 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the preamplifier signed off after extraction and both configurations ending SIGNOFF PASS.
+A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds about 160 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
+The block is extracted with "c", which keeps a run at about the schematic's cost; with "rc" an op run took 10 s and an ac run 64 s at tt, which would put the preamplifier alone past the budget.
+The ngspice cases of the preamplifier run six calls of ``signoff sim``, among them 40 offset samples, 40 supply samples, two fine sweeps and the extraction and ac run of the planted half-length load in a copy, in about 50 s.
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).
 ``make size`` runs outside CI: 27 sweeps of 32 widths and 9 checks took 6.3 s on 2 cores.
 The planned sum is 28 to 43 minutes.

@@ -153,6 +153,7 @@ The request leaves margin over each row of the specification for what the layout
 The bandwidth row loads each output with 50 fF alone, so alpha is 0, and Cfix adds 10 fF for the load array and the routing to it.
 The drain wiring comes from the pair bench at tt, which reads 57.5 fF on each drain of the extracted two-row pair of 32 fingers against 29.0 fF on its schematic.
 That wiring is as large as the devices' own drain capacitance, so it was the swing that gave way.
+The laid-out block carries 42.0 fF of wiring on each output (1.05 fF a finger, 17 % over the model), and its worst bandwidth after extraction is 348.2 MHz at ss and 1.62 V, against the solution's 348.0 MHz (design review C5), so the model was kept.
 At the plan's swing of 0.74 V (3.7 kOhm at 200 uA) the noise needs 40 fingers, and ss at 1.62 V then reaches only 283.6 MHz, under the target and under the specification's 300 MHz.
 The figure is the solver's message in ``test_swing_of_074_cannot_meet_the_bandwidth_target``, which holds that case.
 

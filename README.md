@@ -110,7 +110,7 @@ The benches are plain ngspice decks under `benches/`, each run by `signoff/pream
 | `offset` | `offset_mv` | .dc of the differential input over +-20 mV in 2.5 mV steps, the null interpolated; one run a mismatch sample |
 | `psrr` | `psrr_db`, `supply_diff`, `supply_gain_p`, `supply_gain_n` | .ac at 1 MHz, first from the input, then from VDD; 1e-10 of the wanted gain is added to the differential supply gain, so a balanced netlist never reads inf |
 
-The block is extracted with "c": resistance extraction split it into about 22,000 resistors and made each run 3 to 20 times slower, and at tt it moved the bandwidth by 1.4 % and the gain by 0.6 %. The figures below come from `signoff run signoff/preamp.toml` on the extracted block (SIGNOFF PASS once the pending list was narrowed, 286 s on 2 cores), with the schematic's worst from the run of the previous part beside them.
+The block is extracted with "c": resistance extraction split it into about 22,000 resistors and made each run 3 to 20 times slower, and at tt it moved the bandwidth by 1.4 % and the gain by 0.6 %. The figures below come from `signoff run signoff/preamp.toml` on the extracted block, which ended SIGNOFF PASS in the clean-clone CI run of doc/budget.rst and gave the same values as a run made before the pending list was narrowed. The schematic's worst, from the run of the previous part, is beside them.
 
 | row | limit | worst after extraction | where | schematic |
 |---|---|---|---|---|
