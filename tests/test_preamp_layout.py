@@ -1,3 +1,4 @@
+import json
 import re
 
 import klayout.db as kdb
@@ -7,6 +8,7 @@ from kasp import draw, tech
 from kasp.blocks.preamp import floorplan, preamp, primitives, ring_size
 from kasp.checks import ring
 from kasp.primitives.guard import cell_name as ring_name
+from kasp.sizing.design import ANSWER
 from conftest import ROOT, run_hdl21
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
@@ -85,3 +87,20 @@ def test_the_ring_box_is_in_whole_grid_steps():
     width, height = ring_size()
     for value in (width, height):
         assert round(value * 1000) % tech.GRID == 0
+
+
+def test_another_sizing_is_placed_and_routed(tmp_path):
+    """A smaller pair and longer loads still give a block with every pin, both
+    ring rules met and outputs routed alike."""
+    data = json.loads(ANSWER.read_text())
+    data["design"]["pair"]["fingers"] = 32
+    data["design"]["load"]["length"] = 6.8
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(data))
+    other = preamp(path)
+    layout = other.layout()
+    assert set(PORTS) | {"tail"} <= set(draw.pins(other))
+    assert ring.block_faults(layout, other, ring.owners(layout, other)) == []
+    outn, outp = labelled(other, "met4", "OUTN"), labelled(other, "met4", "OUTP")
+    assert outn.area() == outp.area()
+    assert ring_size(path) != ring_size()
