@@ -81,7 +81,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
 
 The whole ``.ci/run`` on a clean clone took 514 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the preamplifier signed off after extraction and both configurations ending SIGNOFF PASS.
 A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds about 160 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
-The block is extracted with "c", which keeps a run at about the schematic's cost; with "rc" an op run took 10 s and an ac run 64 s at tt, which would put the preamplifier alone past the budget.
+The block is extracted with "c", which keeps a run at about the schematic's cost; with "rc" one ac and one offset run at tt took 272 s together, which would put the preamplifier alone past the budget.
 The ngspice cases of the preamplifier run six calls of ``signoff sim``, among them 40 offset samples, 40 supply samples, two fine sweeps and the extraction and ac run of the planted half-length load in a copy, in about 50 s.
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).
 ``make size`` runs outside CI: 27 sweeps of 32 widths and 9 checks took 6.3 s on 2 cores.

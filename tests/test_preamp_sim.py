@@ -96,6 +96,21 @@ def test_replica_margin_equals_the_devices_own(nominal):
         assert margin == pytest.approx(own, abs=1.0)
 
 
+def test_the_pole_split_reads_an_unequal_output_load(built, nominal, design):
+    """The output_pole_match figure: 1.5 fF more on one output reads under the
+    row's 2 %, 2 fF over it, on either output, near dC / (C_out + dC / 2)."""
+    found = runs.simulate(CHECKS, ["pole_split"], "build/test/preamp/pole_split", **NO_MISMATCH)
+    split = {name: values[0] for name, values in figures(
+        found["pole_split"], "split_none", "split_p_under", "split_p_over", "split_n_over").items()}
+    devices = nominal["devices"]
+    output = OUTPUT_LOAD + design.fingers * (devices["cdd"] + devices["capbd"] + devices["cgdo"])
+    extra = 2e-15
+    assert split["split_none"] < 0.01
+    assert split["split_p_under"] < 2 < split["split_p_over"]
+    assert split["split_n_over"] == pytest.approx(split["split_p_over"], rel=1e-3)
+    assert split["split_p_over"] == pytest.approx(extra / (output + extra / 2) * 100, rel=0.15)
+
+
 def test_supply_rejection_is_floored_not_infinite(nominal):
     psrr = nominal["psrr"]
     assert 190 < psrr["psrr_db"][0] < 200

@@ -6,6 +6,11 @@ deck = "tests/cases/preamp_devices.sp"
 cell = ["preamp"]
 
 [[bench]]
+name = "pole_split"
+deck = "tests/cases/preamp_pole_split.sp"
+cell = ["preamp"]
+
+[[bench]]
 name = "offset_fine"
 deck = "tests/cases/preamp_offset_fine.sp"
 cell = ["preamp"]

@@ -110,7 +110,7 @@ The benches are plain ngspice decks under `benches/`, each run by `signoff/pream
 | `offset` | `offset_mv` | .dc of the differential input over +-20 mV in 2.5 mV steps, the null interpolated; one run a mismatch sample |
 | `psrr` | `psrr_db`, `supply_diff`, `supply_gain_p`, `supply_gain_n` | .ac at 1 MHz, first from the input, then from VDD; 1e-10 of the wanted gain is added to the differential supply gain, so a balanced netlist never reads inf |
 
-The block is extracted with "c": resistance extraction split it into about 22,000 resistors and made each run 3 to 20 times slower, and at tt it moved the bandwidth by 1.4 % and the gain by 0.6 %. The figures below come from `signoff run signoff/preamp.toml` on the extracted block, which ended SIGNOFF PASS in the clean-clone CI run of doc/budget.rst and gave the same values as a run made before the pending list was narrowed. The schematic's worst, from the run of the previous part, is beside them.
+The block is extracted with "c": resistance extraction split it into about 18,000 resistors, one ac and one offset run at tt then took 272 s together, and at tt and 1.8 V it moved the bandwidth from 422.5 to 416.6 MHz and the gain from 5.644 to 5.680 V/V. The figures below come from `signoff run signoff/preamp.toml` on the extracted block, which ended SIGNOFF PASS in the clean-clone CI run of doc/budget.rst and gave the same values as a run made before the pending list was narrowed. The schematic's worst, from the run of the previous part, is beside them.
 
 | row | limit | worst after extraction | where | schematic |
 |---|---|---|---|---|
@@ -158,6 +158,7 @@ The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 
 | pair vds - vdsat | 565.44 mV on the replica | 565.50 mV on the device's own vdsat | 1 mV |
 | offset null, samples 1 and 2 | -0.45609 and 0.06810 mV | the same within 10 uV, by a .dc sweep in 10 uV steps of the same samples | 0.05 mV |
 | supply sigma, 40 samples | 1.69 uA | 1.41 uA, 220 uA x gm/Id of the reference (5.06) x the Pelgrom threshold difference of reference and output (1.26 mV) | 35 % |
+| split of the single-ended poles, 2 fF more on OUTP (or on OUTN) | 2.488 % (2.488 %); 1.5 fF reads 1.875 %, under the row | 2.30 %, dC / (C_out + dC / 2) with C_out = 86.0 fF | 15 % |
 | offset sigma, 40 samples | 1.114 mV | 1.153 mV, Pelgrom from the kit's threshold (3.36 mV um) and res_high_po body and head mismatch | 35 % |
 | twice the gain at OUTP, OUTP load at half length, extracted | 0.599 of nominal (3.381 against 5.644 V/V) | 0.604, (R' parallel 1/gds) / (R parallel 1/gds) with R' / R = 0.592 | 5 % |
 
