@@ -22,7 +22,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 54
      - under 1 s
      - (in the row for all designs)
-     - about 64 s for the whole ``signoff run signoff/primitives.toml`` in the CI run below (spec 22 s)
+     - about 60 s for the whole ``signoff run signoff/primitives.toml`` in the CI run below (spec 21 s)
    * - preamp ac, op, noise (4 corners x 3 supplies, the fourth the project's ``ss_passives_low``)
      - 36
      - about 1 s of CPU, more after extraction
@@ -47,7 +47,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 3 builds and checks
      - a rebuild, then the gain row, LVS or the ring check
      - under 1
-     - 18 s
+     - 16 s
    * - romcol read, short form (3 x 3)
      - 9
      - 30 to 75 s (estimate)
@@ -72,14 +72,14 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - 41 s for the primitives and 7 s for the preamplifier
+     - 39 s for the primitives and 11 s for the preamplifier
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - about 3.5 (venvs from an empty cache, 385 tests in 125.9 s, netlists, layouts and the layout checks)
+     - about 3.5 (venvs from an empty cache, 387 tests in 116.5 s, netlists, layouts and the layout checks)
 
-The whole ``.ci/run`` on a clean clone took 514 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the preamplifier signed off after extraction and both configurations ending SIGNOFF PASS.
+The whole ``.ci/run`` on a clean clone took 503 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the preamplifier signed off after extraction and both configurations ending SIGNOFF PASS.
 A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds about 160 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
 The block is extracted with "c", which keeps a run at about the schematic's cost; with "rc" one ac and one offset run at tt took 272 s together, which would put the preamplifier alone past the budget.
 The ngspice cases of the preamplifier run six calls of ``signoff sim``, among them 40 offset samples, 40 supply samples, two fine sweeps and the extraction and ac run of the planted half-length load in a copy, in about 50 s.

@@ -27,9 +27,9 @@ Every cell in `kasp/cells.py` is signed off in `signoff/primitives.toml`. The ce
 
 | cell | size | row |
 |---|---|---|
-| `cc_pair_w1875_l500_f32_d2_r2` | preamplifier input pair: 32 fingers of 1.875 um per device (W = 60 um), L = 0.5 um, two rows | `pair_drain_match` |
+| `cc_pair_w1875_l500_f32_d2_r2` | the plan's input pair: 32 fingers of 1.875 um per device (W = 60 um), L = 0.5 um, two rows (the preamplifier's 40-finger pair is signed off inside the block) | `pair_drain_match` |
 | `cc_pair_w1000_l500_f8_d2_r1` | 8 fingers of 1 um per device, L = 0.5 um, one row | `pair_row_drain_match` |
-| `res_array_w1410_l6800_u2_d1` | preamplifier loads: two units of 1.41 um by 6.8 um each (3.7 kOhm at tt) | `load_match` |
+| `res_array_w1410_l6800_u2_d1` | the plan's loads: two units of 1.41 um by 6.8 um each (3.7 kOhm at tt); the preamplifier's 5.305 um loads are signed off inside the block | `load_match` |
 | `res_array_w690_l4000_u4_d2` | four units of 0.69 um by 4 um each (9.7 kOhm at tt) | `load_narrow_match` |
 | `cap_array_s5000_u4_r2` | four 5 um units each, two rows (234 fF at tt) | `cap_match` |
 | `cap_array_s3000_u2_r1` | two 3 um units each, one row (48 fF at tt) | `cap_row_match` |
