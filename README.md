@@ -119,7 +119,7 @@ The block is extracted with "c": resistance extraction split it into about 18,00
 | supply current | at most 250 uA | 240.4 uA | ff, 1.98 V | 241.6 uA (first tail) |
 | noise | at most 10 nV/rtHz | 8.785 nV/rtHz (8.690 at ss) | ss_passives_low, 1.62 V | 8.82 (8.72) |
 | offset, sigma of 40 samples | at most 4 mV | 1.153 mV | ss, 1.62 V | 1.167 mV |
-| psrr (stretch) | at least 40 dB | 139.2 dB | ss, 1.8 V | 199.9 dB (floor) |
+| psrr (stretch) | at least 40 dB | 139.2 dB | ss_passives_low, 1.8 V | 199.9 dB (floor) |
 | area (stretch) | at most 2500 um2 | 2498.6 um2 | | |
 | pair vds - vdsat (own) | at least 50 mV | 429.9 mV | ss, 1.62 V | 434 mV |
 | tail vds - vdsat (own) | at least 50 mV | 286.5 mV | ss, 1.62 V | 335 mV (first tail) |
