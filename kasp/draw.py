@@ -80,6 +80,19 @@ def pin(cell, metal, text, box):
         kdb.Text(text, kdb.Trans(centre.x, centre.y)))
 
 
+def pin_boxes(cell):
+    """Metal and box of each port labelled in a cell."""
+    found = {}
+    for metal in METALS:
+        index = layer(cell, metal + ".pin")
+        boxes = [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = shape.text_pos
+                found[shape.text_string] = (metal, next(box for box in boxes if box.contains(point)))
+    return found
+
+
 def pins(cell):
     """Port names labelled in a cell, by metal."""
     found = {}

@@ -118,11 +118,7 @@ def test_supply_rejection_is_floored_not_infinite(nominal):
 
 
 def extract(root):
-    """The block's GDS from the sources under root, and its extracted netlist."""
-    write = subprocess.run([sys.executable, "-c", "from kasp.blocks.preamp import preamp\n"
-                            "preamp().layout().write('build/gds/preamp.gds')"],
-                           cwd=root, capture_output=True, text=True)
-    assert write.returncode == 0, write.stderr
+    """The extracted netlist of the block's GDS under root."""
     result = subprocess.run(["signoff", "extract", "signoff/preamp.toml", "preamp"], cwd=root,
                             capture_output=True, text=True)
     assert result.returncode == 0 and (root / "build/extracted/preamp.spice").exists(), \
@@ -151,6 +147,10 @@ def half_load(built, tmp_path_factory):
     netlist = subprocess.run([str(HDL21_PYTHON), "-m", "kasp.build", "netlist", "build/netlist"], cwd=folder,
                              capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
     assert netlist.returncode == 0, netlist.stderr
+    write = subprocess.run([sys.executable, "-c", "from kasp.blocks.preamp import preamp\n"
+                            "preamp().layout().write('build/gds/preamp.gds')"],
+                           cwd=folder, capture_output=True, text=True)
+    assert write.returncode == 0, write.stderr
     extract(folder)
     found = runs.simulate(CHECKS, ["ac", "psrr"], "build/test/half_load", misses=True, root=folder,
                           schematic=False, **NO_MISMATCH)

@@ -20,6 +20,8 @@ TAIL_WIDTH = 800
 TAIL_STRAPS = 5
 SUPPLY_WIDTH = 1000
 BRIDGE_WIDTH = 500
+# from a primitive's outline into its ring's met1, past the implant that the outline holds
+BRIDGE_REACH = 500
 
 
 @dataclass
@@ -34,7 +36,7 @@ class Placed:
         return self.cell.bbox().moved(self.dx, self.dy)
 
     def pin(self, name):
-        return pin_boxes(self.cell)[name][1].moved(self.dx, self.dy)
+        return draw.pin_boxes(self.cell)[name][1].moved(self.dx, self.dy)
 
     def shapes(self, layer):
         """Drawn shapes of a layer, unmerged, in block coordinates."""
@@ -43,20 +45,6 @@ class Placed:
 
     def covers(self, layer, x, y):
         return not (self.shapes(layer) & kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
-
-
-def pin_boxes(cell):
-    """Metal and box of each labelled pin of a cell."""
-    found = {}
-    for metal in draw.METALS:
-        index = draw.layer(cell, metal + ".pin")
-        boxes = [shape.box for shape in cell.shapes(index).each() if shape.is_box()]
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                point = shape.text_pos
-                box = next(box for box in boxes if box.contains(point))
-                found[shape.text_string] = (metal, box)
-    return found
 
 
 def via3(cell, x, y, count=1):
@@ -150,7 +138,7 @@ def _outputs(top, pair, loads):
     """OUTN from the A strap on the left and OUTP from the B strap on the right,
     each up the pair's side in met4 and across to its load's track, as mirror
     images about the pair's centre line."""
-    da, db = pair.pin("DA"), pair.pin("DB")
+    da = pair.pin("DA")
     centre = pair.box.center().x
     strap = {"DA": -pair_layout.DRAIN_STRAP, "DB": 2 * centre + pair_layout.DRAIN_STRAP}
     a2, b2 = loads.pin("A2"), loads.pin("B2")
@@ -193,7 +181,6 @@ def _supply(top, loads, outer):
 def _inputs(top, pair, outer):
     """INP and INN in met2 from the gate straps out across the outer ring, on the
     same line."""
-    ga, gb = pair.pin("GA"), pair.pin("GB")
     centre = pair.box.center().x
     y = tech.snap(pair.box.center().y)
     width = tech.rule("via_size") + 2 * tech.rule("met2_via_enclosure")
@@ -235,6 +222,6 @@ def _grounds(top, placed, inner, outer):
     for item in placed.values():
         box = item.box
         y = tech.snap(box.center().y)
-        for x1, x2 in ((inner.left, box.left + 500), (box.right - 500, inner.right)):
+        for x1, x2 in ((inner.left, box.left + BRIDGE_REACH), (box.right - BRIDGE_REACH, inner.right)):
             rect(top, "met1", x1, y - BRIDGE_WIDTH // 2, x2, y + BRIDGE_WIDTH // 2)
     draw.pin(top, "met1", "VSS", kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom))
