@@ -20,7 +20,7 @@ Each transistor finger of a schematic carries the junction of an inner finger, h
    * - ``mirror``
      - reference and outputs interleaved in a mirrored order with one common centroid, dummies at both ends, one rail for sources and body
    * - ``res_array``
-     - equal units in ABAB then BABA order, exact common centroid, equal heads, dummy units at both ends, one track per net across all units
+     - equal units in ABAB then BABA order (ABA repeated for a 2:1 pair), exact common centroid, equal heads, dummy units at both ends, one track per net across all units
    * - ``cap_array``
      - equal units in columns of ABAB then BABA order, exact common centroid, equal met4 area and strap length, a ring of dummy units
    * - ``guard``
@@ -122,6 +122,11 @@ Each head is brought up through a via1 array and a met2 stub to a met3 track of 
 The precision-resistor implant, the p+ implant and the nitride cut are each drawn as one shape over the whole row.
 Both heads of every dummy are strapped in met1 to the p+ guard ring, which is also the body terminal of every unit.
 
+With ``ratio = 2``, B has half the units of A, for a load and a reference load of half its value that track each other.
+The units then stand in the order ABA, repeated once for every two units of A (ABAABA for four), so that the centroids again coincide exactly.
+Series joining, heads, tracks, dummies and ring are those of the equal pair, and the cell name ends in ``_ratio2``.
+When B has an odd count of units, its second port leaves at the bottom.
+
 .. list-table::
    :header-rows: 1
 
@@ -132,9 +137,11 @@ Both heads of every dummy are strapped in met1 to the p+ guard ring, which is al
    * - ``length``
      - body length of a unit, from the kit's shortest body to any length
    * - ``units``
-     - units of each resistor, an even count of at least 2
+     - units of A, an even count of at least 2, and of B at ratio 1
    * - ``dummies``
      - dummy units at each end
+   * - ``ratio``
+     - 1 for two equal resistors (the default), or 2 for B of half the units of A
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +151,7 @@ Both heads of every dummy are strapped in met1 to the p+ guard ring, which is al
    * - A1, A2
      - ends of resistor A
    * - B1, B2
-     - ends of resistor B
+     - ends of resistor B, the half-value one at ratio 2
    * - VSS
      - dummies, bodies and the guard ring
 

@@ -13,6 +13,7 @@ MODULES = {
     "mirror": "mirror",
     "guard": "guard",
     "preamp": "preamp",
+    "romcol": "romcol",
 }
 
 
@@ -37,7 +38,7 @@ def netlists(folder):
     import hdl21
 
     folder.mkdir(parents=True, exist_ok=True)
-    for name, params in cells.PRIMITIVES + cells.BLOCKS:
+    for name, params in cells.PRIMITIVES + cells.BLOCKS + cells.SCHEMATICS:
         module = generator(name, "schematic")(**params)
         with open(folder / f"{module.name}.spice", "w") as out:
             hdl21.netlist(module, out, fmt="spice")

@@ -3,7 +3,7 @@ import pytest
 
 from kasp import cells, tech
 from kasp.params import ParameterError
-from kasp.primitives.resistors import head_poly, res_array, unit_nets, unit_pattern
+from kasp.primitives.resistors import cell_name, head_poly, res_array, unit_nets, unit_pattern
 from layout_nets import Wiring, boxes
 
 SIZES = [params for generator, params in cells.PRIMITIVES if generator == "res_array"]
@@ -24,7 +24,7 @@ def units_of(cell):
 
 
 @pytest.fixture(scope="module", params=SIZES,
-                ids=lambda p: "w{width}_l{length}_u{units}_d{dummies}".format(**p))
+                ids=lambda p: "w{width}_l{length}_u{units}_d{dummies}_r{ratio}".format(**{"ratio": 1, **p}))
 def drawn(request):
     cell = res_array(**request.param)
     return request.param, cell, units_of(cell)
@@ -48,18 +48,23 @@ def walk(units, device):
 def test_each_resistor_is_one_series_chain(drawn):
     params, _, units = drawn
     chain = {device: walk(units, device) for device in "AB"}
-    assert len(chain["A"]) == len(chain["B"]) == params["units"]
+    assert len(chain["A"]) == params["units"]
+    assert len(chain["B"]) * params.get("ratio", 1) == params["units"]
     dummies = [index for index, (_, top, bottom) in enumerate(units) if top[1] == bottom[1] == "VSS"]
     assert sorted(chain["A"] + chain["B"] + dummies) == list(range(len(units)))
 
 
 def test_centroids_coincide_exactly(drawn):
     _, _, units = drawn
-    sums = {}
+    sums, counts = {}, {}
     for device in "AB":
         centres = [units[index][0].center() for index in walk(units, device)]
         sums[device] = (sum(c.x for c in centres), sum(c.y for c in centres))
-    assert sums["A"] == sums["B"]
+        counts[device] = len(centres)
+
+    # cross-multiplied, so that unequal counts compare in whole nm
+    for axis in (0, 1):
+        assert sums["A"][axis] * counts["B"] == sums["B"][axis] * counts["A"]
 
 
 def test_dummies_at_both_ends(drawn):
@@ -93,6 +98,24 @@ def test_unit_pattern_is_abab_then_its_mirror():
     assert unit_pattern(4) == list("ABABBABA")
 
 
+def test_ratio_pattern_is_aba_repeated():
+    assert unit_pattern(2, ratio=2) == list("ABA")
+    assert unit_pattern(4, ratio=2) == list("ABAABA")
+    assert unit_nets(unit_pattern(4, ratio=2)) == [
+        ("A", "A1", "A_1"), ("B", "B1", "B_1"), ("A", "A_2", "A_1"),
+        ("A", "A_2", "A_3"), ("B", "B2", "B_1"), ("A", "A2", "A_3")]
+
+
+def test_both_ratio_sizes_are_signed_off():
+    assert [params["units"] for params in SIZES if params.get("ratio") == 2] == [2, 4]
+
+
+def test_ratio_one_keeps_the_cell_names():
+    assert cell_name(1.41, 6.8, 2, 1, ratio=1) == "res_array_w1410_l6800_u2_d1"
+    assert res_array(width=0.69, length=4.0, units=4, dummies=2, ratio=1).name == "res_array_w690_l4000_u4_d2"
+    assert res_array(width=1.41, length=2.3, ratio=2).name == "res_array_w1410_l2300_u2_d1_ratio2"
+
+
 def test_series_units_alternate_their_links():
     nets = unit_nets(unit_pattern(4))
     assert nets == [("A", "A1", "A_1"), ("B", "B1", "B_1"), ("A", "A_2", "A_1"), ("B", "B_2", "B_1"),
@@ -107,6 +130,14 @@ def test_series_units_alternate_their_links():
     (dict(length=0.505), "below the kit's shortest"),
     (dict(dummies=0), "dummies"),
     (dict(units=2.0), "units"),
+    (dict(units=3, ratio=2), "units = 3 of resistor A"),
+    (dict(units=5, ratio=2), "units = 5"),
+    (dict(units=1, ratio=2), "at least 2"),
+    (dict(ratio=3), "ratio = 3"),
+    (dict(ratio=0), "ratio = 0"),
+    (dict(ratio=2.0), "ratio = 2.0"),
+    (dict(ratio="2"), "ratio = '2'"),
+    (dict(ratio=None), "ratio = None"),
 ])
 def test_parameters_that_cannot_be_drawn_are_refused(params, words):
     with pytest.raises(ParameterError, match=words):

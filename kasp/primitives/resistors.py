@@ -12,9 +12,12 @@ RING_GAP = 1000
 RING_CLEARANCE = 300
 
 
-def unit_pattern(units):
+def unit_pattern(units, ratio=1):
     """Resistor of each unit from left to right: ABAB then its mirror image,
-    so that both centroids sit at the middle of the row."""
+    so that both centroids sit at the middle of the row. With ratio 2, ABA
+    repeated, so that B has half the units of A on the same centroid."""
+    if ratio == 2:
+        return list("ABA") * (units // 2)
     half = ["AB"[index % 2] for index in range(units)]
     return half + half[::-1]
 
@@ -42,7 +45,7 @@ def unit_nets(pattern):
     return nets
 
 
-def check(width, length, units, dummies):
+def check(width, length, units, dummies, ratio=1):
     unit_width = nm(width, "width")
     if unit_width not in tech.res_widths():
         choices = ", ".join(f"{value / 1000:g}" for value in tech.res_widths())
@@ -56,6 +59,12 @@ def check(width, length, units, dummies):
         raise ParameterError(f"length = {length} um is below the kit's shortest res_high_po body "
                              f"of {shortest / 1000} um")
     count(units, "units", 2)
+    if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio not in (1, 2):
+        raise ParameterError(f"ratio = {ratio!r} cannot be drawn; it must be 1 (equal resistors) "
+                             "or 2 (B of half the units of A)")
+    if units % 2 and ratio == 2:
+        raise ParameterError(f"units = {units} of resistor A cannot be halved for B; "
+                             "it must be even with ratio = 2 (ABA repeated)")
     if units % 2:
         raise ParameterError(f"units = {units} per resistor cannot be interleaved with coinciding "
                              "centroids; it must be even (ABAB then BABA)")
@@ -63,9 +72,10 @@ def check(width, length, units, dummies):
     return unit_width, unit_length
 
 
-def cell_name(width=1.41, length=6.8, units=2, dummies=1):
-    unit_width, unit_length = check(width, length, units, dummies)
-    return f"res_array_w{unit_width}_l{unit_length}_u{units}_d{dummies}"
+def cell_name(width=1.41, length=6.8, units=2, dummies=1, ratio=1):
+    unit_width, unit_length = check(width, length, units, dummies, ratio)
+    suffix = "_ratio2" if ratio == 2 else ""
+    return f"res_array_w{unit_width}_l{unit_length}_u{units}_d{dummies}{suffix}"
 
 
 def head_poly():
@@ -117,18 +127,20 @@ def _stub(cell, head, centre, side):
               rule("via2_size"), rule("via2_space"))
 
 
-def res_array(width=1.41, length=6.8, units=2, dummies=1, kit=tech.KIT):
+def res_array(width=1.41, length=6.8, units=2, dummies=1, kit=tech.KIT, ratio=1):
     """Two matched res_high_po resistors of series units, interleaved with
-    dummy units at both ends, inside a p+ guard ring."""
+    dummy units at both ends, inside a p+ guard ring. With ratio 2, B has
+    half the units of A."""
     tech.kit_root(kit)
-    unit_width, unit_length = check(width, length, units, dummies)
+    unit_width, unit_length = check(width, length, units, dummies, ratio)
     if UNIT_GAP < tech.rule("res_space") or (unit_width > 3000 and UNIT_GAP < tech.rule("met1_huge_space")):
         raise ParameterError("the unit gap is below the kit's spacing of precision resistors")
     layout = draw.new_layout()
-    cell = layout.create_cell(cell_name(width, length, units, dummies))
+    cell = layout.create_cell(cell_name(width, length, units, dummies, ratio))
     rule = tech.rule
-    pattern = ["D"] * dummies + unit_pattern(units) + ["D"] * dummies
-    nets = [("D", "VSS", "VSS")] * dummies + unit_nets(unit_pattern(units)) + [("D", "VSS", "VSS")] * dummies
+    order = unit_pattern(units, ratio)
+    pattern = ["D"] * dummies + order + ["D"] * dummies
+    nets = [("D", "VSS", "VSS")] * dummies + unit_nets(order) + [("D", "VSS", "VSS")] * dummies
     pitch = unit_width + UNIT_GAP
     right = len(pattern) * pitch - UNIT_GAP
     extent = head_poly()

@@ -1,0 +1,46 @@
+ROM column operating point with a word selected: tail currents and saturation margins
+xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae
++ q0 q1 q2 q3 q4 q5 q6 q7 ibias vdd 0 romcol
+.include column_drive.inc
+.include column_probe.inc
+vsae sae 0 0
+vwl0 wl0 0 0
+vwl1 wl1 0 0
+vwl2 wl2 0 0
+vwl3 wl3 0 0
+vwl4 wl4 0 0
+vwl5 wl5 0 0
+vwl6 wl6 0 0
+vwl7 wl7 0 0
+vwl8 wl8 0 0
+vwl9 wl9 0 0
+vwl10 wl10 0 0
+vwl11 wl11 0 0
+vwl12 wl12 0 0
+vwl13 wl13 0 0
+vwl14 wl14 0 0
+vwl15 wl15 0 0
+
+* words 0x00, 0xFF and 0x55: every bitline at a 0 and at a 1
+.control
+set num_threads=1
+foreach word 0 1 2
+  alter vwl$word dc = supply
+  op
+  foreach bit 0 1 2 3 4 5 6 7
+    let tail_ua = -i(v.xprobe{$bit}.vtail) * 1e6
+    let tail_margin = (v(xdut.xpreamp{$bit}.tail) - @m.xprobe{$bit}.xtail.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+    let margin_a = (v(xdut.outn{$bit}) - v(xdut.xpreamp{$bit}.tail) - @m.xprobe{$bit}.xa.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+    let margin_b = (v(xdut.outp{$bit}) - v(xdut.xpreamp{$bit}.tail) - @m.xprobe{$bit}.xb.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+    let bitline = v(xdut.bl{$bit})
+    let reference = v(xdut.ref{$bit})
+    echo "tail_ua = $&tail_ua"
+    echo "tail_margin_mv = $&tail_margin"
+    echo "pair_margin_mv = $&margin_a"
+    echo "pair_margin_mv = $&margin_b"
+    echo "word $word bit $bit: bitline $&bitline V, reference $&reference V, tail $&tail_ua uA"
+  end
+  alter vwl$word dc = 0
+end
+.endc
+.end
