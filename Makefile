@@ -44,6 +44,7 @@ checks: netlists gds
 signoff: netlists gds
 	signoff run signoff/primitives.toml
 	signoff run signoff/preamp.toml
+	signoff run signoff/romcol.toml
 
 test: setup
 	$(VENV)/bin/python -m pytest -q

@@ -22,7 +22,7 @@ The last column names the test or run that covers the fix or, where the fix belo
      - The ``mirror`` primitive gains a pfet_01v8 form in an n-well inside the n+ guard ring.
        The column sinks IBIAS in an nfet reference, turns the current through a pfet diode and sources 20 uA into each preamplifier from eight pfet outputs.
      - The pfet ``mirror`` is signed off in two sizes, ``mirror_pfet_w4000_l1000_f4_n1_o8_d2`` (eight 20 uA outputs, ``pmirror_ratio``) and ``mirror_pfet_w2000_l1000_f2_n2_o1_d2`` (``pmirror_single_ratio``).
-       Later part (ROM column): the column DC bench.
+       The column's ``dc`` bench and its row ``tail_current`` (each tail 11 times the 19.6 uA that its pfet output sources at tt, in ``tests/test_romcol_sim.py``).
    * - R2
      - A load drawn at half its length keeps its 221 Ohm head (w = 1.41 um) and falls only to 0.54 R, which leaves the differential gain at 0.77 of nominal (4.78 V/V at tt, 4.67 V/V at ss and 1.62 V).
        The gain row still passes and the planted fault is not caught.
@@ -53,8 +53,8 @@ The last column names the test or run that covers the fix or, where the fix belo
      - medium
      - The code is 0x00, 0xFF, 0x55, 0xAA, the walking ones 0x01 to 0x80, then 0xFE, 0xFD, 0xFB and 0xF7.
        Both generators refuse a code that is not 16 words of 8 bits.
-     - Later part (ROM column).
-       A pytest that every bit is read as 0 after 0, 0 after 1, 1 after 0 and 1 after 1, and that 15 or 17 words are refused.
+     - ``tests/test_romcode.py`` (15 and 17 words, a 9-bit value, a digit that is not hex and a missing file each refused).
+       The column's ``read`` bench reads the 16 words in order after word 15, so that every bit is read as 0 after 0, 0 after 1, 1 after 0 and 1 after 1 (``test_every_bit_is_read_after_both_values_of_itself`` in ``tests/test_romcode.py``).
    * - R6
      - The sizing decks used the kit's ``.lib ss`` and ``.lib ff`` sections, which pair those processes with nominal resistors and capacitors, and the swept device had zero junction area and perimeter.
        The ss bandwidth came out about 22 % high (598 against 465 MHz), and a 300 MHz fixed-bandwidth solution would land near 235 MHz at the specification's ss corner.
@@ -108,10 +108,10 @@ The status column says whether the fix is built.
      - The column DC bench prints the tail currents but holds them to no limit.
        Eight preamplifiers sharing 20 uA (2.5 uA each, 25 uA tails) still read correctly in about 5 ns with a gain near 1.2 V/V against the specification's 4 V/V, and an excess current would pass in the same way.
      - high
-     - A project check will read the eight tail currents from the sign-off report and fail CI when any is missing or outside a stated window (for example 180 to 225 uA) at any corner or supply.
-     - Later part (ROM column).
-       Listed in ``signoff/pending`` as ``kasp:miss:romcol_tail_current``.
-     - not built yet
+     - The column's ``dc`` bench prints the tail of every preamplifier, and an own row of the column holds each to 220 uA within 10 % at every corner and supply, so a starved or over-biased preamplifier fails a row before any read.
+     - The own row ``tail_current`` of ``signoff/romcol.toml`` holds each of the eight tails to 198 to 242 uA at every corner and supply, with 0x00, 0xFF and 0x55 selected in the ``dc`` bench (209.8 to 220.8 uA on the schematic).
+       ``test_each_tail_is_eleven_times_its_bias_current`` in ``tests/test_romcol_sim.py``.
+     - fixed on the schematic
    * - C3
      - Only one size of each primitive was held to its matching row.
        The one-row pair ``cc_pair_w1000_l500_f8_d2_r1`` (8 fingers of 1 um per device, L = 0.5 um, ABBA) measured a drain mismatch of 7.2 % at tt and 7.0 to 7.5 % over tt, ss and ff with the pair_row bench on its extracted netlist, against the specification's 2 %, while the two-row preamplifier pair measured 0.02 %.
@@ -161,7 +161,8 @@ The status column says whether the fix is built.
 Review of the column plan and the preamplifier layout
 -----------------------------------------------------
 
-F1 to F5 concern the ROM column and are taken up with it.
+F1 to F5 concern the ROM column.
+F1, F2 and F5 are fixed in its schematic, and F3 and F4 are carried by the next part, which characterises the sense-enable timing and lays the column out.
 F6 was found by a mismatch probe of the op bench on the schematic, outside the review's own cases.
 
 .. list-table::
@@ -174,6 +175,44 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - fix
      - covered by
      - status
+   * - F1
+     - A stored 1 leaves its bitline at VDD, above the point where the preamplifier was characterised.
+       With a swing of 0.3 V between a 0 and a 1, the INP device carries 203 of the 220 uA at ss, 125 C and 1.62 V, and its vds - vdsat falls to about -36 mV in a hand calculation.
+     - high
+     - The cell is 0.6 um by 0.5 um and the data load 1.6 kOhm at tt (two units of 1.41 um by 2.3 um), so the swing is 0.127 V at ss and 1.62 V (0.282 V at ff and 1.98 V, where the pair margin is still 304 mV).
+       The ``dc`` bench prints both margins of every preamplifier with 0x00, 0xFF and 0x55 selected, and the own rows ``pair_saturation`` and ``tail_saturation`` hold them to 50 mV at every corner and supply.
+     - ``signoff run signoff/romcol.toml`` (worst pair margin 105.6 mV at ss and 1.98 V, tail margin 344.6 mV at ss and 1.62 V, on the schematic).
+       ``test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated`` in ``tests/test_romcol_sim.py``.
+     - fixed on the schematic
+   * - F2
+     - Of the preamplifier's input, most lies between INP and INN, so the reference moves when its bitline moves, and a hand value of R times C with the reference held is optimistic.
+     - medium
+     - The bitline and the reference are modelled as two nodes joined by the coupling capacitance (``kasp.estimate.two_node_crossing``).
+       The admittance of the two nodes is measured in the column with INN on its reference load: the coupling is 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected, because it follows the state of the pair, and each node has about 71 fF to ground.
+       The model takes the mean of the two states and gives 0.254 ns for a 0 read after a 1 at tt, against 0.271 ns in the read bench (0.191 and 0.316 ns with either state alone).
+     - ``test_zero_after_one_crossing_follows_the_two_node_model`` (10 %) and ``test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load`` in ``tests/test_romcol_sim.py``, from the read bench's prints of both nodes.
+     - fixed on the schematic
+   * - F3
+     - One fixed WL-to-SAE delay must cover the setup at ss and 1.62 V, so an aim of 1.5 ns at tt cannot be met.
+     - medium
+     - The least setup at each corner is characterised and the SAE delay set from it, with the read time given beside OpenRAM's.
+     - Later part (sense-enable timing): its setup runs at every corner and supply, and the read time beside OpenRAM's.
+     - not built yet
+   * - F4
+     - The column's run cost was estimated from a stand-in, and setup grows with the count of kit devices.
+     - medium
+     - The schematic twins write each group of like fingers as one kit instance with ``m`` and ``mult``, which cut the column from 2284 to 653 kit instances and the setup of a run from about 115 s to about 10 s.
+       One read and the whole CI run are timed in doc/budget.rst.
+     - doc/budget.rst for the schematic.
+       Later part (layout): the timed CI run with the extracted column.
+     - fixed on the schematic
+   * - F5
+     - ``res_array`` drew two equal resistors only, so a data load and a reference of half its value could not come from one array with a common centroid.
+     - medium
+     - ``res_array`` gains ``ratio = 2``: A of two units and B of one in the order ABA (ABAABA for four units of A), both centroids on the same point.
+       Each bit of the column takes its data and reference loads from one ``res_array_w1410_l2300_u2_d1_ratio2``.
+     - The own row ``load_ratio_match`` in ``signoff/primitives.toml`` (0.5 % of 2 after extraction at every corner), and the centroid test of ``tests/test_resistors.py``.
+     - fixed
    * - F6
      - The supply row is judged without mismatch.
        With the first tail mirror (four reference fingers of 0.5 um by 1 um, 2 um2) the op bench gave a mean of 241.7 uA and a sigma of 8.4 uA over the 40 sign-off samples at ff, -40 C and 1.98 V on the schematic, with the largest sample at 269.0 uA and the mean plus 3 sigma at 267.0 uA.

@@ -7,6 +7,9 @@ Lengths are in um and must lie on the 5 nm grid.
 Every rule value that a generator uses is read from the kit's KLayout deck and Magic tech file by ``kasp.tech``, and a generator refuses a parameter set that it cannot draw exactly with a message that names the parameter.
 The cells are built by ``make netlists gds`` into ``build/netlist`` and ``build/gds``, and ``kasp/cells.py`` lists every size that is built and signed off.
 Each transistor finger of a schematic carries the junction of an inner finger, half of each shared diffusion stripe: ad = as = 0.28 um times half the finger width, and pd = ps = 0.28 um plus the finger width, the perimeter including the gate edge as Magic extracts it and as the models read it (``permod = 1``).
+The fingers of one device on the same nets are written as one kit instance with ``m`` and ``mult`` both set to their count.
+``m`` makes ngspice multiply the instance, and ``mult`` gives it the threshold mismatch of their whole area, as the kit's model divides its sigma by the root of ``l * w * mult``.
+ngspice sets up each kit instance with its own copies of the model's bins, so a netlist of one instance a finger made the ROM column's setup take about 115 s; netgen compares ``m`` with the layout's separate fingers.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +280,10 @@ The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extracti
      - ``mirror_pfet_w4000_l1000_f4_n1_o8_d2``, the column's eight 20 uA sources
      - 2 %
      - 1.19 % (ff, 1.62 V)
+   * - ``load_ratio_match``
+     - ``res_array_w1410_l2300_u2_d1_ratio2``, the column's data load and its half-value reference
+     - 0.5 % of 2
+     - LOADRATIO
    * - ``pmirror_single_ratio``
      - ``mirror_pfet_w2000_l1000_f2_n2_o1_d2``
      - 2 %
@@ -284,7 +291,7 @@ The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extracti
 
 The worst figures come from ``signoff sim signoff/primitives.toml BENCH`` on the extracted cells at tt (27 C), ss (125 C, resistors and capacitors high) and ff (-40 C, low), the runs that ``signoff run`` makes.
 The mirror benches feed 20 uA into IN, hold every output at half the supply and print the error of each output against the ratio.
-The load benches hold each resistor across 0.37 V, and the capacitor benches drive one top plate at 1 MHz with the other plate and the bottom plate at AC ground.
+The load benches hold each resistor across 0.37 V (the ratio bench across the column's 0.15 V), and the capacitor benches drive one top plate at 1 MHz with the other plate and the bottom plate at AC ground.
 
 .. list-table::
    :header-rows: 1

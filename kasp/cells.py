@@ -18,6 +18,8 @@ PRIMITIVES = [
                     dummies=2)),
     ("mirror", dict(device="pfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=2, outputs=1,
                     dummies=2)),
+    ("mirror", dict(device="nfet_01v8", finger_width=1.0, length=3.0, fingers=4, ratio=1, outputs=1,
+                    dummies=2)),
 
     # edge sizes, held to drc, lvs and pex with no bench
     ("mos", dict(finger_width=0.42, length=0.15, fingers=2, device="pfet_01v8")),

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 
@@ -233,3 +234,56 @@ def offset_sigma(finger_width, length, fingers, load_width, load_length, load_un
     load = resistor_sigma(load_width, load_length, temp, kit, res, process) * load_units ** 0.5
     resistance = load_units * unit_resistance(load_width, load_length, temp, kit, res, process)
     return 2 ** 0.5 * (device ** 2 + (id_over_gm * load / resistance) ** 2) ** 0.5
+
+
+def two_node_crossing(bitline_f, reference_f, coupling_f, bitline_ohm, reference_ohm, cell_a, bitline_v,
+                      reference_v):
+    """Time in s at which a bitline, pulled down by a cell current stepped on at
+    t = 0, falls through its reference. Each node has its load to the supply and
+    its capacitance to ground, and the two are joined by the coupling capacitance,
+    so the reference is dragged down with the bitline. The nodes start at
+    bitline_v and reference_v, and the reference's own cell current is constant."""
+    values = dict(bitline_f=bitline_f, reference_f=reference_f, coupling_f=coupling_f, bitline_ohm=bitline_ohm,
+                  reference_ohm=reference_ohm, cell_a=cell_a)
+    wrong = [name for name, value in values.items() if not (isinstance(value, (int, float)) and value >= 0)]
+    if wrong or bitline_f + coupling_f <= 0 or reference_f + coupling_f <= 0 or not bitline_ohm or not reference_ohm:
+        raise EstimateError(f"two-node model: {', '.join(wrong) or 'a node'} is not a positive number")
+    if bitline_v <= reference_v:
+        raise EstimateError("two-node model: the bitline starts at or below its reference")
+
+    # dv/dt = A v + C^-1 (-cell_a, 0) in deviations from the start, A = -C^-1 G
+    c11, c12, c22 = bitline_f + coupling_f, -coupling_f, reference_f + coupling_f
+    det = c11 * c22 - c12 * c12
+    g1, g2 = 1 / bitline_ohm, 1 / reference_ohm
+    a = [[-c22 * g1 / det, c12 * g2 / det], [c12 * g1 / det, -c11 * g2 / det]]
+
+    # settled deviations, and the eigenvalues of A, which are real and negative for an RC pair
+    final = [-cell_a * bitline_ohm, 0.0]
+    trace, product = a[0][0] + a[1][1], a[0][0] * a[1][1] - a[0][1] * a[1][0]
+    root = (trace * trace / 4 - product) ** 0.5
+    fast, slow = trace / 2 - root, trace / 2 + root
+    if bitline_v + final[0] >= reference_v + final[1]:
+        raise EstimateError("two-node model: the bitline settles above its reference and never crosses it")
+
+    # v(t) = final + P exp(D t) P^-1 (0 - final), by the projectors of the two eigenvalues
+    def gap(t):
+        start = [-final[0], -final[1]]
+        weights = []
+        for own, other in ((fast, slow), (slow, fast)):
+            projector = [[(a[i][j] - other * (i == j)) / (own - other) for j in range(2)] for i in range(2)]
+            weights.append([sum(projector[i][j] * start[j] for j in range(2)) for i in range(2)])
+        bitline = final[0] + weights[0][0] * math.exp(fast * t) + weights[1][0] * math.exp(slow * t)
+        reference = final[1] + weights[0][1] * math.exp(fast * t) + weights[1][1] * math.exp(slow * t)
+        return bitline_v + bitline - reference_v - reference
+
+    step = -1 / fast / 50
+    t = 0.0
+    while gap(t + step) > 0:
+        t += step
+        if t > -40 / slow:
+            raise EstimateError("two-node model: no crossing within 40 time constants")
+    low, high = t, t + step
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if gap(middle) > 0 else (low, middle)
+    return (low + high) / 2

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import tomllib
 
@@ -105,3 +106,56 @@ def test_mismatch_terms_refuse_a_kit_they_cannot_read(monkeypatch):
     monkeypatch.setattr(tech, "_read", without_threshold)
     with pytest.raises(estimate.EstimateError, match="nfet threshold mismatch"):
         estimate.threshold_sigma(1.875, 0.5)
+
+
+def euler_crossing(bitline_f, reference_f, coupling_f, bitline_ohm, reference_ohm, cell_a, bitline_v, reference_v):
+    """The two-node circuit stepped in time, as a second calculation of the crossing."""
+    step = 1e-14
+    bitline, reference, t = bitline_v, reference_v, 0.0
+    while bitline > reference:
+        into_bitline = (bitline_v - bitline) / bitline_ohm - cell_a
+        into_reference = (reference_v - reference) / reference_ohm
+        total = bitline_f * reference_f + coupling_f * (bitline_f + reference_f)
+        rise_bitline = (into_bitline * (reference_f + coupling_f) + into_reference * coupling_f) / total
+        rise_reference = (into_reference * (bitline_f + coupling_f) + into_bitline * coupling_f) / total
+        bitline += rise_bitline * step
+        reference += rise_reference * step
+        t += step
+    return t
+
+
+TWO_NODES = dict(bitline_f=70e-15, reference_f=72e-15, coupling_f=100e-15, bitline_ohm=1600.0, reference_ohm=800.0,
+                 cell_a=125e-6, bitline_v=1.8, reference_v=1.7)
+
+
+def test_two_node_crossing_without_coupling_is_the_single_node_exponential():
+    values = dict(TWO_NODES, coupling_f=0.0)
+    hand = 1600.0 * 70e-15 * math.log(0.2 / 0.1)
+    assert estimate.two_node_crossing(**values) == pytest.approx(hand, rel=1e-6)
+
+
+def test_two_node_crossing_follows_the_stepped_circuit():
+    assert estimate.two_node_crossing(**TWO_NODES) == pytest.approx(euler_crossing(**TWO_NODES), rel=0.01)
+
+
+def test_coupling_slows_the_crossing():
+    loose = estimate.two_node_crossing(**dict(TWO_NODES, coupling_f=50e-15))
+    tight = estimate.two_node_crossing(**dict(TWO_NODES, coupling_f=150e-15))
+    assert tight > loose * 1.2
+
+
+@pytest.mark.parametrize("cell_a, crosses", [(0.1 / 1600 * 1.01, True), (0.1 / 1600 * 0.99, False)])
+def test_a_bitline_that_settles_above_its_reference_never_crosses(cell_a, crosses):
+    values = dict(TWO_NODES, cell_a=cell_a)
+    if crosses:
+        assert estimate.two_node_crossing(**values) > 0
+    else:
+        with pytest.raises(estimate.EstimateError, match="never crosses"):
+            estimate.two_node_crossing(**values)
+
+
+@pytest.mark.parametrize("change", [dict(bitline_v=1.7), dict(bitline_v=1.6), dict(coupling_f=-1e-15),
+                                    dict(bitline_ohm=0.0), dict(cell_a="125u"), dict(reference_f=None)])
+def test_a_garbled_two_node_input_fails(change):
+    with pytest.raises(estimate.EstimateError):
+        estimate.two_node_crossing(**dict(TWO_NODES, **change))

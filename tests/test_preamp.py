@@ -24,6 +24,14 @@ def device_size(text, subcircuit, instance):
     return {key: float(value) for key, value in re.findall(r"\b(w|l)='([0-9.]+)'", values)}
 
 
+def device_count(text, subcircuit, instance):
+    """Fingers that one kit instance stands for, as m and mult both give them."""
+    values = instances(text, subcircuit)[instance][2]
+    count = re.search(r"\bm='(\d+)'", values)
+    assert count and re.search(rf"\bmult='{count[1]}'", values), values
+    return int(count[1])
+
+
 @pytest.fixture(scope="module")
 def netlist(built):
     return (ROOT / "build/netlist/preamp.spice").read_text()
@@ -96,9 +104,9 @@ def test_every_pair_finger_and_load_unit_is_drawn(netlist):
     pair = next(name for name in subcircuit_ports(netlist) if name.startswith("cc_pair"))
     fingers = instances(netlist, pair)
     for side, drain in (("a", "DA"), ("b", "DB")):
-        active = [nets for name, (nets, _, _) in fingers.items() if re.fullmatch(rf"xm{side}\d+", name)]
-        assert len(active) == design.fingers
-        assert all(nets[0] == drain for nets in active)
+        active = [name for name in fingers if re.fullmatch(rf"xm{side}\d*", name)]
+        assert sum(device_count(netlist, pair, name) for name in active) == design.fingers
+        assert all(fingers[name][0][0] == drain for name in active)
     load = next(name for name in subcircuit_ports(netlist) if name.startswith("res_array"))
     units = instances(netlist, load)
     for side in "ab":
@@ -112,8 +120,8 @@ def test_the_op_replicas_are_the_drawn_fingers(netlist):
                                                             (ROOT / "benches/op.sp").read_text())[1]))
     pair = next(name for name in subcircuit_ports(netlist) if name.startswith("cc_pair"))
     tail = next(name for name in subcircuit_ports(netlist) if name.startswith("mirror"))
-    assert device_size(netlist, pair, "xma0") == {"w": float(values["pair_width"]), "l": float(values["pair_length"])}
-    assert device_size(netlist, tail, "xmout_0") == {"w": float(values["tail_width"]), "l": float(values["tail_length"])}
+    assert device_size(netlist, pair, "xma") == {"w": float(values["pair_width"]), "l": float(values["pair_length"])}
+    assert device_size(netlist, tail, "xmout") == {"w": float(values["tail_width"]), "l": float(values["tail_length"])}
 
 
 @pytest.mark.parametrize("ratio, tail, fingers, width", [(10, 200.0, 2, 2.0), (11, 220.0, 4, 1.0)])

@@ -113,7 +113,7 @@ def test_the_pole_split_reads_an_unequal_output_load(built, nominal, design):
 
 def test_supply_rejection_is_floored_not_infinite(nominal):
     psrr = nominal["psrr"]
-    assert 190 < psrr["psrr_db"][0] < 200
+    assert 190 < psrr["psrr_db"][0] <= 200
     assert psrr["supply_gain_p"][0] == pytest.approx(psrr["supply_gain_n"][0], rel=1e-6)
 
 

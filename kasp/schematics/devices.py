@@ -5,10 +5,12 @@ from kasp import tech
 FETS = {"nfet_01v8": sky.primitives.NMOS_1p8V_STD, "pfet_01v8": sky.primitives.PMOS_1p8V_STD}
 
 
-def fet(device, width, length, junction):
-    """One finger of a kit transistor with the junctions of the drawn stripe."""
+def fet(device, width, length, junction, count=1):
+    """Count fingers of a kit transistor in parallel, each with the junctions of
+    the drawn stripe. One instance of m=count stands for them; mult=count gives
+    it the mismatch of their whole area, as count separate fingers would have."""
     params = sky.Sky130MosParams(w=width, l=length, nf=1, ad=junction["ad"], As=junction["as"],
-                                 pd=junction["pd"], ps=junction["ps"])
+                                 pd=junction["pd"], ps=junction["ps"], mult=count, m=count)
     return FETS[device](params)
 
 

@@ -15,13 +15,10 @@ def mirror(device="nfet_01v8", finger_width=2.0, length=1.0, fingers=2, ratio=10
     for port in ports:
         module.add(h.Inout(name=port))
     rail = getattr(module, ports[-1])
-    unit = fet(device, finger_width, length, finger_junction(finger_width, length))
+    junction = finger_junction(finger_width, length)
     for drain, units in layout.unit_counts(fingers, ratio, outputs).items():
-        for index in range(2 * units):
-            module.add(unit(d=getattr(module, drain), g=module.IN, s=rail, b=rail),
-                       name=f"m{drain.lower()}_{index}")
-
-    # dummies at both ends of every row
-    for index in range(2 * dummies * rows):
-        module.add(unit(d=rail, g=rail, s=rail, b=rail), name=f"mdummy{index}")
+        unit = fet(device, finger_width, length, junction, 2 * units)
+        module.add(unit(d=getattr(module, drain), g=module.IN, s=rail, b=rail), name=f"m{drain.lower()}")
+    unit = fet(device, finger_width, length, junction, 2 * dummies * rows)
+    module.add(unit(d=rail, g=rail, s=rail, b=rail), name="mdummy")
     return module

@@ -16,7 +16,6 @@ def mos(finger_width=1.0, length=0.5, fingers=4, device="nfet_01v8", kit=tech.KI
     for port in ports(device):
         module.add(h.Inout(name=port))
     rail = getattr(module, ports(device)[-1])
-    unit = fet(device, finger_width, length, layout.finger_junction(finger_width, length))
-    for index in range(fingers):
-        module.add(unit(d=module.D, g=module.G, s=module.S, b=rail), name=f"m{index}")
+    unit = fet(device, finger_width, length, layout.finger_junction(finger_width, length), fingers)
+    module.add(unit(d=module.D, g=module.G, s=module.S, b=rail), name="m0")
     return module

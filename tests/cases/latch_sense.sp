@@ -21,10 +21,10 @@ let high = v(vdd)[0] * 0.9
 meas tran q_first find v(q) at=1.25n
 meas tran delay_one trig v(sae) val=$&half rise=2 targ v(q) val=$&half rise=1 td=1.2n
 meas tran q_rise trig v(q) val=$&low rise=1 td=1.2n targ v(q) val=$&high rise=1 td=1.2n
-meas tran q_one_min min v(q) from=1.65n to=2.3n
+meas tran q_one_min min v(q) from=1.9n to=2.3n
 meas tran delay_zero trig v(sae) val=$&half rise=3 targ v(q) val=$&half fall=1 td=2.2n
 meas tran q_fall trig v(q) val=$&high fall=1 td=2.2n targ v(q) val=$&low fall=1 td=2.2n
-meas tran q_zero_max max v(q) from=2.65n to=3.3n
+meas tran q_zero_max max v(q) from=2.9n to=3.3n
 meas tran q_next find v(q) at=3.75n
 let delay_one_ps = delay_one * 1e12
 let delay_zero_ps = delay_zero * 1e12

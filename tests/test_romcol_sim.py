@@ -1,0 +1,117 @@
+import pytest
+
+from kasp import estimate, runs
+from kasp.blocks.romcol import BITS, LOAD
+from kasp.romcode import CODE, read_code
+from conftest import ROOT
+
+CHECKS = "tests/cases/romcol_checks.toml"
+TEMP = 27.0
+SAE_DELAY_NS = 4.0
+
+
+def one_run(logs):
+    assert len(logs) == 1, sorted(logs)
+    return next(iter(logs.values()))
+
+
+@pytest.fixture(scope="module")
+def hand(built):
+    """Levels, currents and node admittances at tt 1.8 V and at ss 1.62 V."""
+    found = {}
+    for corner, vdd in (("tt", 1.8), ("ss", 1.62)):
+        logs = runs.simulate(CHECKS, ["hand"], f"build/test/romcol/hand_{corner}", corner=corner, at=f"vdd={vdd}",
+                             samples=0)
+        text = one_run(logs["hand"])
+        names = [f"word_{word}_{name}" for word in (0, 1)
+                 for name in ("bitline", "reference", "cell_ua", "reference_cell_ua")]
+        names += [f"word_{word}_{name}" for word in (1, 2)
+                  for name in ("coupling_ff", "bitline_ff", "reference_ff", "bitline_ohm", "reference_ohm")]
+        found[corner] = runs.printed(text, names + ["bias_ua", "tail_ua"], f"hand {corner}")
+        found[corner]["vdd"] = vdd
+    return found
+
+
+@pytest.fixture(scope="module")
+def read(built):
+    """The read bench at tt 1.8 V: its own prints and the readout's."""
+    out = "build/test/romcol/read"
+    logs = runs.simulate(CHECKS, ["read"], out, corner="tt", at="vdd=1.8", samples=0)
+    text = one_run(logs["read"])
+    post = (ROOT / out / "spec/read/tt_vdd_1.8/post.log").read_text()
+    names = ("cross_ns", "bitline_before", "reference_before", "bitline_after", "reference_after")
+    found = {name: values[0] for name, values in runs.printed(text, names, "read").items()}
+    found.update({name: values[0] for name, values in
+                  runs.printed(post, ("read_time_ns", "words_correct"), "readout").items()})
+    return found
+
+
+def load_resistances():
+    unit = estimate.unit_resistance(LOAD["width"], LOAD["length"], TEMP)
+    return LOAD["units"] * unit, LOAD["units"] * unit / LOAD["ratio"]
+
+
+def test_each_tail_is_eleven_times_its_bias_current(hand):
+    """Twice for each of the eight bits (0x00 and 0xFF selected)."""
+    found = hand["tt"]
+    assert len(found["tail_ua"]) == len(found["bias_ua"]) == 2 * BITS
+    for tail, bias in zip(found["tail_ua"], found["bias_ua"]):
+        assert bias == pytest.approx(20.0, rel=0.05)
+        assert tail == pytest.approx(11 * bias, rel=0.02)
+
+
+def test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load(hand):
+    data, reference = load_resistances()
+    found = hand["tt"]
+    vdd = found["vdd"]
+    for bit in range(BITS):
+        assert found["word_0_bitline"][bit] == pytest.approx(vdd - found["word_0_cell_ua"][bit] * 1e-6 * data, abs=3e-3)
+        assert found["word_1_bitline"][bit] == pytest.approx(vdd, abs=1e-3)
+        for word in (0, 1):
+            drop = found[f"word_{word}_reference_cell_ua"][bit] * 1e-6 * reference
+            assert found[f"word_{word}_reference"][bit] == pytest.approx(vdd - drop, abs=3e-3)
+
+
+def test_the_reference_sits_halfway_between_a_zero_and_a_one(hand):
+    found = hand["tt"]
+    for bit in range(BITS):
+        middle = (found["word_0_bitline"][bit] + found["word_1_bitline"][bit]) / 2
+        assert found["word_0_reference"][bit] == pytest.approx(middle, abs=5e-3)
+
+
+def test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated(hand):
+    """Design review F1: at most 0.15 V between a 0 and a 1 at ss, 1.62 V."""
+    found = hand["ss"]
+    for bit in range(BITS):
+        assert found["word_1_bitline"][bit] - found["word_0_bitline"][bit] <= 0.15
+
+
+def test_zero_after_one_crossing_follows_the_two_node_model(hand, read):
+    """The coupling between bitline and reference changes with the state of the
+    pair, so the model takes the mean of the two states that the read passes
+    between (word 1, 0xFF, and word 2, 0x55)."""
+    found = hand["tt"]
+
+    def mean(name):
+        return sum(found[f"word_{word}_{name}"][0] for word in (1, 2)) / 2
+
+    model = estimate.two_node_crossing(mean("bitline_ff") * 1e-15, mean("reference_ff") * 1e-15,
+                                       mean("coupling_ff") * 1e-15, mean("bitline_ohm"), mean("reference_ohm"),
+                                       found["word_0_cell_ua"][1] * 1e-6, read["bitline_before"],
+                                       read["reference_before"])
+    assert read["cross_ns"] == pytest.approx(model * 1e9, rel=0.10)
+
+
+def test_the_read_bench_senses_a_zero_below_its_reference(read):
+    code = read_code(CODE)
+    assert (code[1] >> 1) & 1 == 1 and (code[2] >> 1) & 1 == 0
+    assert read["bitline_before"] > read["reference_before"]
+    assert read["bitline_after"] < read["reference_after"] - 0.05
+
+
+def test_read_time_is_the_sense_delay_and_the_latch(read):
+    """With the generous sense delay the bitline has long settled, so the read
+    time is the delay from WL to SAE and the sense latch's decision and drive
+    (200 to 450 ps in its own bench, across the corners)."""
+    assert read["words_correct"] == 16
+    assert SAE_DELAY_NS + 0.1 < read["read_time_ns"] < SAE_DELAY_NS + 0.6

@@ -164,6 +164,67 @@ The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 
 
 With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), still above the row, and twice the gain at OUTN 1.011, so only the single-ended values catch the fault, as design review R2 and C4 expect. The psrr bench then reads 63.7 dB, a finite figure, and its differential supply gain equals the difference of the two single-ended ones.
 
+## ROM column
+
+The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. The design constants that the schematic and the coming layout share are in `kasp/blocks/romcol.py`.
+
+Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 0.6 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The device without a contact keeps its drain as a floating net of its own (`open<word>_<bit>`), as the layout will extract it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w1410_l2300_u2_d1_ratio2`: A is two units of 1.41 um by 2.3 um (1.6 kOhm at tt), and B is one unit, in the order ABA with one centroid.
+
+Each bit has a `preamp` with INP on the bitline and INN on the reference, and a sense latch. The sense latch is a StrongARM latch clocked by SAE, an SR latch of two NAND gates that holds the decision while SAE is low, and two inverters that drive Q. IBIAS (20 uA into the pin) is sunk by the reference of `mirror_nfet_w1000_l3000_f4_n1_o1_d2`, whose output draws the current through the diode of `mirror_pfet_w4000_l1000_f4_n1_o8_d2`. Its eight outputs source 20 uA into the IBIAS pin of each preamplifier. Each WL pin drives its row through `wl_driver`, two inverters. The latches and the drivers are built from the `mos` twins.
+
+The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0x00, 0xFF, 0x55, 0xAA, the walking ones 0x01 to 0x80, then 0xFE, 0xFD, 0xFB and 0xF7. `kasp.romcode` reads it for the schematic and for the coming layout, and refuses a file that is not exactly 16 words of 8 bits.
+
+| pin | function |
+|---|---|
+| WL0 to WL15 | wordlines, one-hot, active high |
+| SAE | sense enable; Q takes the selected word's bits on its rising edge and holds them until the next |
+| Q0 to Q7 | data out |
+| IBIAS | 20 uA into the pin |
+| VDD, VSS | 1.8 V nominal |
+
+A stored 0 pulls its bitline to VDD less the cell current times 1.6 kOhm at tt, and a stored 1 leaves it at VDD. The swing is 0.128 V at ss, 125 C and 1.62 V, and it grows to 0.282 V at ff and 1.98 V, where the cell is strongest. The cell and the load were chosen so that the swing stays within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1).
+
+### Benches and figures
+
+The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 and 1.98 V. `column_drive.inc` feeds 20 uA into IBIAS from the supply and loads each Q with 10 fF.
+
+| bench | prints | how |
+|---|---|---|
+| `dc` | `tail_ua`, `tail_margin_mv` and `pair_margin_mv` (both input devices) of each preamplifier, with the bitline and reference levels | .op with word 0 (0x00), word 1 (0xFF) and word 2 (0x55) selected in turn; vds - vdsat is read on copies of the tail and input devices held at the node voltages of their match (`column_probe.inc`) |
+| `read` | `read_time_ns`, `words_correct`, and `cross_ns` with both nodes of bit 1 before and after it reads 0 after 1 | .tran of word 15 and then words 0 to 15, one 5 ns cycle each, every wordline falling as the next rises; SAE rises 4 ns after each WL; `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
+
+`read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
+
+The figures below come from `signoff run signoff/romcol.toml` on the schematic, the run of doc/budget.rst.
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| read time | at most 10 ns | 4.382 ns (4.253 ns at tt and 1.8 V), with SAE 4 ns after WL | ss, 1.62 V |
+| words correct | 16 | 16 | every corner and supply |
+| words correct, 8 mismatch samples | 16 in every sample | 16 | tt, 1.8 V |
+| tail current (own) | 198 to 242 uA | 209.8 uA (highest 220.8 uA at ff and 1.98 V) | tt, 1.62 V |
+| pair vds - vdsat (own) | at least 50 mV | 105.6 mV | ss, 1.98 V |
+| tail vds - vdsat (own) | at least 50 mV | 344.6 mV | ss, 1.62 V |
+
+The read time is almost all of the fixed SAE delay, which is generous until the next part sets it from the characterised setup. The bitline of a 0 read after a 1 crosses its reference 0.217 to 0.326 ns after the middle of the row's edge, 0.271 ns at tt and 1.8 V.
+
+### Hand calculations
+
+`tests/test_romcol_sim.py` runs `tests/cases/romcol_hand.sp` and the read bench at tt and 1.8 V (and the hand deck at ss and 1.62 V) on the schematic. The figures come from the runs of `make test` in `build/test/romcol/`.
+
+| figure | bench | hand or second simulation | test allows |
+|---|---|---|---|
+| tail current, bit 0 with 0x00 selected | 215.0 uA | 215.7 uA, 11 x the 19.61 uA that the pfet output sources | 2 % |
+| bitline of a 0, bit 0 | 1.5982 V | 1.5982 V, 1.8 V - 124.9 uA x 1615.2 Ohm (two units from the kit's res_high_po model) | 3 mV |
+| reference, bit 0 | 1.6987 V | 1.6987 V, 1.8 V - 125.5 uA x 807.6 Ohm | 3 mV |
+| swing at ss and 1.62 V | 0.128 V | design review F1 | at most 0.15 V |
+| crossing of a 0 after a 1 | 0.271 ns | 0.254 ns, two nodes (about 71 fF each to ground, 96.5 fF between them) with the cell current stepped on at the middle of the row's edge | 10 % |
+| read time | 4.253 ns | the 4 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 4.1 to 4.6 ns |
+
+The coupling between the bitline and its reference follows the state of the preamplifier's pair: the admittance of the two nodes, measured in the column at 100 MHz, gives 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected (design review F2). The two-node model takes their mean and reads 0.191 ns with the first alone and 0.316 ns with the second.
+
+`tests/test_latch.py` holds the truth of the StrongARM latch, the SR latch, the sense latch and the wordline driver at tt and 1.8 V, ss and 1.62 V and ff and 1.98 V, with the decks and configuration in `tests/cases/latch_*`.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `make signoff` runs both, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
