@@ -209,7 +209,9 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
    * - F5
      - ``res_array`` drew two equal resistors only, so a data load and a reference of half its value could not come from one array with a common centroid.
      - medium
-     - ``res_array`` gains ``ratio = 2``: A of two units and B of one in the order ABA (ABAABA for four units of A), both centroids on the same point.
+     - ``res_array`` gains ``ratio = 2``: B is two strings in parallel, each drawn and wired as A, in the order BACCAB (B and C the two strings), all three centroids on one point.
+       A first form with A of two units and B of one (ABA) read 0.48 to 0.67 % after extraction, because B's port on the bottom track carried 12.1 Ohm of contacts and vias against 2.4 Ohm on the top, and B could not carry half of A's wiring.
+       With B in parallel strings the wiring halves with the resistance, and the row reads 0.034 to 0.048 %.
        Each bit of the column takes its data and reference loads from one ``res_array_w1410_l2300_u2_d1_ratio2``.
      - The own row ``load_ratio_match`` in ``signoff/primitives.toml`` (0.5 % of 2 after extraction at every corner), and the centroid test of ``tests/test_resistors.py``.
      - fixed

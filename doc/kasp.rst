@@ -125,10 +125,11 @@ Each head is brought up through a via1 array and a met2 stub to a met3 track of 
 The precision-resistor implant, the p+ implant and the nitride cut are each drawn as one shape over the whole row.
 Both heads of every dummy are strapped in met1 to the p+ guard ring, which is also the body terminal of every unit.
 
-With ``ratio = 2``, B has half the units of A, for a load and a reference load of half its value that track each other.
-The units then stand in the order ABA, repeated once for every two units of A (ABAABA for four), so that the centroids again coincide exactly.
+With ``ratio = 2``, B is two strings in parallel, each of ``units`` units, for a load and a reference load of half its value that track each other.
+The units stand in the order BAC repeated and then mirrored (BACCAB for two units, where C is the second string of B), so that all three centroids coincide exactly.
+Each string of B is joined and wired as A is, and both share the tracks of B's ports, so the wiring of B is half that of A as its resistance is.
+A single string of half the units would have put B's second port on a bottom track, whose contacts and vias Magic extracts at about 12 Ohm against 2.4 Ohm at the top.
 Series joining, heads, tracks, dummies and ring are those of the equal pair, and the cell name ends in ``_ratio2``.
-When B has an odd count of units, its second port leaves at the bottom.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +141,11 @@ When B has an odd count of units, its second port leaves at the bottom.
    * - ``length``
      - body length of a unit, from the kit's shortest body to any length
    * - ``units``
-     - units of A, an even count of at least 2, and of B at ratio 1
+     - units of each resistor (each string of B at ratio 2), an even count of at least 2
    * - ``dummies``
      - dummy units at each end
    * - ``ratio``
-     - 1 for two equal resistors (the default), or 2 for B of half the units of A
+     - 1 for two equal resistors (the default), or 2 for B of two strings like A in parallel
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +284,7 @@ The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extracti
    * - ``load_ratio_match``
      - ``res_array_w1410_l2300_u2_d1_ratio2``, the column's data load and its half-value reference
      - 0.5 % of 2
-     - LOADRATIO
+     - 0.048 % (ff)
    * - ``pmirror_single_ratio``
      - ``mirror_pfet_w2000_l1000_f2_n2_o1_d2``
      - 2 %

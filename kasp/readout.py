@@ -5,7 +5,7 @@ from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
-from kasp.romcode import BITS, CODE, WORDS, CodeError, read_code
+from kasp.romcode import BITS, CODE, WORDS, CodeError, read_ascii, read_code
 
 WORDLINES = [f"v(wl{word})" for word in range(WORDS)]
 OUTPUTS = [f"v(q{bit})" for bit in range(BITS)]
@@ -30,14 +30,7 @@ class Cycle:
 def read_waveforms(path):
     """Columns of a wrdata file (wr_singlescale, wr_vecnames) by lower-case name."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise ReadoutError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReadoutError(f"{path}: unreadable ({error})") from None
-
-    lines = text.splitlines()
+    lines = read_ascii(path, ReadoutError).splitlines()
     names = [name.lower() for name in lines[0].split()] if lines else []
     if not names or NUMBER.fullmatch(names[0]):
         raise ReadoutError(f"{path}: the first line is not a header of vector names")

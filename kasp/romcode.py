@@ -12,18 +12,21 @@ class CodeError(ValueError):
     pass
 
 
+def read_ascii(path, error=CodeError):
+    """The text of a file, or the given error naming it when it is missing or unreadable."""
+    try:
+        return Path(path).read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: unreadable ({problem})") from None
+
+
 def read_code(path=CODE):
     """The 16 words of the column, word 0 first. Only the first line may be a
     comment (#). Every other line holds exactly two hex digits."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise CodeError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CodeError(f"{path}: unreadable ({error})") from None
-
-    lines = text.split("\n")
+    lines = read_ascii(path).split("\n")
     if lines and lines[-1] == "":
         lines.pop()
     words = []

@@ -30,41 +30,47 @@ def drawn(request):
     return request.param, cell, units_of(cell)
 
 
-def walk(units, device):
-    """Indices of the units of one resistor, from its first port to its second,
-    following the head nets (inner nodes carry no label)."""
+def strings(units, device):
+    """Indices of the units of each series string of one resistor, from its
+    first port to its second, following the head nets (inner nodes carry no
+    label). Strings in parallel share only the two ports."""
     nets = {index: (top[0], bottom[0]) for index, (_, top, bottom) in enumerate(units)}
     names = {name: cluster for _, *heads in units for cluster, name in heads if name}
-    current, end, used = names[device + "1"], names[device + "2"], []
-    while current != end:
-        step = [index for index, pair in nets.items() if index not in used and current in pair]
-        assert len(step) == 1, (device, step)
-        used.append(step[0])
-        first, second = nets[step[0]]
-        current = second if first == current else first
-    return used
+    start, end = names[device + "1"], names[device + "2"]
+    found = []
+    for first in [index for index, pair in nets.items() if start in pair]:
+        used, current = [], start
+        step = [first]
+        while True:
+            used.append(step[0])
+            one, two = nets[step[0]]
+            current = two if one == current else one
+            if current == end:
+                break
+            step = [index for index, pair in nets.items() if index not in used and current in pair]
+            assert len(step) == 1, (device, step)
+        found.append(used)
+    return found
 
 
-def test_each_resistor_is_one_series_chain(drawn):
+def test_each_resistor_is_one_series_chain_or_two_equal_ones(drawn):
     params, _, units = drawn
-    chain = {device: walk(units, device) for device in "AB"}
-    assert len(chain["A"]) == params["units"]
-    assert len(chain["B"]) * params.get("ratio", 1) == params["units"]
+    chains = {device: strings(units, device) for device in "AB"}
+    assert [len(chain) for chain in chains["A"]] == [params["units"]]
+    assert [len(chain) for chain in chains["B"]] == [params["units"]] * params.get("ratio", 1)
     dummies = [index for index, (_, top, bottom) in enumerate(units) if top[1] == bottom[1] == "VSS"]
-    assert sorted(chain["A"] + chain["B"] + dummies) == list(range(len(units)))
+    drawn_units = [index for chain in chains["A"] + chains["B"] for index in chain]
+    assert sorted(drawn_units + dummies) == list(range(len(units)))
 
 
 def test_centroids_coincide_exactly(drawn):
     _, _, units = drawn
-    sums, counts = {}, {}
+    sums = []
     for device in "AB":
-        centres = [units[index][0].center() for index in walk(units, device)]
-        sums[device] = (sum(c.x for c in centres), sum(c.y for c in centres))
-        counts[device] = len(centres)
-
-    # cross-multiplied, so that unequal counts compare in whole nm
-    for axis in (0, 1):
-        assert sums["A"][axis] * counts["B"] == sums["B"][axis] * counts["A"]
+        for chain in strings(units, device):
+            centres = [units[index][0].center() for index in chain]
+            sums.append((sum(c.x for c in centres), sum(c.y for c in centres)))
+    assert len(set(sums)) == 1, sums
 
 
 def test_dummies_at_both_ends(drawn):
@@ -98,12 +104,12 @@ def test_unit_pattern_is_abab_then_its_mirror():
     assert unit_pattern(4) == list("ABABBABA")
 
 
-def test_ratio_pattern_is_aba_repeated():
-    assert unit_pattern(2, ratio=2) == list("ABA")
-    assert unit_pattern(4, ratio=2) == list("ABAABA")
-    assert unit_nets(unit_pattern(4, ratio=2)) == [
-        ("A", "A1", "A_1"), ("B", "B1", "B_1"), ("A", "A_2", "A_1"),
-        ("A", "A_2", "A_3"), ("B", "B2", "B_1"), ("A", "A2", "A_3")]
+def test_ratio_pattern_is_bac_repeated_then_its_mirror():
+    assert unit_pattern(2, ratio=2) == list("BACCAB")
+    assert unit_pattern(4, ratio=2) == list("BACBACCABCAB")
+    assert unit_nets(unit_pattern(2, ratio=2)) == [
+        ("B", "B1", "B_1"), ("A", "A1", "A_1"), ("C", "B1", "C_1"),
+        ("C", "B2", "C_1"), ("A", "A2", "A_1"), ("B", "B2", "B_1")]
 
 
 def test_both_ratio_sizes_are_signed_off():
@@ -131,6 +137,7 @@ def test_series_units_alternate_their_links():
     (dict(dummies=0), "dummies"),
     (dict(units=2.0), "units"),
     (dict(units=3, ratio=2), "units = 3 of resistor A"),
+    (dict(units=2, ratio=2, dummies=0), "dummies"),
     (dict(units=5, ratio=2), "units = 5"),
     (dict(units=1, ratio=2), "at least 2"),
     (dict(ratio=3), "ratio = 3"),

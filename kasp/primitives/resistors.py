@@ -12,20 +12,24 @@ RING_GAP = 1000
 RING_CLEARANCE = 300
 
 
+# with ratio 2, B is two strings in parallel, B and C, each drawn and wired as A is
+PARALLEL = {"C": "B"}
+
+
 def unit_pattern(units, ratio=1):
     """Resistor of each unit from left to right: ABAB then its mirror image,
-    so that both centroids sit at the middle of the row. With ratio 2, ABA
-    repeated, so that B has half the units of A on the same centroid."""
-    if ratio == 2:
-        return list("ABA") * (units // 2)
-    half = ["AB"[index % 2] for index in range(units)]
+    so that both centroids sit at the middle of the row. With ratio 2, BAC
+    repeated and then mirrored, so that A and both strings of B share one
+    centroid."""
+    letters = "AB" if ratio == 1 else "BAC"
+    half = [letters[index % len(letters)] for index in range(units * len(letters) // 2)]
     return half + half[::-1]
 
 
 def unit_nets(pattern):
     """Top and bottom head nets of each unit. The units of a resistor are
     joined in series, alternately at the bottom and at the top, from its
-    first port to its second."""
+    first port to its second. The string C shares the ports of B."""
     total = {device: pattern.count(device) for device in set(pattern)}
     seen = dict.fromkeys(total, 0)
     nets = []
@@ -34,10 +38,11 @@ def unit_nets(pattern):
         seen[device] += 1
 
         def node(position):
+            port = PARALLEL.get(device, device)
             if position == 0:
-                return device + "1"
+                return port + "1"
             if position == total[device]:
-                return device + "2"
+                return port + "2"
             return f"{device}_{position}"
 
         first, second = node(index), node(index + 1)
@@ -61,10 +66,10 @@ def check(width, length, units, dummies, ratio=1):
     count(units, "units", 2)
     if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio not in (1, 2):
         raise ParameterError(f"ratio = {ratio!r} cannot be drawn; it must be 1 (equal resistors) "
-                             "or 2 (B of half the units of A)")
+                             "or 2 (B of two strings like A in parallel)")
     if units % 2 and ratio == 2:
-        raise ParameterError(f"units = {units} of resistor A cannot be halved for B; "
-                             "it must be even with ratio = 2 (ABA repeated)")
+        raise ParameterError(f"units = {units} of resistor A cannot be mirrored about the centre "
+                             "with both strings of B; it must be even")
     if units % 2:
         raise ParameterError(f"units = {units} per resistor cannot be interleaved with coinciding "
                              "centroids; it must be even (ABAB then BABA)")
@@ -129,8 +134,8 @@ def _stub(cell, head, centre, side):
 
 def res_array(width=1.41, length=6.8, units=2, dummies=1, kit=tech.KIT, ratio=1):
     """Two matched res_high_po resistors of series units, interleaved with
-    dummy units at both ends, inside a p+ guard ring. With ratio 2, B has
-    half the units of A."""
+    dummy units at both ends, inside a p+ guard ring. With ratio 2, B is two
+    strings like A in parallel, half the resistance of A."""
     tech.kit_root(kit)
     unit_width, unit_length = check(width, length, units, dummies, ratio)
     if UNIT_GAP < tech.rule("res_space") or (unit_width > 3000 and UNIT_GAP < tech.rule("met1_huge_space")):

@@ -15,7 +15,7 @@ def res_array(width=1.41, length=6.8, units=2, dummies=1, kit=tech.KIT, ratio=1)
     nets = layout.unit_nets(layout.unit_pattern(units, ratio))
     for net in sorted({net for _, top, bottom in nets for net in (top, bottom)} - set(layout.PORTS)):
         module.add(h.Signal(name=net))
-    counters = {"A": 0, "B": 0}
+    counters = {"A": 0, "B": 0, "C": 0}
     for device, top, bottom in nets:
         index = counters[device]
         counters[device] += 1

@@ -37,8 +37,9 @@ Every cell in `kasp/cells.py` is signed off in `signoff/primitives.toml`. The ce
 | `mirror_nfet_w500_l500_f2_n4_o2_d2` | 1:4 with two outputs, fingers of 0.5 um, L = 0.5 um | `mirror_dual_ratio` |
 | `mirror_pfet_w4000_l1000_f4_n1_o8_d2` | the column's bias: eight 1:1 outputs, fingers of 4 um, L = 1 um | `pmirror_ratio` |
 | `mirror_pfet_w2000_l1000_f2_n2_o1_d2` | 1:2, fingers of 2 um, L = 1 um | `pmirror_single_ratio` |
+| `res_array_w1410_l2300_u2_d1_ratio2` | the column's loads: A of two units of 1.41 um by 2.3 um in series (1.6 kOhm at tt), and B of two such strings in parallel, BACCAB | `load_ratio_match` |
 
-The two `mos` cells and the edge sizes at the end of `kasp/cells.py` (the narrowest and widest resistor units, 1 um to 4 um MIMs, a 1:16 mirror of 0.15 um fingers and pfet mirrors with three and four outputs) pass DRC, LVS and extraction with no bench.
+The column's bias sink `mirror_nfet_w1000_l3000_f4_n1_o1_d2` (1:1, four fingers of 1 um, L = 3 um) is held to DRC, LVS and extraction with no bench of its own. The two `mos` cells and the edge sizes at the end of `kasp/cells.py` (the narrowest and widest resistor units, 1 um to 4 um MIMs, a 1:16 mirror of 0.15 um fingers and pfet mirrors with three and four outputs) pass DRC, LVS and extraction with no bench.
 
 The worst figures of every row over the three corners are in doc/kasp.rst. The resistor arrays are extracted with wire resistance, so that the wiring counts in each load.
 
@@ -168,7 +169,7 @@ With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), s
 
 The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. The design constants that the schematic and the coming layout share are in `kasp/blocks/romcol.py`.
 
-Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 0.6 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The device without a contact keeps its drain as a floating net of its own (`open<word>_<bit>`), as the layout will extract it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w1410_l2300_u2_d1_ratio2`: A is two units of 1.41 um by 2.3 um (1.6 kOhm at tt), and B is one unit, in the order ABA with one centroid.
+Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 0.6 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The device without a contact keeps its drain as a floating net of its own (`open<word>_<bit>`), as the layout will extract it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w1410_l2300_u2_d1_ratio2`: A is two units of 1.41 um by 2.3 um in series (1.6 kOhm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
 
 Each bit has a `preamp` with INP on the bitline and INN on the reference, and a sense latch. The sense latch is a StrongARM latch clocked by SAE, an SR latch of two NAND gates that holds the decision while SAE is low, and two inverters that drive Q. IBIAS (20 uA into the pin) is sunk by the reference of `mirror_nfet_w1000_l3000_f4_n1_o1_d2`, whose output draws the current through the diode of `mirror_pfet_w4000_l1000_f4_n1_o8_d2`. Its eight outputs source 20 uA into the IBIAS pin of each preamplifier. Each WL pin drives its row through `wl_driver`, two inverters. The latches and the drivers are built from the `mos` twins.
 
@@ -227,7 +228,7 @@ The coupling between the bitline and its reference follows the state of the prea
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `make signoff` runs both, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
+The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml`. `make signoff` runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
 
 `make checks` reads every res_high_po body of the primitives from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. In a block it wants every transistor gate and resistor body inside a closed, contacted tap loop that holds no device of another primitive, and one more such loop around the whole block (`kasp.checks.ring`). `.ci/run` runs it before sign-off.
 
@@ -255,11 +256,12 @@ On a fresh machine:
 |---|---|
 | `kasp/tech.py`, `kasp/draw.py` | layers and design rules of the kit; rectangles, cuts, vias and pins |
 | `kasp/primitives/` | layout generators |
-| `kasp/blocks/` | block layouts placed from the primitives |
+| `kasp/blocks/` | block layouts placed from the primitives, and the ROM column's design constants (`romcol.py`) |
 | `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
 | `kasp/cells.py` | the cells that are built and signed off |
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
-| `kasp/estimate.py` | hand calculations of a drain capacitance, a load resistance at any corner, a MIM capacitance and the Pelgrom offset of a resistor-loaded pair |
+| `kasp/estimate.py` | hand calculations of a drain capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and the two-node crossing of a bitline and its reference |
+| `kasp/romcode.py`, `kasp/readout.py` | the reader of the column's code, and the readout that compares the read bench's Q with it |
 | `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests |
 | `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
 | `blocks/preamp/` | `sizing.toml`, the sizing request, `sizing.json`, its answer (generated by `make size`), and `crossings.toml`, the configuration of the crossing study |
@@ -269,3 +271,5 @@ On a fresh machine:
 | `doc/` | library manual, sizing method and its generated report, design review and CI budget |
 | `tests/cases/sizing/` | the characterisation tables that `make size` wrote, from which the tests solve again |
 | `tests/cases/preamp_*` | the configuration and decks of the preamplifier's hand-calculation tests |
+| `blocks/romcol/code.hex` | the column's code, word 0 first |
+| `tests/cases/romcol_*`, `tests/cases/latch_*` | the configurations and decks of the column's hand-calculation tests and of the latch and driver truth tests |
