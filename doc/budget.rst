@@ -18,11 +18,11 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - cost a run
      - planned minutes
      - measured on 2 cores
-   * - primitives: DRC, LVS, extraction of 22 cells, and 10 benches (6 at 3 corners, 4 at 3 corners x 3 supplies)
-     - 54
+   * - primitives: DRC, LVS, extraction of 25 cells, and 11 benches (7 at 3 corners, 4 at 3 corners x 3 supplies)
+     - 57
      - under 1 s
      - (in the row for all designs)
-     - about 60 s for the whole ``signoff run signoff/primitives.toml`` in the CI run below (spec 21 s)
+     - about 57 s for the whole ``signoff run signoff/primitives.toml`` in the CI run below (spec 19.2 s)
    * - preamp ac, op, noise (4 corners x 3 supplies, the fourth the project's ``ss_passives_low``)
      - 36
      - about 1 s of CPU, more after extraction
@@ -37,7 +37,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 372
      - about 1.1 s of CPU
      - 1 to 3
-     - 278 s for the spec check of ``signoff run signoff/preamp.toml`` on the extracted block (532 runs)
+     - 224.5 s for the spec check of ``signoff run signoff/preamp.toml`` on the extracted block (532 runs)
    * - preamp supply under mismatch (40 samples x 3 corners at 1.98 V)
      - 120
      - same
@@ -47,22 +47,22 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 3 builds and checks
      - a rebuild, then the gain row, LVS or the ring check
      - under 1
-     - 16 s
-   * - romcol read, short form (3 x 3)
+     - 12.9 s
+   * - romcol read on the schematic, 17 cycles of 5 ns (3 x 3)
      - 9
-     - 30 to 75 s (estimate)
+     - 43.7 s of wall time and 42.9 s of CPU for one read at tt and 1.8 V, alone on 2 cores (748 MB)
      - 2.3 to 5.6
-     - not built yet
+     - 301.2 s for the spec check of ``signoff run signoff/romcol.toml``, these three rows together (26 runs)
    * - romcol read with mismatch (8 samples at tt)
      - 8
-     - 30 to 75 s (estimate)
+     - same
      - 2 to 5
-     - not built yet
-   * - romcol bias DC bench (3 x 3)
+     - in the row above
+   * - romcol DC bench (3 x 3, three words a run)
      - 9
-     - under 5 s
+     - about 11 s
      - under 0.4
-     - not built yet
+     - in the row above
    * - romcol_models checks
      - about 100
      - 5 to 12 s (estimate)
@@ -72,15 +72,19 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - 39 s for the primitives and 11 s for the preamplifier
+     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column has no layout yet
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - about 3.5 (venvs from an empty cache, 387 tests in 116.5 s, netlists, layouts and the layout checks)
+     - about 4.5 (venvs from an empty cache, 521 tests in 137.0 s, netlists, layouts and the layout checks)
 
-The whole ``.ci/run`` on a clean clone took 503 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the preamplifier signed off after extraction and both configurations ending SIGNOFF PASS.
-A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its netlist holds about 160 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
+The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the primitives and the extracted preamplifier ending SIGNOFF PASS and the column's schematic SIGNOFF OPEN, its extracted items pending.
+The column's runs are the largest part, and they will grow when the column is extracted.
+A run of the column's schematic first spends its time in setup, which grows faster than the count of kit devices, because ngspice gives every instance of a kit subcircuit its own copies of the model's bins and looks models up by name.
+With one kit instance a finger the column held 2284 instances, a DC run took about 115 s of setup before about 1 s of analysis, and a read was stopped before its transient ended.
+The schematic twins now write the like fingers of a device as one instance with ``m`` (doc/kasp.rst), which left 653 instances, 512 of them cells (677 with the final loads), and a DC run takes 11 s.
+A run of the preamplifier costs about 1.1 s of CPU, against the plan's 0.3 s, because its extracted netlist holds about 160 kit devices, each a subcircuit whose parameters ngspice evaluates at every run, and the setup alone takes about 0.85 s.
 The block is extracted with "c", which keeps a run at about the schematic's cost; with "rc" one ac and one offset run at tt took 272 s together, which would put the preamplifier alone past the budget.
 The ngspice cases of the preamplifier run six calls of ``signoff sim``, among them 40 offset samples, 40 supply samples, two fine sweeps and the extraction and ac run of the planted half-length load in a copy, in about 50 s.
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).

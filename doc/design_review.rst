@@ -110,7 +110,7 @@ The status column says whether the fix is built.
      - high
      - The column's ``dc`` bench prints the tail of every preamplifier, and an own row of the column holds each to 220 uA within 10 % at every corner and supply, so a starved or over-biased preamplifier fails a row before any read.
      - The own row ``tail_current`` of ``signoff/romcol.toml`` holds each of the eight tails to 198 to 242 uA at every corner and supply, with 0x00, 0xFF and 0x55 selected in the ``dc`` bench (209.8 to 220.8 uA on the schematic).
-       ``test_each_tail_is_eleven_times_its_bias_current`` in ``tests/test_romcol_sim.py``.
+       ``test_each_tail_is_eleven_times_its_bias_current`` in ``tests/test_romcol_sim.py``, and ``test_starved_tails_fall_below_the_tail_current_row``, which plants a pfet bias mirror with its diode on VDD in a copy and reads every tail at 0.14 nA.
      - fixed on the schematic
    * - C3
      - Only one size of each primitive was held to its matching row.
@@ -188,8 +188,8 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - Of the preamplifier's input, most lies between INP and INN, so the reference moves when its bitline moves, and a hand value of R times C with the reference held is optimistic.
      - medium
      - The bitline and the reference are modelled as two nodes joined by the coupling capacitance (``kasp.estimate.two_node_crossing``).
-       The admittance of the two nodes is measured in the column with INN on its reference load: the coupling is 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected, because it follows the state of the pair, and each node has about 71 fF to ground.
-       The model takes the mean of the two states and gives 0.254 ns for a 0 read after a 1 at tt, against 0.271 ns in the read bench (0.191 and 0.316 ns with either state alone).
+       The admittance of the two nodes is measured in the column with INN on its reference load: the coupling is 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected, because it follows the state of the pair, and each node has 70 to 74 fF to ground.
+       The model takes the mean of the two states and gives 0.254 ns for a 0 read after a 1 at tt, against 0.270 ns in the read bench (0.191 and 0.316 ns with either state alone).
      - ``test_zero_after_one_crossing_follows_the_two_node_model`` (10 %) and ``test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load`` in ``tests/test_romcol_sim.py``, from the read bench's prints of both nodes.
      - fixed on the schematic
    * - F3
@@ -201,7 +201,7 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
    * - F4
      - The column's run cost was estimated from a stand-in, and setup grows with the count of kit devices.
      - medium
-     - The schematic twins write each group of like fingers as one kit instance with ``m`` and ``mult``, which cut the column from 2284 to 653 kit instances and the setup of a run from about 115 s to about 10 s.
+     - The schematic twins write each group of like fingers as one kit instance with ``m`` and ``mult``, which cut the column from 2284 to 653 kit instances (677 with the final loads) and the setup of a run from about 115 s to about 10 s.
        One read and the whole CI run are timed in doc/budget.rst.
      - doc/budget.rst for the schematic.
        Later part (layout): the timed CI run with the extracted column.
@@ -225,5 +225,5 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
        On the extracted block the sigma is 1.74 uA at tt, 1.42 uA at ss and 2.11 uA at ff at 1.98 V, and the worst mean plus 3 sigma is 246.9 uA at ff.
        ``mirror_ratio`` reads at most 0.52 % and the tail margin at least 286 mV.
      - The own row ``supply_current_mismatch`` of ``signoff/preamp.toml`` in ``signoff run signoff/preamp.toml``.
-       ``test_supply_spread_matches_pelgrom`` holds the sampled sigma at tt and 1.8 V on the schematic (1.69 uA) to the Pelgrom estimate from the kit's threshold mismatch and the reference's gm/Id (1.41 uA) within 35 %.
+       ``test_supply_spread_matches_pelgrom`` holds the sampled sigma at tt and 1.8 V on the schematic (1.60 uA) to the Pelgrom estimate from the kit's threshold mismatch and the reference's gm/Id (1.41 uA) within 35 %.
      - fixed

@@ -157,10 +157,10 @@ The hand calculations and second simulations in `tests/test_preamp_sim.py` (tt, 
 | noise | 7.033 nV/rtHz | 7.010 nV/rtHz, sqrt(2 (Sid + 4kT/R)) / gm from the sizing's characterisation at 40 fingers | 15 % |
 | supply current | 239.2 uA | 240 uA, 20 uA x (1 + 11) | 3 % |
 | pair vds - vdsat | 565.44 mV on the replica | 565.50 mV on the device's own vdsat | 1 mV |
-| offset null, samples 1 and 2 | -0.45609 and 0.06810 mV | the same within 10 uV, by a .dc sweep in 10 uV steps of the same samples | 0.05 mV |
-| supply sigma, 40 samples | 1.69 uA | 1.41 uA, 220 uA x gm/Id of the reference (5.06) x the Pelgrom threshold difference of reference and output (1.26 mV) | 35 % |
+| offset null, samples 1 and 2 | -1.80069 and -1.98014 mV | the same within 10 uV, by a .dc sweep in 10 uV steps of the same samples | 0.05 mV |
+| supply sigma, 40 samples | 1.60 uA | 1.41 uA, 220 uA x gm/Id of the reference (5.06) x the Pelgrom threshold difference of reference and output (1.26 mV) | 35 % |
 | split of the single-ended poles, 2 fF more on OUTP (or on OUTN) | 2.488 % (2.488 %); 1.5 fF reads 1.875 %, under the row | 2.30 %, dC / (C_out + dC / 2) with C_out = 86.0 fF | 15 % |
-| offset sigma, 40 samples | 1.114 mV | 1.153 mV, Pelgrom from the kit's threshold (3.36 mV um) and res_high_po body and head mismatch | 35 % |
+| offset sigma, 40 samples | 1.148 mV | 1.153 mV, Pelgrom from the kit's threshold (3.36 mV um) and res_high_po body and head mismatch | 35 % |
 | twice the gain at OUTP, OUTP load at half length, extracted | 0.599 of nominal (3.381 against 5.644 V/V) | 0.604, (R' parallel 1/gds) / (R parallel 1/gds) with R' / R = 0.592 | 5 % |
 
 With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), still above the row, and twice the gain at OUTN 1.011, so only the single-ended values catch the fault, as design review R2 and C4 expect. The psrr bench then reads 63.7 dB, a finite figure, and its differential supply gain equals the difference of the two single-ended ones.
@@ -207,7 +207,7 @@ The figures below come from `signoff run signoff/romcol.toml` on the schematic, 
 | pair vds - vdsat (own) | at least 50 mV | 105.6 mV | ss, 1.98 V |
 | tail vds - vdsat (own) | at least 50 mV | 344.6 mV | ss, 1.62 V |
 
-The read time is almost all of the fixed SAE delay, which is generous until the next part sets it from the characterised setup. The bitline of a 0 read after a 1 crosses its reference 0.217 to 0.326 ns after the middle of the row's edge, 0.271 ns at tt and 1.8 V.
+The read time is almost all of the fixed SAE delay, which is generous until the next part sets it from the characterised setup. The bitline of a 0 read after a 1 crosses its reference 0.217 to 0.326 ns after the middle of the row's edge, 0.270 ns at tt and 1.8 V.
 
 ### Hand calculations
 
@@ -219,10 +219,12 @@ The read time is almost all of the fixed SAE delay, which is generous until the 
 | bitline of a 0, bit 0 | 1.5982 V | 1.5982 V, 1.8 V - 124.9 uA x 1615.2 Ohm (two units from the kit's res_high_po model) | 3 mV |
 | reference, bit 0 | 1.6987 V | 1.6987 V, 1.8 V - 125.5 uA x 807.6 Ohm | 3 mV |
 | swing at ss and 1.62 V | 0.128 V | design review F1 | at most 0.15 V |
-| crossing of a 0 after a 1 | 0.271 ns | 0.254 ns, two nodes (about 71 fF each to ground, 96.5 fF between them) with the cell current stepped on at the middle of the row's edge | 10 % |
+| crossing of a 0 after a 1 | 0.270 ns | 0.254 ns, two nodes (70.9 fF and 72.7 fF to ground, 96.5 fF between them, the means of the two states) with the cell current stepped on at the middle of the row's edge | 10 % |
 | read time | 4.253 ns | the 4 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 4.1 to 4.6 ns |
 
 The coupling between the bitline and its reference follows the state of the preamplifier's pair: the admittance of the two nodes, measured in the column at 100 MHz, gives 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected (design review F2). The two-node model takes their mean and reads 0.191 ns with the first alone and 0.316 ns with the second.
+
+The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet bias mirror on VDD in a copy of the project, so that no preamplifier gets its bias, as in design review R1. `test_starved_tails_fall_below_the_tail_current_row` runs the `dc` bench on that copy at tt and 1.8 V, where every tail reads 0.14 nA, so the `tail_current` row fails before any read is simulated.
 
 `tests/test_latch.py` holds the truth of the StrongARM latch, the SR latch, the sense latch and the wordline driver at tt and 1.8 V, ss and 1.62 V and ff and 1.98 V, with the decks and configuration in `tests/cases/latch_*`.
 
