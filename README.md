@@ -207,6 +207,8 @@ The figures below come from `signoff run signoff/romcol.toml` on the schematic, 
 | pair vds - vdsat (own) | at least 50 mV | 105.6 mV | ss, 1.98 V |
 | tail vds - vdsat (own) | at least 50 mV | 344.6 mV | ss, 1.62 V |
 
+Until the layout lands, the three own rows are stretch rows, and a goal holds the worst schematic figure of each to the row's limits, because an extracted item can only stand open and the pending list takes no new rows. They become plain rows with the layout.
+
 The read time is almost all of the fixed SAE delay, which is generous until the next part sets it from the characterised setup. The bitline of a 0 read after a 1 crosses its reference 0.217 to 0.326 ns after the middle of the row's edge, 0.270 ns at tt and 1.8 V.
 
 ### Hand calculations
@@ -222,7 +224,7 @@ The read time is almost all of the fixed SAE delay, which is generous until the 
 | crossing of a 0 after a 1 | 0.270 ns | 0.254 ns, two nodes (70.9 fF and 72.7 fF to ground, 96.5 fF between them, the means of the two states) with the cell current stepped on at the middle of the row's edge | 10 % |
 | read time | 4.253 ns | the 4 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 4.1 to 4.6 ns |
 
-The coupling between the bitline and its reference follows the state of the preamplifier's pair: the admittance of the two nodes, measured in the column at 100 MHz, gives 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected (design review F2). The two-node model takes their mean and reads 0.191 ns with the first alone and 0.316 ns with the second.
+The coupling between the bitline and its reference follows the state of the preamplifier's pair: the admittance of the two nodes, measured in the column at 100 MHz, gives 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected (design review F2). The two-node model takes their mean. With the first state alone it gives 0.191 ns, and with the second 0.316 ns.
 
 The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet bias mirror on VDD in a copy of the project, so that no preamplifier gets its bias, as in design review R1. `test_starved_tails_fall_below_the_tail_current_row` runs the `dc` bench on that copy at tt and 1.8 V, where every tail reads 0.14 nA, so the `tail_current` row fails before any read is simulated.
 
