@@ -80,6 +80,8 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - about 4.5 (venvs from an empty cache, 521 tests in 137.0 s, netlists, layouts and the layout checks)
 
 The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the primitives and the extracted preamplifier ending SIGNOFF PASS and the column's schematic SIGNOFF OPEN, its extracted items pending.
+The last run on a clean clone before the hand-in, after the machine was restarted and with one test more, took 1097 s on 2 cores with the same results: 522 tests in 137.3 s, the spec check of the primitives 20 s, of the preamplifier 257 s and of the column 381 s.
+Its spec checks of the preamplifier and the column took 33 s and 80 s longer than in the run above; where the rest of the 347 s went was not measured.
 The column's runs are the largest part, and they will grow when the column is extracted.
 A run of the column's schematic first spends its time in setup, which grows faster than the count of kit devices, because ngspice gives every instance of a kit subcircuit its own copies of the model's bins and looks models up by name.
 With one kit instance a finger the column held 2284 instances, a DC run took about 115 s of setup before about 1 s of analysis, and a read was stopped before its transient ended.
