@@ -31,6 +31,23 @@ def built():
     return ROOT
 
 
+def faulted_copy(folder, fault, *also):
+    """A copy of the project in folder with the planted fault tests/faults/<fault>.patch applied
+    and its schematic netlists written again; also names further folders of ROOT to copy."""
+    import os
+    import shutil
+
+    for name in ("kasp", "blocks", "benches", "signoff", "tests/cases", "tests/faults", *also):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
+                           cwd=folder, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    netlist = subprocess.run([str(HDL21_PYTHON), "-m", "kasp.build", "netlist", "build/netlist"], cwd=folder,
+                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
+    assert netlist.returncode == 0, netlist.stderr
+    return folder
+
+
 def signoff_sim(bench, *options):
     """Figures that one bench of the primitives prints on the extracted cell, by run."""
     import re

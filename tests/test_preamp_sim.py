@@ -1,6 +1,4 @@
 import math
-import os
-import shutil
 import statistics
 import subprocess
 import sys
@@ -10,7 +8,7 @@ import pytest
 from kasp import estimate, runs, tech
 from kasp.sizing import characterise, spice
 from kasp.sizing.design import TAIL_LENGTH, read_design
-from conftest import HDL21_PYTHON, ROOT
+from conftest import ROOT, faulted_copy
 
 CHECKS = "tests/cases/preamp_checks.toml"
 NOMINAL = dict(corner="tt", at="vdd=1.8")
@@ -136,17 +134,8 @@ def extracted_gain(built):
 def half_load(built, tmp_path_factory):
     """The ac and psrr benches on the extracted netlist of a copy of the project
     with the planted half_length_load fault (layout and schematic twin), at tt."""
-    folder = tmp_path_factory.mktemp("half_length_load")
-    for name in ("kasp", "blocks", "benches", "signoff", "tests/cases", "tests/faults"):
-        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "build/netlist", folder / "build/netlist")
+    folder = faulted_copy(tmp_path_factory.mktemp("half_length_load"), "half_length_load", "build/netlist")
     (folder / "build/gds").mkdir()
-    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/half_length_load.patch")],
-                           cwd=folder, capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
-    netlist = subprocess.run([str(HDL21_PYTHON), "-m", "kasp.build", "netlist", "build/netlist"], cwd=folder,
-                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
-    assert netlist.returncode == 0, netlist.stderr
     write = subprocess.run([sys.executable, "-c", "from kasp.blocks.preamp import preamp\n"
                             "preamp().layout().write('build/gds/preamp.gds')"],
                            cwd=folder, capture_output=True, text=True)

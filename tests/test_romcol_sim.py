@@ -1,13 +1,9 @@
-import os
-import shutil
-import subprocess
-
 import pytest
 
 from kasp import estimate, runs
 from kasp.blocks.romcol import BITS, LOAD
 from kasp.romcode import CODE, read_code
-from conftest import HDL21_PYTHON, ROOT
+from conftest import ROOT, faulted_copy
 
 CHECKS = "tests/cases/romcol_checks.toml"
 TEMP = 27.0
@@ -125,15 +121,7 @@ def test_read_time_is_the_sense_delay_and_the_latch(read):
 def starved(built, tmp_path_factory):
     """The dc bench at tt and 1.8 V on the schematic of a copy of the project
     with the planted starved_tails fault."""
-    folder = tmp_path_factory.mktemp("starved_tails")
-    for name in ("kasp", "blocks", "benches", "signoff", "tests/cases", "tests/faults"):
-        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/starved_tails.patch")],
-                           cwd=folder, capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
-    netlist = subprocess.run([str(HDL21_PYTHON), "-m", "kasp.build", "netlist", "build/netlist"], cwd=folder,
-                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
-    assert netlist.returncode == 0, netlist.stderr
+    folder = faulted_copy(tmp_path_factory.mktemp("starved_tails"), "starved_tails")
     found = runs.simulate("signoff/romcol.toml", ["dc"], "build/test/starved", corner="tt", at="vdd=1.8",
                           misses=True, root=folder)
     return runs.printed(one_run(found["dc"]), ["tail_ua"], "starved dc")["tail_ua"]
