@@ -23,7 +23,7 @@ ngspice sets up each kit instance with its own copies of the model's bins, so a 
    * - ``mirror``
      - reference and outputs interleaved in a mirrored order with one common centroid, dummies at both ends, one rail for sources and body
    * - ``res_array``
-     - equal units in ABAB then BABA order (ABA repeated for a 2:1 pair), exact common centroid, equal heads, dummy units at both ends, one track per net across all units
+     - equal units in ABAB then BABA order (for a 2:1 pair, B as two strings in parallel and BAC repeated then mirrored), exact common centroid, equal heads, dummy units at both ends, one track per net across all units
    * - ``cap_array``
      - equal units in columns of ABAB then BABA order, exact common centroid, equal met4 area and strap length, a ring of dummy units
    * - ``guard``

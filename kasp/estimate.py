@@ -266,12 +266,17 @@ def two_node_crossing(bitline_f, reference_f, coupling_f, bitline_ohm, reference
         raise EstimateError("two-node model: the bitline settles above its reference and never crosses it")
 
     # v(t) = final + P exp(D t) P^-1 (0 - final), by the projectors of the two eigenvalues
-    def gap(t):
-        start = [-final[0], -final[1]]
+    # equal eigenvalues leave A a multiple of the identity (no coupling, equal time constants)
+    start = [-final[0], -final[1]]
+    if root <= 1e-12 * -trace:
+        weights = [start, [0.0, 0.0]]
+    else:
         weights = []
         for own, other in ((fast, slow), (slow, fast)):
             projector = [[(a[i][j] - other * (i == j)) / (own - other) for j in range(2)] for i in range(2)]
             weights.append([sum(projector[i][j] * start[j] for j in range(2)) for i in range(2)])
+
+    def gap(t):
         bitline = final[0] + weights[0][0] * math.exp(fast * t) + weights[1][0] * math.exp(slow * t)
         reference = final[1] + weights[0][1] * math.exp(fast * t) + weights[1][1] * math.exp(slow * t)
         return bitline_v + bitline - reference_v - reference

@@ -5,7 +5,8 @@ from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
-from kasp.romcode import BITS, CODE, WORDS, CodeError, read_ascii, read_code
+from kasp.blocks.romcol import BITS, WORDS
+from kasp.romcode import CODE, CodeError, read_ascii, read_code
 
 WORDLINES = [f"v(wl{word})" for word in range(WORDS)]
 OUTPUTS = [f"v(q{bit})" for bit in range(BITS)]

@@ -1,9 +1,9 @@
 import re
 from pathlib import Path
 
+from kasp.blocks.romcol import BITS, WORDS
+
 CODE = Path(__file__).resolve().parent.parent / "blocks" / "romcol" / "code.hex"
-WORDS = 16
-BITS = 8
 WORD = re.compile(r"[0-9A-Fa-f]{2}")
 WIDE = re.compile(r"[0-9A-Fa-f]{3,}")
 

@@ -37,7 +37,7 @@ def printed(text, names, label="run"):
     return found
 
 
-def simulate(config, benches, out, corner=None, at=None, samples=None, defines=None, cores=1,
+def simulate(config, benches, out, corner=None, at=None, samples=None, cores=1,
              misses=False, root=ROOT, schematic=True):
     """Run benches with signoff sim, on the schematic or on the extracted
     netlist, and return the log of every run, by bench and then by run folder
@@ -52,8 +52,6 @@ def simulate(config, benches, out, corner=None, at=None, samples=None, defines=N
         command += ["--at", at]
     if samples is not None:
         command += ["--samples", str(samples)]
-    for name, value in (defines or {}).items():
-        command += ["-D", f"{name}={value}"]
     try:
         result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     except FileNotFoundError:

@@ -31,13 +31,13 @@ def built():
     return ROOT
 
 
-def faulted_copy(folder, fault, *also):
+def faulted_copy(folder, fault):
     """A copy of the project in folder with the planted fault tests/faults/<fault>.patch applied
-    and its schematic netlists written again; also names further folders of ROOT to copy."""
+    and its schematic netlists written again."""
     import os
     import shutil
 
-    for name in ("kasp", "blocks", "benches", "signoff", "tests/cases", "tests/faults", *also):
+    for name in ("kasp", "blocks", "benches", "signoff", "tests/cases", "tests/faults"):
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
     patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")],
                            cwd=folder, capture_output=True, text=True)
@@ -46,6 +46,14 @@ def faulted_copy(folder, fault, *also):
                              capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(folder)))
     assert netlist.returncode == 0, netlist.stderr
     return folder
+
+
+def extract(config, cell, root=ROOT):
+    """The text of the extracted netlist that signoff extract writes for one cell of a configuration."""
+    result = subprocess.run(["signoff", "extract", config, cell], cwd=root, capture_output=True, text=True)
+    netlist = root / "build" / "extracted" / f"{cell}.spice"
+    assert result.returncode == 0 and netlist.exists(), result.stdout + result.stderr
+    return netlist.read_text()
 
 
 def signoff_sim(bench, *options):

@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from kasp import estimate, tech
-from conftest import ROOT
+from conftest import ROOT, extract
 
 CASES = ROOT / "tests" / "cases"
 CELL = "cc_pair_w1000_l500_f8_d2_r1"
@@ -55,10 +55,7 @@ def test_model_bin_lookup():
 def test_bench_drain_capacitance_matches_the_hand_calculation(built):
     """The pair bench at tt against the junctions, overlap and wiring of the
     extracted one-row pair, computed from the model card's values."""
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", CELL], cwd=ROOT, check=True,
-                   capture_output=True)
-    extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
-    devices, capacitors = estimate.read_netlist(extracted.read_text())
+    devices, capacitors = estimate.read_netlist(extract("signoff/primitives.toml", CELL))
     params = estimate.model_bin(1.0, 0.5)
     reverse = 1.8 - 0.37
     hand = {net: estimate.drain_capacitance(devices, capacitors, net, reverse, params) * 1e15

@@ -1,19 +1,12 @@
 import math
-import subprocess
 import tomllib
 
 import pytest
 
 from kasp import estimate, tech
-from conftest import ROOT, signoff_sim
+from conftest import ROOT, extract, signoff_sim
 
 VARS = tomllib.loads((ROOT / "signoff/primitives.toml").read_text())["vars"]
-
-
-def extracted(cell):
-    subprocess.run(["signoff", "extract", "signoff/primitives.toml", cell], cwd=ROOT, check=True,
-                   capture_output=True)
-    return (ROOT / "build" / "extracted" / f"{cell}.spice").read_text()
 
 
 def test_load_resistance_matches_the_sheet_and_head_resistance(built):
@@ -32,7 +25,7 @@ def test_mim_capacitance_matches_area_and_edge_terms_and_wiring(built):
     """Four 5 um units at tt: 2 fF/um2 over the side grown by the model's
     edge adder, and the extracted wiring of the top plate."""
     cell = VARS["cap_cell"]
-    capacitors = estimate.read_capacitors(extracted(cell))
+    capacitors = estimate.read_capacitors(extract("signoff/primitives.toml", cell))
     figures = signoff_sim("caps", "--corner", "tt")["tt"]
     for port, figure in (("CA", "ca_ff"), ("CB", "cb_ff")):
         hand = (4 * estimate.mim_capacitance(5.0, 5.0) + estimate.wiring_capacitance(capacitors, port)) * 1e15
@@ -128,8 +121,10 @@ TWO_NODES = dict(bitline_f=70e-15, reference_f=72e-15, coupling_f=100e-15, bitli
                  cell_a=125e-6, bitline_v=1.8, reference_v=1.7)
 
 
-def test_two_node_crossing_without_coupling_is_the_single_node_exponential():
-    values = dict(TWO_NODES, coupling_f=0.0)
+@pytest.mark.parametrize("reference_f", [72e-15, 140e-15])
+def test_two_node_crossing_without_coupling_is_the_single_node_exponential(reference_f):
+    """With 140 fF the two nodes share one time constant of 1600 Ohm x 70 fF."""
+    values = dict(TWO_NODES, coupling_f=0.0, reference_f=reference_f)
     hand = 1600.0 * 70e-15 * math.log(0.2 / 0.1)
     assert estimate.two_node_crossing(**values) == pytest.approx(hand, rel=1e-6)
 

@@ -76,7 +76,7 @@ def test_every_active_gate_is_on_the_reference_drain(drawn):
 def test_centroids_coincide_exactly(drawn):
     _, _, rail, fingers = drawn
     centres = centroids(fingers, rail)
-    assert len({x for x, _ in centres.values()}) == 1, centres
+    assert len(set(centres.values())) == 1, centres
 
 
 ROWS = [p for p in SIZES if p.get("rows", 1) > 1] + [dict(device="pfet_01v8", finger_width=0.5, length=0.5,

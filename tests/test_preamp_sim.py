@@ -8,7 +8,7 @@ import pytest
 from kasp import estimate, runs, tech
 from kasp.sizing import characterise, spice
 from kasp.sizing.design import TAIL_LENGTH, read_design
-from conftest import ROOT, faulted_copy
+from conftest import ROOT, extract, faulted_copy
 
 CHECKS = "tests/cases/preamp_checks.toml"
 NOMINAL = dict(corner="tt", at="vdd=1.8")
@@ -115,17 +115,9 @@ def test_supply_rejection_is_floored_not_infinite(nominal):
     assert psrr["supply_gain_p"][0] == pytest.approx(psrr["supply_gain_n"][0], rel=1e-6)
 
 
-def extract(root):
-    """The extracted netlist of the block's GDS under root."""
-    result = subprocess.run(["signoff", "extract", "signoff/preamp.toml", "preamp"], cwd=root,
-                            capture_output=True, text=True)
-    assert result.returncode == 0 and (root / "build/extracted/preamp.spice").exists(), \
-        result.stdout + result.stderr
-
-
 @pytest.fixture(scope="module")
 def extracted_gain(built):
-    extract(ROOT)
+    extract("signoff/preamp.toml", "preamp")
     found = runs.simulate(CHECKS, ["ac"], "build/test/preamp/extracted", schematic=False, **NO_MISMATCH)
     return figures(found["ac"], "gain")["gain"]
 
@@ -134,13 +126,13 @@ def extracted_gain(built):
 def half_load(built, tmp_path_factory):
     """The ac and psrr benches on the extracted netlist of a copy of the project
     with the planted half_length_load fault (layout and schematic twin), at tt."""
-    folder = faulted_copy(tmp_path_factory.mktemp("half_length_load"), "half_length_load", "build/netlist")
+    folder = faulted_copy(tmp_path_factory.mktemp("half_length_load"), "half_length_load")
     (folder / "build/gds").mkdir()
     write = subprocess.run([sys.executable, "-c", "from kasp.blocks.preamp import preamp\n"
                             "preamp().layout().write('build/gds/preamp.gds')"],
                            cwd=folder, capture_output=True, text=True)
     assert write.returncode == 0, write.stderr
-    extract(folder)
+    extract("signoff/preamp.toml", "preamp", folder)
     found = runs.simulate(CHECKS, ["ac", "psrr"], "build/test/half_load", misses=True, root=folder,
                           schematic=False, **NO_MISMATCH)
     return {"ac": figures(found["ac"], "gain"),

@@ -9,8 +9,8 @@ from kasp.primitives.guard import guard, ring_width
 from kasp.primitives.mirror import mirror
 from kasp.primitives.pair import cc_pair
 from kasp.primitives.resistors import res_array
-from kasp.sizing.design import (ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_LENGTH, TAIL_ROWS,
-                                read_design)
+from kasp.sizing.design import (ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_DUMMIES, TAIL_LENGTH,
+                                TAIL_ROWS, read_design)
 
 # spacing between the rings of the primitives, and from them to the outer ring
 RING_SPACE = 600
@@ -77,7 +77,7 @@ def primitives(sizing=ANSWER):
         "pair": cc_pair(sizes.finger_width, sizes.length, sizes.fingers, PAIR_DUMMIES, PAIR_ROWS),
         "loads": res_array(sizes.load_width, sizes.load_length, sizes.load_units, LOAD_DUMMIES),
         "bias": mirror("nfet_01v8", sizes.tail_finger_width, TAIL_LENGTH, sizes.tail_fingers, sizes.ratio,
-                       outputs=1, dummies=2, rows=TAIL_ROWS),
+                       outputs=1, dummies=TAIL_DUMMIES, rows=TAIL_ROWS),
     }
 
 

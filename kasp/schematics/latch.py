@@ -3,7 +3,6 @@ import functools
 import hdl21 as h
 
 from kasp import tech
-from kasp.primitives.mos import cell_name
 from kasp.schematics.mos import mos
 
 # sizes are (finger width um, length um, fingers)
@@ -17,15 +16,11 @@ NAND_P = (0.42, 0.15, 2)
 BUFFER_N = ((0.42, 0.15, 2), (0.84, 0.15, 2))
 BUFFER_P = ((0.84, 0.15, 2), (1.68, 0.15, 2))
 
-MODULES = {}
 
-
+@functools.cache
 def device(size, kind="nfet_01v8", kit=tech.KIT):
     """One mos module for each size, so that a netlist writes each subcircuit once."""
-    name = cell_name(*size, kind)
-    if name not in MODULES:
-        MODULES[name] = mos(*size, kind, kit)
-    return MODULES[name]
+    return mos(*size, kind, kit)
 
 
 def ports(name, names):

@@ -24,7 +24,7 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
         return getattr(module, name, None) or module.add(h.Signal(name=name))
 
     # wordlines
-    driver = wl_driver()
+    driver = wl_driver(kit=kit)
     for word in range(WORDS):
         module.add(driver(IN=getattr(module, f"WL{word}"), OUT=net(f"row{word}"), VDD=module.VDD,
                           VSS=module.VSS), name=f"driver{word}")
@@ -48,7 +48,7 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
     # sense path of each bit
     loads = res_array(**LOAD, kit=kit)
     sense = preamp(sizing, kit)
-    latch = sense_latch()
+    latch = sense_latch(kit=kit)
     for bit in range(BITS):
         bitline, reference = net(f"bl{bit}"), net(f"ref{bit}")
         module.add(loads(A1=module.VDD, A2=bitline, B1=module.VDD, B2=reference, VSS=module.VSS),

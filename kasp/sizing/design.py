@@ -7,10 +7,12 @@ from kasp.sizing import SizingError
 ANSWER = Path(__file__).resolve().parents[2] / "blocks" / "preamp" / "sizing.json"
 
 # the tail mirror's reference keeps 4 um at L = 3 um whatever its fingers. Its 12 um2 hold the
-# tail's spread under mismatch (design review F6), and six rows keep the array as wide as the pair
+# tail's spread under mismatch (design review F6). Six rows keep the array near the pair's width
+# (43.92 um against 38.68 um, each with its ring), so the tail sets the block's width
 REFERENCE_WIDTH = 4.0
 TAIL_LENGTH = 3.0
 TAIL_ROWS = 6
+TAIL_DUMMIES = 2
 
 PAIR_DUMMIES = 2
 PAIR_ROWS = 2

@@ -2,23 +2,7 @@ ROM column levels, currents and bitline node admittances, for the hand calculati
 xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae
 + q0 q1 q2 q3 q4 q5 q6 q7 ibias vdd 0 romcol
 .include ../../benches/column_drive.inc
-vsae sae 0 0
-vwl0 wl0 0 0
-vwl1 wl1 0 0
-vwl2 wl2 0 0
-vwl3 wl3 0 0
-vwl4 wl4 0 0
-vwl5 wl5 0 0
-vwl6 wl6 0 0
-vwl7 wl7 0 0
-vwl8 wl8 0 0
-vwl9 wl9 0 0
-vwl10 wl10 0 0
-vwl11 wl11 0 0
-vwl12 wl12 0 0
-vwl13 wl13 0 0
-vwl14 wl14 0 0
-vwl15 wl15 0 0
+.include ../../benches/column_idle.inc
 
 * ac test currents into bit 1's bitline and reference, off during the operating points
 ibitline 0 xdut.bl1 dc 0 ac 0

@@ -11,7 +11,7 @@ All five primitives of the request are drawn and signed off in several sizes: th
 | `mos` | `finger_width`, `length` (um), `fingers` (even), `device` (`nfet_01v8` or `pfet_01v8`) | D G S VSS (VDD for the pfet) | shared diffusion, contacts on every source and drain, gate contacts on both poly ends, p+ ring (n+ ring in an n-well for the pfet) |
 | `cc_pair` | `finger_width`, `length` (um), `fingers` per device (a multiple of 4), `dummies` per end, `rows` (1 or 2) | DA DB GA GB S VSS | two-finger units sharing a drain, ABBA in one row or ABBA over BAAB in two rows, so both centroids coincide exactly; rows end on source stripes; end dummies with gate on VSS and diffusion on S; every met3 bus spans the whole row |
 | `mirror` | `device`, `finger_width`, `length` (um), `fingers` of the reference (even), `ratio` (1 to 16), `outputs`, `dummies` per end, `rows` (a divisor of the unit count) | IN, OUT or OUT1 to OUTn, VSS (VDD for the pfet) | two-finger units of the reference and every output in a mirrored order, or on a point-symmetric grid of rows with the reference at the centre, so all centroids coincide; diode-connected reference; dummies at both ends of each row on the rail |
-| `res_array` | `width` (a kit width), `length` (um), `units` per resistor (even), `dummies` per end | A1 A2 B1 B2 VSS | equal units in series, ABAB then BABA, so both centroids coincide; equal slot-contact heads; dummies tied to the p+ ring |
+| `res_array` | `width` (a kit width), `length` (um), `units` per resistor (even), `dummies` per end, `ratio` (1, or 2 for B of half the value) | A1 A2 B1 B2 VSS | equal units in series, ABAB then BABA, so both centroids coincide; at ratio 2, B is two strings like A in parallel, BAC repeated then mirrored; equal slot-contact heads; dummies tied to the p+ ring |
 | `cap_array` | `size` (um), `units` per capacitor, `rows` | CA CB BOT | columns of units in ABAB then BABA order on one bottom plate; equal met4 straps and buses; a ring of dummy units tied to the bottom plate |
 | `guard` | `inner_width`, `inner_height` (um), `kind` (`p` or `n`) | VSS (p) or VDD (n) | continuous tap ring in li1 and met1, contacted along its whole length; the n+ ring sits in an n-well |
 
