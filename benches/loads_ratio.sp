@@ -1,5 +1,5 @@
 load ratio, rom column bitline load and its half-value reference
-xload a1 a2 b1 b2 0 res_array_w1410_l2300_u2_d1_ratio2
+xload a1 a2 b1 b2 0 res_array_w2850_l2300_u2_d1_ratio2
 
 .param drop=0.15
 .csparam drop={drop}

@@ -48,11 +48,11 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - a rebuild, then the gain row, LVS or the ring check
      - under 1
      - 12.9 s
-   * - romcol read on the schematic, 17 cycles of 5 ns (3 x 3)
+   * - romcol read on the schematic, 17 cycles of 1.73 ns (3 x 3)
      - 9
-     - 43.7 s of wall time and 42.9 s of CPU for one read at tt and 1.8 V, alone on 2 cores (748 MB)
+     - 26.7 s of wall time for one read at tt and 1.8 V, alone on 2 cores (640 MB), of which 6.6 s is the setup and operating point of 677 kit instances (9.8 ms an instance) and about 1.2 s each cycle
      - 2.3 to 5.6
-     - 301.2 s for the spec check of ``signoff run signoff/romcol.toml``, these three rows together (26 runs)
+     - 191 s for the spec check of ``signoff run signoff/romcol.toml``, these three rows together (26 runs), and 192.1 s for the whole run
    * - romcol read with mismatch (8 samples at tt)
      - 8
      - same
@@ -65,9 +65,9 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - in the row above
    * - romcol_models checks
      - about 100
-     - 5 to 12 s (estimate)
+     - about 10 s (estimate), the setup of 677 instances and about three cycles of 1.73 ns
      - 4 to 10
-     - not built yet
+     - not built yet, about 8.5 minutes on 2 cores at the same count
    * - DRC, LVS and extraction of all designs
      -
      -
@@ -83,6 +83,8 @@ The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``tas
 The last run on a clean clone before the hand-in, after the machine was restarted and with one test more, took 1097 s on 2 cores with the same results: 522 tests in 137.3 s, the spec check of the primitives 20 s, of the preamplifier 257 s and of the column 381 s.
 Its spec checks of the preamplifier and the column took 33 s and 80 s longer than in the run above; where the rest of the 347 s went was not measured.
 The column's runs are the largest part, and they will grow when the column is extracted.
+With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
+The crossing runs of the column (doc/crossings.rst) and ``python -m kasp.timing`` run outside CI.
 A run of the column's schematic first spends its time in setup, which grows faster than the count of kit devices, because ngspice gives every instance of a kit subcircuit its own copies of the model's bins and looks models up by name.
 With one kit instance a finger the column held 2284 instances, a DC run took about 115 s of setup before about 1 s of analysis, and a read was stopped before its transient ended.
 The schematic twins now write the like fingers of a device as one instance with ``m`` (doc/kasp.rst), which left 653 instances, 512 of them cells (677 with the final loads), and a DC run takes 11 s.

@@ -3,7 +3,7 @@ Crossings
 
 The specification's corners pair each process with one temperature and with the passives that move the same way (ss with high resistors and capacitors at 125 C, ff with low ones at -40 C).
 The crossings below break those pairings, so that a design that meets the rows only where its weaknesses cancel is found.
-They are run outside CI, first on the preamplifier's schematic and then on its extracted layout.
+They are run outside CI, first on the preamplifier's schematic and then on its extracted layout, and on the ROM column's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -250,3 +250,77 @@ The tail mirror became 1:11, with four reference fingers of 0.5 um, so that the 
 
 The case is kept as the corner ``ss_passives_low`` of ``signoff/preamp.toml``, so every row without its own corners holds there in CI.
 The least supply margin of the mended design is 243.2 uA at ``fast_hot`` and 1.98 V, 2.7 % under the row's 250 uA.
+
+ROM column
+----------
+
+``blocks/romcol/crossings.toml`` includes ``signoff/romcol.toml``, and through it the locked limits, unchanged, and adds the six corners.
+The read bench raises SAE 0.73 ns after WL, the fixed delay of doc/romcol.rst.
+The figures below come from this command on the column's schematic, run on 2026-12-25 pinned to two cores, which took 671 s for 18 dc runs, 18 reads and 8 mismatch samples of the read at each corner, at the corner's own supply.
+
+.. code-block:: sh
+
+   signoff sim blocks/romcol/crossings.toml dc read --schematic \
+       --corner slow_cold,fast_hot,ss_passives_low,ff_passives_high,tt_passives_low,tt_passives_high \
+       --out build/study/crossings_romcol
+
+Every word reads correctly at every crossing, supply and sample, and every row is met.
+Each figure is the worst of the three supplies, and the supply where it falls is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read time (ns)
+     - bitline crossing (ns)
+     - tail current (uA)
+     - pair margin (mV)
+     - tail margin (mV)
+   * - limit
+     - at most 10
+     -
+     - 198 to 242
+     - at least 50
+     - at least 50
+   * - ``slow_cold``
+     - 1.107 (1.62)
+     - 0.181 (1.62)
+     - 203.5 to 215.1
+     - 173.5 (1.98)
+     - 364.3 (1.62)
+   * - ``fast_hot``
+     - 0.984 (1.62)
+     - 0.135 (1.62)
+     - 214.6 to 222.7
+     - 216.0 (1.98)
+     - 400.3 (1.62)
+   * - ``ss_passives_low``
+     - 1.116 (1.62)
+     - 0.139 (1.62)
+     - 211.0 to 219.8
+     - 285.5 (1.98)
+     - 358.7 (1.62)
+   * - ``ff_passives_high``
+     - 0.977 (1.62)
+     - 0.172 (1.62)
+     - 210.0 to 220.8
+     - 113.4 (1.98)
+     - 392.0 (1.62)
+   * - ``tt_passives_low``
+     - 1.035 (1.62)
+     - 0.137 (1.62)
+     - 209.9 to 219.4
+     - 298.8 (1.98)
+     - 395.6 (1.62)
+   * - ``tt_passives_high``
+     - 1.035 (1.62)
+     - 0.174 (1.62)
+     - 209.7 to 219.3
+     - 97.6 (1.98)
+     - 371.0 (1.62)
+
+The worst read time, 1.116 ns at ``ss_passives_low`` and 1.62 V, is within 1 ps of the ss corner's 1.115 ns, because the read time at one fixed delay is the delay and the latch.
+The slowest bitline, 0.181 ns at ``slow_cold`` and 1.62 V, comes with the high loads, and there the preamplifier's outputs cross 0.487 ns after WL, 0.24 ns before SAE.
+Among the crossings the pair margin is least at ``tt_passives_high`` and 1.98 V (97.6 mV), where the high loads widen the swing, against 91.3 mV at the specification's ss corner.
+In the mismatch samples the read time moved by 2.4 ps in sigma at most.
+No crossing needed a mend, and no row was added.

@@ -99,11 +99,12 @@ The status column says whether the fix is built.
      - No WL-to-SAE setup, WL hold or SAE pulse width is characterised.
        A controller that raises SAE 0.5 ns after WL meets every delay arc and still latches the old bit, because the bitline (3.7 kOhm and 250 fF) needs about 0.64 ns plus 0.2 ns of driver delay to cross the reference.
      - high
-     - WL-to-SAE setup, WL hold after SAE and the minimum SAE high and low widths will be characterised at each model corner.
-       They will be given in the Liberty, the Verilog timing checks and the datasheet, with SAE to Q as the delay arc.
-     - Later part (the column's views).
-       Listed in ``signoff/pending`` as ``kasp:miss:romcol_sae_timing``.
-     - not built yet
+     - WL-to-SAE setup, WL hold after SAE and the least SAE high and low widths are searched at each corner and supply on the schematic by ``python -m kasp.timing`` (doc/romcol.rst).
+       The worst setup is 0.475 ns at ss and 1.62 V, and the read bench raises SAE 0.73 ns after WL at every corner, the worst setup and a margin of 0.25 ns.
+       The constraints will be given in the Liberty, the Verilog timing checks and the datasheet, with SAE to Q as the delay arc.
+     - ``tests/test_timing.py`` for the search, and ``test_the_least_setup_at_tt_follows_the_hand_estimate`` in ``tests/test_romcol_sim.py``.
+       The Liberty constraints wait for the column's views, listed in ``signoff/pending`` as ``kasp:miss:romcol_sae_timing``.
+     - characterised on the schematic
    * - C2
      - The column DC bench prints the tail currents but holds them to no limit.
        Eight preamplifiers sharing 20 uA (2.5 uA each, 25 uA tails) still read correctly in about 5 ns with a gain near 1.2 V/V against the specification's 4 V/V, and an excess current would pass in the same way.
@@ -162,7 +163,7 @@ Review of the column plan and the preamplifier layout
 -----------------------------------------------------
 
 F1 to F5 concern the ROM column.
-F1, F2 and F5 are fixed in its schematic, and F3 and F4 are carried by the next part, which characterises the sense-enable timing and lays the column out.
+F1 to F5 are fixed in its schematic, and the extracted column will repeat F3 and F4 with the layout.
 F6 was found by a mismatch probe of the op bench on the schematic, outside the review's own cases.
 
 .. list-table::
@@ -179,7 +180,8 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - A stored 1 leaves its bitline at VDD, above the point where the preamplifier was characterised.
        With a swing of 0.3 V between a 0 and a 1, the INP device carries 203 of the 220 uA at ss, 125 C and 1.62 V, and its vds - vdsat falls to about -36 mV in a hand calculation.
      - high
-     - The cell is 0.6 um by 0.5 um and the data load 1.6 kOhm at tt (two units of 1.41 um by 2.3 um), so the swing is 0.127 V at ss and 1.62 V (0.282 V at ff and 1.98 V, where the pair margin is still 304 mV).
+     - The cell is 1.2 um by 0.5 um and the data load 810 Ohm at tt (two units of 2.85 um by 2.3 um), so the swing is 0.139 V at ss and 1.62 V.
+       The first design, a cell of 0.6 um by 0.5 um on 1.6 kOhm, swung 0.128 V with twice the bitline's time constant (doc/romcol.rst).
        The ``dc`` bench prints both margins of every preamplifier with 0x00, 0xFF and 0x55 selected, and the own rows ``pair_saturation`` and ``tail_saturation`` hold them to 50 mV at every corner and supply.
      - ``signoff run signoff/romcol.toml`` (worst pair margin 105.6 mV at ss and 1.98 V, tail margin 344.6 mV at ss and 1.62 V, on the schematic).
        ``test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated`` in ``tests/test_romcol_sim.py``.
@@ -188,16 +190,19 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - Of the preamplifier's input, most lies between INP and INN, so the reference moves when its bitline moves, and a hand value of R times C with the reference held is optimistic.
      - medium
      - The bitline and the reference are modelled as two nodes joined by the coupling capacitance (``kasp.estimate.two_node_crossing``).
-       The admittance of the two nodes is measured in the column with INN on its reference load: the coupling is 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected, because it follows the state of the pair, and each node has 70 to 74 fF to ground.
-       The model takes the mean of the two states and gives 0.254 ns for a 0 read after a 1 at tt, against 0.270 ns in the read bench (0.191 and 0.316 ns with either state alone).
+       The admittance of the two nodes is measured in the column with INN on its reference load.
+       The coupling follows the state of the pair, 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where the pair is balanced, and each node has 72 to 79 fF to ground.
+       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.149 ns for a 0 read after a 1 at tt, against 0.146 ns in the read bench (0.094 and 0.157 ns with 0xFF or 0x55 selected, 0.126 ns with their mean).
      - ``test_zero_after_one_crossing_follows_the_two_node_model`` (10 %) and ``test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load`` in ``tests/test_romcol_sim.py``, from the read bench's prints of both nodes.
      - fixed on the schematic
    * - F3
      - One fixed WL-to-SAE delay must cover the setup at ss and 1.62 V, so an aim of 1.5 ns at tt cannot be met.
      - medium
-     - The least setup at each corner is characterised and the SAE delay set from it, with the read time given beside OpenRAM's.
-     - Later part (sense-enable timing): its setup runs at every corner and supply, and the read time beside OpenRAM's.
-     - not built yet
+     - The least setup is searched at every corner and supply, and the SAE delay is set from the worst.
+       A cell of twice the width on half the load cut the setup at ss and 1.62 V from 0.625 to 0.475 ns, and the read time at tt with one fixed delay is 0.984 ns, against 0.57 to 0.76 ns for OpenRAM's ROM of the same size and code.
+       The least setup plus SAE to Q at tt is 0.682 ns.
+     - doc/romcol.rst, from the run of ``python -m kasp.timing`` named there.
+     - fixed on the schematic
    * - F4
      - The column's run cost was estimated from a stand-in, and setup grows with the count of kit devices.
      - medium
@@ -212,7 +217,7 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - ``res_array`` gains ``ratio = 2``: B is two strings in parallel, each drawn and wired as A, in the order BACCAB (B and C the two strings), all three centroids on one point.
        A first form with A of two units and B of one (ABA) read 0.48 to 0.67 % after extraction, because B's port on the bottom track carried 12.1 Ohm of contacts and vias against 2.4 Ohm on the top, and B could not carry half of A's wiring.
        With B in parallel strings the wiring halves with the resistance, and the row reads 0.034 to 0.048 %.
-       Each bit of the column takes its data and reference loads from one ``res_array_w1410_l2300_u2_d1_ratio2``.
+       Each bit of the column takes its data and reference loads from one ``res_array_w2850_l2300_u2_d1_ratio2``, whose row reads at most 0.10 %.
      - The own row ``load_ratio_match`` in ``signoff/primitives.toml`` (0.5 % of 2 after extraction at every corner), and the centroid test of ``tests/test_resistors.py``.
      - fixed
    * - F6

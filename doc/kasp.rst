@@ -282,9 +282,9 @@ The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extracti
      - 2 %
      - 1.19 % (ff, 1.62 V)
    * - ``load_ratio_match``
-     - ``res_array_w1410_l2300_u2_d1_ratio2``, the column's data load and its half-value reference
+     - ``res_array_w2850_l2300_u2_d1_ratio2``, the column's data load and its half-value reference
      - 0.5 % of 2
-     - 0.048 % (ff)
+     - 0.100 % (ff)
    * - ``pmirror_single_ratio``
      - ``mirror_pfet_w2000_l1000_f2_n2_o1_d2``
      - 2 %

@@ -7,7 +7,7 @@ PRIMITIVES = [
     ("mos", dict(finger_width=2.0, length=1.0, fingers=4, device="pfet_01v8")),
     ("res_array", dict(width=1.41, length=6.8, units=2, dummies=1)),
     ("res_array", dict(width=0.69, length=4.0, units=4, dummies=2)),
-    ("res_array", dict(width=1.41, length=2.3, units=2, dummies=1, ratio=2)),
+    ("res_array", dict(width=2.85, length=2.3, units=2, dummies=1, ratio=2)),
     ("cap_array", dict(size=5.0, units=4, rows=2)),
     ("cap_array", dict(size=3.0, units=2, rows=1)),
     ("mirror", dict(device="nfet_01v8", finger_width=1.0, length=3.0, fingers=4, ratio=11, outputs=1,

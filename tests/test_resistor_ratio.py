@@ -33,11 +33,10 @@ def test_open_half_resistor_fails_the_bench(tmp_path):
 
 
 def test_extracted_ratio_loads_match_the_unit_estimate(built):
-    """Two units of 1.41 um by 2.3 um in series for A, and two such strings in
-    parallel for B, one unit's worth, at tt and 27 C.
-    The short units carry a larger share of head and wiring resistance than
-    the preamplifier load, so the bench reads 1 to 2 % above the model."""
+    """Two units of 2.85 um by 2.3 um in series for A, and two such strings in
+    parallel for B, one unit's worth, at tt and 27 C. The short units carry a
+    larger share of head and wiring resistance than the preamplifier load."""
     figures = signoff_sim("loads_ratio", "--corner", "tt")["tt"]
-    unit = estimate.unit_resistance(1.41, 2.3, 27.0)
+    unit = estimate.unit_resistance(2.85, 2.3, 27.0)
     assert figures["ra_ohm"] == pytest.approx(2 * unit, rel=0.03), figures
     assert figures["rb_ohm"] == pytest.approx(unit, rel=0.03), figures

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from kasp import estimate, runs
@@ -7,7 +9,11 @@ from conftest import ROOT, faulted_copy
 
 CHECKS = "tests/cases/romcol_checks.toml"
 TEMP = 27.0
-SAE_DELAY_NS = 4.0
+WORDLINE_EDGE_NS = 0.1
+
+
+def characterised():
+    return json.loads((ROOT / "blocks/romcol/timing.json").read_text())
 
 
 def one_run(logs):
@@ -25,8 +31,10 @@ def hand(built):
         text = one_run(logs["hand"])
         names = [f"word_{word}_{name}" for word in (0, 1)
                  for name in ("bitline", "reference", "cell_ua", "reference_cell_ua")]
-        names += [f"word_{word}_{name}" for word in (1, 2)
+        names += [f"word_{word}_{name}" for word in (1, 2, "none")
                   for name in ("coupling_ff", "bitline_ff", "reference_ff", "bitline_ohm", "reference_ohm")]
+        names += ["nfirst_ua", "psecond_ua", "row_ff", "mid_ff", "pair_gm_us", "pair_cgs_ff", "output_ff",
+                  "output_ohm"]
         found[corner] = runs.printed(text, names + ["bias_ua", "tail_ua"], f"hand {corner}")
         found[corner]["vdd"] = vdd
     return found
@@ -39,7 +47,8 @@ def read(built):
     logs = runs.simulate(CHECKS, ["read"], out, corner="tt", at="vdd=1.8", samples=0)
     text = one_run(logs["read"])
     post = (ROOT / out / "spec/read/tt_vdd_1.8/post.log").read_text()
-    names = ("cross_ns", "bitline_before", "reference_before", "bitline_after", "reference_after")
+    names = ("driver_ns", "cross_ns", "preamp_ns", "bitline_before", "reference_before", "bitline_after",
+             "reference_after")
     found = {name: values[0] for name, values in runs.printed(text, names, "read").items()}
     found.update({name: values[0] for name, values in
                   runs.printed(post, ("read_time_ns", "words_correct"), "readout").items()})
@@ -86,20 +95,64 @@ def test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated(hand):
         assert found["word_1_bitline"][bit] - found["word_0_bitline"][bit] <= 0.15
 
 
+def crossing_ns(found, read):
+    """The two-node model of the zero-after-one crossing. The coupling between
+    bitline and reference follows the state of the pair, and the nodes cross as
+    the pair passes balance, so the model takes the admittances with no word
+    selected, where both nodes sit at VDD and the pair is balanced."""
+    def balanced(name):
+        return found[f"word_none_{name}"][0]
+
+    return estimate.two_node_crossing(balanced("bitline_ff") * 1e-15, balanced("reference_ff") * 1e-15,
+                                      balanced("coupling_ff") * 1e-15, balanced("bitline_ohm"),
+                                      balanced("reference_ohm"), found["word_0_cell_ua"][1] * 1e-6,
+                                      read["bitline_before"], read["reference_before"]) * 1e9
+
+
+def driver_ns(found):
+    """Two stages, each charging its node through a half swing at the mean of its
+    switching device's current at VDD and at VDD / 2 across it, the node's
+    capacitance the mean of the row low and high. A stage starts a quarter of its
+    input edge early as its device turns on, and its own edge is twice its delay."""
+    edge, total = WORDLINE_EDGE_NS, 0.0
+    for node, device in (("mid", "nfirst"), ("row", "psecond")):
+        capacitance = sum(found[f"{node}_ff"]) / 2 * 1e-15
+        current = sum(found[f"{device}_ua"]) / 2 * 1e-6
+        step = capacitance * found["vdd"] / 2 / current * 1e9
+        total += step + edge / 4
+        edge = 2 * step
+    return total
+
+
+def preamp_ns(found):
+    """The output pole, and the input pair's own gate charge delay, Cgs / gm."""
+    output = found["output_ohm"][0] * found["output_ff"][0] * 1e-15 * 1e9
+    pair = abs(found["pair_cgs_ff"][0]) * 1e-15 / (found["pair_gm_us"][0] * 1e-6) * 1e9
+    return output + pair
+
+
 def test_zero_after_one_crossing_follows_the_two_node_model(hand, read):
-    """The coupling between bitline and reference changes with the state of the
-    pair, so the model takes the mean of the two states that the read passes
-    between (word 1, 0xFF, and word 2, 0x55)."""
+    assert read["cross_ns"] == pytest.approx(crossing_ns(hand["tt"], read), rel=0.10)
+
+
+def test_the_wordline_driver_follows_its_hand_delay(hand, read):
+    assert read["driver_ns"] == pytest.approx(driver_ns(hand["tt"]), rel=0.25)
+
+
+def test_the_preamplifier_follows_its_hand_delay(hand, read):
+    assert read["preamp_ns"] == pytest.approx(preamp_ns(hand["tt"]), rel=0.25)
+
+
+def test_the_least_setup_at_tt_follows_the_hand_estimate(hand, read):
+    """Driver, bitline crossing and preamplifier in series up to the moment the
+    preamplifier's outputs cross; the latch decides on their sign at SAE's edge,
+    its offset and aperture left out, so its resolution adds to SAE to Q and
+    not to the setup. The search's step is 25 ps."""
     found = hand["tt"]
-
-    def mean(name):
-        return sum(found[f"word_{word}_{name}"][0] for word in (1, 2)) / 2
-
-    model = estimate.two_node_crossing(mean("bitline_ff") * 1e-15, mean("reference_ff") * 1e-15,
-                                       mean("coupling_ff") * 1e-15, mean("bitline_ohm"), mean("reference_ohm"),
-                                       found["word_0_cell_ua"][1] * 1e-6, read["bitline_before"],
-                                       read["reference_before"])
-    assert read["cross_ns"] == pytest.approx(model * 1e9, rel=0.10)
+    estimate_ns = driver_ns(found) + crossing_ns(found, read) + preamp_ns(found)
+    case = next(case for case in characterised()["cases"] if (case["corner"], case["vdd"]) == ("tt", 1.8))
+    assert not case["setup"]["bound"]
+    assert case["setup"]["least"] == pytest.approx(estimate_ns, rel=0.2)
 
 
 def test_the_read_bench_senses_a_zero_below_its_reference(read):
@@ -110,11 +163,11 @@ def test_the_read_bench_senses_a_zero_below_its_reference(read):
 
 
 def test_read_time_is_the_sense_delay_and_the_latch(read):
-    """With the generous sense delay the bitline has long settled, so the read
-    time is the delay from WL to SAE and the sense latch's decision and drive
-    (200 to 450 ps in its own bench, across the corners)."""
+    """The read time is the fixed delay from WL to SAE and the sense latch's
+    decision and drive (200 to 450 ps in its own bench, across the corners)."""
+    delay = characterised()["sae_delay_ns"]
     assert read["words_correct"] == 16
-    assert SAE_DELAY_NS + 0.1 < read["read_time_ns"] < SAE_DELAY_NS + 0.6
+    assert delay + 0.1 < read["read_time_ns"] < delay + 0.6
 
 
 @pytest.fixture(scope="module")

@@ -3,13 +3,13 @@
 WORDS = 16
 BITS = 8
 
-# a cell of 0.6 um by 0.5 um draws about 69 uA at ss, 125 C, 1.62 V, so the 1.9 kOhm data
-# load there swings its bitline by 0.13 V, inside the 0.15 V that keeps the pair saturated
-CELL_WIDTH = 0.6
+# a cell of 1.2 um by 0.5 um draws about 145 uA at ss, 125 C, 1.62 V, so the 0.96 kOhm data
+# load there swings its bitline by 0.14 V, inside the 0.15 V that keeps the pair saturated
+CELL_WIDTH = 1.2
 CELL_LENGTH = 0.5
 
 # data load A and reference load B (half of A) of one bit, in one array
-LOAD = dict(width=1.41, length=2.3, units=2, dummies=1, ratio=2)
+LOAD = dict(width=2.85, length=2.3, units=2, dummies=1, ratio=2)
 
 # IBIAS is sunk by the nfet mirror, turned round by the pfet mirror, and sourced into each preamplifier
 BIAS_SINK = dict(device="nfet_01v8", finger_width=1.0, length=3.0, fingers=4, ratio=1, outputs=1, dummies=2)

@@ -1,4 +1,4 @@
 * stand-in for the ratio array with resistor B left open
-.subckt res_array_w1410_l2300_u2_d1_ratio2 a1 a2 b1 b2 vss
+.subckt res_array_w2850_l2300_u2_d1_ratio2 a1 a2 b1 b2 vss
 ra a1 a2 {ra_test}
 .ends

@@ -1,0 +1,198 @@
+ROM column timing
+=================
+
+The column reads a word in four steps.
+The wordline driver raises the row, the selected cells pull their bitlines down against the data loads, the preamplifier of each bit turns as its bitline crosses the reference, and the sense latch samples the preamplifier's outputs on the rising edge of SAE and drives Q.
+The cell is an nfet_01v8 of 1.2 um by 0.5 um, and the data load is 810 Ohm at tt (``res_array_w2850_l2300_u2_d1_ratio2``), so a stored 0 swings its bitline by 0.139 V at ss, 125 C and 1.62 V, within the 0.15 V of design review F1.
+The design, pins and code are described in the README.
+
+Sense-enable timing
+-------------------
+
+Every figure runs between the 50 % points of the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - from
+     - to
+   * - setup
+     - WL rising
+     - SAE rising
+   * - WL hold
+     - SAE rising
+     - WL falling; negative when WL falls first
+   * - SAE high
+     - SAE rising
+     - SAE falling
+   * - SAE low
+     - SAE falling
+     - the next SAE rising
+   * - SAE to Q
+     - SAE rising
+     - the last Q bit that changes
+
+``python -m kasp.timing`` searches each figure at tt, ss and ff and at 1.62, 1.8 and 1.98 V on the schematic.
+A trial is one run of ``benches/read_sweep.sp`` (word 15 and then words 0 to 15) through ``blocks/romcol/timing.toml``, which includes ``signoff/romcol.toml`` and adds the bench, with no mismatch.
+It passes when ``kasp.readout`` finds all 16 words correct, and fails on any wrong word or on a run that cannot be read.
+The search assumes that a trial passing at one value passes at every larger one.
+It tries the top of its range, where a failure ends the search with an error, and then the bottom, where a pass ends it with the bottom as a bound.
+Otherwise it bisects a fixed number of times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - range (ns)
+     - bisections
+     - step (ns)
+     - held at
+   * - setup
+     - 0.2 to 1.8
+     - 6
+     - 0.025
+     - cycle of setup + 1 ns
+   * - WL hold
+     - 0.3 - delay to 1.0
+     - 6
+     - 0.027
+     - the fixed delay
+   * - SAE high
+     - 0.1 to 1.0
+     - 5
+     - 0.028
+     - the fixed delay
+   * - SAE low
+     - 0.1 to 1.0
+     - 5
+     - 0.028
+     - the fixed delay
+
+The setup searches come first.
+The fixed delay is the worst setup plus a margin of 0.25 ns, rounded up to 10 ps.
+The margin covers what the searches leave out.
+These are the wiring of the bitline and of the preamplifier, which the schematic lacks, the mismatch of the cells, the preamplifier and the latch, and the crossing corners.
+In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline crossing and the preamplifier's turn moved by under 5 ps in sigma, so most of the margin is held for the wiring, until the extracted column is read at the same delay.
+The hold and width searches and one read of every word then run at that delay.
+The shortest wordline that the hold search tries is 0.3 ns, because the readout must see WL above 90 % of VDD to know which word is selected.
+
+The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 6`` on 2026-12-25 (279 runs in 790 s on six cores).
+A figure given as "at most" passed at the bottom of its range.
+
+.. include:: timing_report.rst
+
+The worst setup is 0.475 ns at ss and 1.62 V (and at ss and 1.8 V), so the fixed delay is 0.73 ns, and ``benches/read_drive.inc`` sets it for the read bench at every corner.
+A word's cycle in the bench is that delay plus 1 ns, 1.73 ns.
+
+The WL hold passed at the bottom of its range everywhere, with WL falling 0.43 ns before SAE.
+Once WL falls, both nodes of a bit recover to VDD, and the reference (405 Ohm) recovers about twice as fast as the bitline of a 0 (810 Ohm), so the bit still reads correctly for a while.
+That margin comes from a difference of time constants that mismatch and wiring will move, so the views will not publish a negative hold.
+The constraint for the Liberty is WL held until SAE has risen.
+
+Hand estimate of the setup
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The least setup is the time until the preamplifier's outputs cross, because the StrongARM latch takes the sign of its input at SAE's edge.
+The latch's offset and aperture are left out, and its resolution adds to SAE to Q.
+``tests/test_romcol_sim.py`` computes each term from the operating points and node admittances of ``tests/cases/romcol_hand.sp`` at tt and 1.8 V and compares it with the read bench's own print of the same interval.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - hand
+     - read bench
+     - how
+   * - wordline driver, WL to the middle of the row
+     - 0.095 ns
+     - 0.099 ns
+     - two stages, each a half swing of its node (29.7 fF and 64.9 fF, the means of low and high) at the mean current of its switching device between VDD and VDD / 2 across it (854 uA and 2497 uA), plus a quarter of its input edge
+   * - bitline crossing its reference
+     - 0.149 ns
+     - 0.146 ns
+     - the two-node model of design review F2 with the admittances of the balanced pair (no word selected), 124.1 fF of coupling, 72.2 fF and 76.5 fF to ground
+   * - preamplifier, bitline crossing to outputs crossing
+     - 0.146 ns
+     - 0.160 ns
+     - the output pole, 2374 Ohm and 26.0 fF (0.062 ns), and the input pair's Cgs / gm, 298.6 fF over 3.56 mS (0.084 ns)
+   * - setup
+     - 0.390 ns
+     - 0.400 ns, the least that passed (0.375 ns failed)
+     -
+
+The test allows 10 % on the crossing, 25 % on the driver and the preamplifier and 20 % on the setup.
+The preamplifier's large input pair (two devices of 75 um by 0.5 um) makes Cgs / gm longer than the output pole.
+Its channel charge must follow the falling bitline before the drain currents cross.
+
+Read time beside OpenRAM
+------------------------
+
+OpenRAM's ROM compiler (1.2.48), generated for 16 words of 8 bits with this code, gives its worst clk-to-dout with its decoder on the schematic and without wiring.
+The column's figures below exclude a decoder, and are taken on the schematic from the run named above.
+The least setup plus SAE to Q is the fastest read at that corner alone, with SAE placed at its own least setup.
+The read time with the fixed delay is what a controller with one delay gets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OpenRAM
+     - least setup + SAE to Q
+     - read time at 0.73 ns
+   * - tt, 27 C, 1.8 V
+     - 0.57 to 0.76 ns
+     - 0.682 ns
+     - 0.984 ns
+   * - ss, 125 C, 1.62 V
+     - 1.30 ns
+     - 0.989 ns
+     - 1.115 ns
+   * - ff, -40 C, 1.98 V
+     - 0.51 ns
+     - 0.531 ns
+     - 0.907 ns
+
+At tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.160 ns) in about equal parts.
+At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.176 ns and 0.202 ns for the same three, and at ff and 1.98 V 0.077 ns, 0.119 ns and 0.128 ns.
+Their sum exceeds the least setup by up to 35 ps, the part of the preamplifier's swing that the latch still follows after SAE rises.
+SAE to Q is the latch: 0.28 ns at tt and 0.51 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.25 ns and 0.39 ns at the fixed delay, where the preamplifier's outputs have separated.
+With one delay the read time at tt is bound by the setup at ss and its margin, so it stands 0.3 ns above the fastest read at tt.
+
+Designs tried
+~~~~~~~~~~~~~
+
+Each design was searched for the setup alone with ``python -m kasp.timing --setup-only -j 2`` on 2026-12-25, and then read once at its own fixed delay.
+The swing at ss and 1.62 V is 0.128 V, 0.139 V and 0.144 V in the three, because the cell current and the load change by nearly the same factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - data load
+     - setup at ss, 1.62 V
+     - fixed delay
+     - read time at tt, 1.8 V
+   * - 0.6 um by 0.5 um
+     - 1.6 kOhm, units of 1.41 um by 2.3 um
+     - 0.625 ns
+     - 0.88 ns
+     - 1.135 ns
+   * - 1.2 um by 0.5 um (taken)
+     - 810 Ohm, units of 2.85 um by 2.3 um
+     - 0.475 ns
+     - 0.73 ns
+     - 0.984 ns
+   * - 1.9 um by 0.5 um
+     - 514 Ohm, units of 2.85 um by 1.0 um
+     - 0.450 ns
+     - 0.70 ns
+     - 0.953 ns
+
+The second design halves the bitline's time constant and gains 0.15 ns at ss.
+The third gains one more search step (25 ps) at ss and 31 ps at tt.
+Its bitline is faster again, but the wordline driver carries 16 cells of 1.9 um on each row instead of 1.2 um, and the preamplifier's term does not depend on the cell.
+It would also put 1 um resistor units, with a larger share of head resistance, under the ratio row, so it was not taken.
+
+A sense enable that tracks the corner, from a replica bitline, was not built.
+At tt it could save at most the spread between the worst setup and the setup at tt (0.075 ns) and part of the margin, at the cost of a replica column, a new timing port and a self-timed path to characterise.

@@ -1,0 +1,178 @@
+import json
+import math
+import re
+
+import pytest
+
+from kasp import timing
+from kasp.timing import Edge, Trial, TimingError, fixed_delay, judge_run, least_passing, worst
+from conftest import ROOT
+from test_readout import Bench
+
+
+def threshold(at, seen=None):
+    """A trial that passes from at upwards, noting every value it is given."""
+    def trial(value):
+        if seen is not None:
+            seen.append(value)
+        return Trial(value, value >= at, 1.0 + value)
+    return trial
+
+
+def test_the_search_finds_a_threshold_within_its_step_in_steps_plus_two_trials():
+    seen = []
+    edge = least_passing(threshold(0.73, seen), low=0.2, high=1.8, steps=6)
+    assert len(seen) == 8
+    assert seen[:2] == [1.8, 0.2]
+    assert edge.resolution == pytest.approx(0.025)
+    assert 0.73 <= edge.least < 0.73 + edge.resolution
+    assert not edge.bound
+    assert edge.read_time_ns() == pytest.approx(1.0 + edge.least)
+
+
+@pytest.mark.parametrize("at", [0.2 + 0.025 * 4 - 1e-9, 0.2 + 0.025 * 4 + 1e-9])
+def test_a_threshold_just_either_side_of_a_step_lands_on_either_side(at):
+    edge = least_passing(threshold(at), low=0.2, high=1.8, steps=6)
+    expected = 0.3 if at < 0.3 else 0.325
+    assert edge.least == pytest.approx(expected)
+
+
+def test_a_case_that_never_passes_fails_after_one_trial():
+    seen = []
+    with pytest.raises(TimingError, match="never passes"):
+        least_passing(threshold(5.0, seen), low=0.2, high=1.8, steps=6)
+    assert seen == [1.8]
+
+
+def test_a_case_that_always_passes_gives_a_bound_at_the_bottom():
+    seen = []
+    edge = least_passing(threshold(-1.0, seen), low=0.2, high=1.8, steps=6)
+    assert (edge.least, edge.bound, len(seen)) == (0.2, True, 2)
+
+
+def test_a_negative_range_is_searched_like_any_other():
+    edge = least_passing(threshold(-0.41), low=-0.8, high=1.0, steps=6)
+    assert -0.41 <= edge.least < -0.41 + edge.resolution
+
+
+@pytest.mark.parametrize("low, high, steps", [(1.0, 1.0, 6), (1.8, 0.2, 6), (0.2, 1.8, 0),
+                                              (math.nan, 1.8, 6), (0.2, math.inf, 6)])
+def test_a_garbled_range_fails(low, high, steps):
+    with pytest.raises(TimingError, match="needs low < high"):
+        least_passing(threshold(0.5), low=low, high=high, steps=steps)
+
+
+@pytest.mark.parametrize("first, second", [(0.61, 0.74), (0.74, 0.61)])
+def test_the_worst_setup_is_the_greatest_in_either_order(first, second):
+    edges = {("tt", 1.8): Edge(first, False, 0.025), ("ss", 1.62): Edge(second, False, 0.025)}
+    name, edge = worst(edges)
+    assert edge.least == 0.74
+    assert name == (("tt", 1.8) if first == 0.74 else ("ss", 1.62))
+
+
+def test_the_worst_of_nothing_fails():
+    with pytest.raises(TimingError):
+        worst({})
+
+
+@pytest.mark.parametrize("setup, delay", [(0.6, 0.85), (0.6001, 0.86), (0.5999, 0.85), (1.05, 1.30)])
+def test_the_fixed_delay_is_the_setup_and_margin_rounded_up_to_ten_ps(setup, delay):
+    assert fixed_delay(setup, margin_ns=0.25) == pytest.approx(delay)
+
+
+@pytest.mark.parametrize("setup", [0.0, -0.3, math.nan, math.inf])
+def test_a_setup_that_cannot_set_the_delay_fails(setup):
+    with pytest.raises(TimingError):
+        fixed_delay(setup)
+
+
+def test_the_hold_search_starts_where_the_wordline_is_just_long_enough():
+    parameters, limits = timing.searches(0.9)["hold"]
+    assert limits["low"] == pytest.approx(timing.SHORTEST_WORDLINE_NS - 0.9)
+    assert parameters(-0.2) == {"sae_delay": 0.9, "hold": -0.2}
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    """A sweep run as signoff leaves it: its log and its waveforms."""
+    bench = Bench()
+    bench.write(tmp_path / "read.txt")
+    (tmp_path / "run.log").write_text(f"stop_ns = {bench.end / 1000:.6e}\n")
+    return tmp_path
+
+
+def test_a_whole_run_reads_every_word(run_folder):
+    assert judge_run(run_folder, Bench().code) == (16, pytest.approx(2.0, abs=1e-6))
+
+
+def test_a_run_whose_waveforms_stop_before_the_transient_fails(run_folder):
+    waveforms = run_folder / "read.txt"
+    lines = waveforms.read_text().splitlines()
+    waveforms.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(TimingError, match="before the transient's stop"):
+        judge_run(run_folder, Bench().code)
+
+
+@pytest.mark.parametrize("damage", ["no log", "no stop", "failure", "no waveforms", "garbled", "empty"])
+def test_a_broken_run_fails(run_folder, damage):
+    log, waveforms = run_folder / "run.log", run_folder / "read.txt"
+    if damage == "no log":
+        log.unlink()
+    elif damage == "no stop":
+        log.write_text("cross_ns = 2.7e-01\n")
+    elif damage == "failure":
+        log.write_text(log.read_text() + "Error: measure  crossing  (TRAN) : FAILED\n")
+    elif damage == "no waveforms":
+        waveforms.unlink()
+    elif damage == "garbled":
+        lines = waveforms.read_text().splitlines()
+        lines[40] = lines[40].replace("e", "x", 3)
+        waveforms.write_text("\n".join(lines) + "\n")
+    else:
+        waveforms.write_text("")
+    with pytest.raises(TimingError):
+        judge_run(run_folder, Bench().code)
+
+
+def test_a_run_that_signoff_refuses_fails(tmp_path):
+    with pytest.raises(TimingError, match="failed"):
+        timing.read_once("tt", 1.8, {"sae_delay": 0.73}, "out", Bench().code, root=tmp_path)
+
+
+def test_a_wrong_word_counts_against_the_run(run_folder):
+    code = list(Bench().code)
+    code[9] ^= 0x10
+    assert judge_run(run_folder, tuple(code))[0] == 15
+
+
+def test_the_report_marks_bounds_and_searches_left_out():
+    edge = dict(least=0.2, bound=True)
+    result = {"sae_delay_ns": 1.1, "cases": [{"corner": "ss", "vdd": 1.62, "setup": dict(least=0.85, bound=False),
+                                              "setup_read_time_ns": 1.2, "sae_low": edge,
+                                              "read_time_ns": 1.45}]}
+    row = timing.report(result).split("* - ss, 1.62 V")[1].splitlines()
+    assert [line.strip("- ").strip() for line in row[1:7]] == ["0.850", "1.200", "not searched", "not searched",
+                                                             "at most 0.200", "1.450"]
+
+
+def characterised():
+    return json.loads((ROOT / "blocks/romcol/timing.json").read_text())
+
+
+def test_the_committed_delay_follows_from_the_worst_committed_setup():
+    result = characterised()
+    setups = [case["setup"]["least"] for case in result["cases"]]
+    assert len(result["cases"]) == len(timing.CASES)
+    assert result["worst_setup"][2] == max(setups)
+    assert result["sae_delay_ns"] == fixed_delay(max(setups), result["margin_ns"])
+
+
+def test_the_read_bench_senses_at_the_committed_delay():
+    drive = (ROOT / "benches/read_drive.inc").read_text()
+    delay = re.search(r"\bsae_delay=([0-9.]+)n\b", drive)
+    assert delay, "read_drive.inc sets no sae_delay"
+    assert float(delay[1]) == pytest.approx(characterised()["sae_delay_ns"], abs=1e-9)
+
+
+def test_the_committed_report_is_the_generated_one():
+    assert (ROOT / "doc/timing_report.rst").read_text() == timing.report(characterised())

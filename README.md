@@ -37,7 +37,7 @@ Every cell in `kasp/cells.py` is signed off in `signoff/primitives.toml`. The ce
 | `mirror_nfet_w500_l500_f2_n4_o2_d2` | 1:4 with two outputs, fingers of 0.5 um, L = 0.5 um | `mirror_dual_ratio` |
 | `mirror_pfet_w4000_l1000_f4_n1_o8_d2` | the column's bias: eight 1:1 outputs, fingers of 4 um, L = 1 um | `pmirror_ratio` |
 | `mirror_pfet_w2000_l1000_f2_n2_o1_d2` | 1:2, fingers of 2 um, L = 1 um | `pmirror_single_ratio` |
-| `res_array_w1410_l2300_u2_d1_ratio2` | the column's loads: A of two units of 1.41 um by 2.3 um in series (1.6 kOhm at tt), and B of two such strings in parallel, BACCAB | `load_ratio_match` |
+| `res_array_w2850_l2300_u2_d1_ratio2` | the column's loads: A of two units of 2.85 um by 2.3 um in series (810 Ohm at tt), and B of two such strings in parallel, BACCAB | `load_ratio_match` |
 
 The column's bias sink `mirror_nfet_w1000_l3000_f4_n1_o1_d2` (1:1, four fingers of 1 um, L = 3 um) is held to DRC, LVS and extraction with no bench of its own. The two `mos` cells and the edge sizes at the end of `kasp/cells.py` (the narrowest and widest resistor units, 1 um to 4 um MIMs, a 1:16 mirror of 0.15 um fingers and pfet mirrors with three and four outputs) pass DRC, LVS and extraction with no bench.
 
@@ -169,7 +169,7 @@ With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), s
 
 The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. The design constants that the schematic and the coming layout share are in `kasp/blocks/romcol.py`.
 
-Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 0.6 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The device without a contact keeps its drain as a floating net of its own (`open<word>_<bit>`), as the layout will extract it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w1410_l2300_u2_d1_ratio2`: A is two units of 1.41 um by 2.3 um in series (1.6 kOhm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
+Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 1.2 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The device without a contact keeps its drain as a floating net of its own (`open<word>_<bit>`), as the layout will extract it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w2850_l2300_u2_d1_ratio2`: A is two units of 2.85 um by 2.3 um in series (810 Ohm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
 
 Each bit has a `preamp` with INP on the bitline and INN on the reference, and a sense latch. The sense latch is a StrongARM latch clocked by SAE, an SR latch of two NAND gates that holds the decision while SAE is low, and two inverters that drive Q. IBIAS (20 uA into the pin) is sunk by the reference of `mirror_nfet_w1000_l3000_f4_n1_o1_d2`, whose output draws the current through the diode of `mirror_pfet_w4000_l1000_f4_n1_o8_d2`. Its eight outputs source 20 uA into the IBIAS pin of each preamplifier. Each WL pin drives its row through `wl_driver`, two inverters. The latches and the drivers are built from the `mos` twins.
 
@@ -183,7 +183,9 @@ The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0
 | IBIAS | 20 uA into the pin |
 | VDD, VSS | 1.8 V nominal |
 
-A stored 0 pulls its bitline to VDD less the cell current times 1.6 kOhm at tt, and a stored 1 leaves it at VDD. The swing is 0.128 V at ss, 125 C and 1.62 V, and it grows to 0.282 V at ff and 1.98 V, where the cell is strongest. The cell and the load were chosen so that the swing stays within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1).
+A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, and a stored 1 leaves it at VDD. The swing is 0.139 V at ss, 125 C and 1.62 V, and it grows to 0.280 V at ff and 1.98 V, where the cell is strongest. The product of cell current and load keeps the swing within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1). Within that product, the wide cell on a low load halves the bitline's time constant against the first design (0.6 um on 1.6 kOhm).
+
+SAE must rise at least 0.475 ns after WL, the worst setup over the corners and supplies, and the read bench raises it 0.73 ns after WL at every corner. The setup, WL hold and SAE widths at every corner and supply, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
 
 ### Benches and figures
 
@@ -192,24 +194,24 @@ The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 a
 | bench | prints | how |
 |---|---|---|
 | `dc` | `tail_ua`, `tail_margin_mv` and `pair_margin_mv` (both input devices) of each preamplifier, with the bitline and reference levels | .op with word 0 (0x00), word 1 (0xFF) and word 2 (0x55) selected in turn; vds - vdsat is read on copies of the tail and input devices held at the node voltages of their match (`column_probe.inc`) |
-| `read` | `read_time_ns`, `words_correct`, and `cross_ns` with both nodes of bit 1 before and after it reads 0 after 1 | .tran of word 15 and then words 0 to 15, one 5 ns cycle each, every wordline falling as the next rises; SAE rises 4 ns after each WL; `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
+| `read` | `read_time_ns`, `words_correct`, and for bit 1 reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.73 ns cycle each, every wordline falling as the next rises; SAE rises 0.73 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
 
 `read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
 
-The figures below come from `signoff run signoff/romcol.toml` on the schematic, the run of doc/budget.rst.
+The figures below come from `signoff run signoff/romcol.toml` on the schematic, run on 2026-12-25 on 2 cores in 192 s (doc/budget.rst).
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| read time | at most 10 ns | 4.382 ns (4.253 ns at tt and 1.8 V), with SAE 4 ns after WL | ss, 1.62 V |
+| read time | at most 10 ns | 1.115 ns (0.984 ns at tt and 1.8 V), with SAE 0.73 ns after WL | ss, 1.62 V |
 | words correct | 16 | 16 | every corner and supply |
 | words correct, 8 mismatch samples | 16 in every sample | 16 | tt, 1.8 V |
 | tail current (own) | 198 to 242 uA | 209.8 uA (highest 220.8 uA at ff and 1.98 V) | tt, 1.62 V |
-| pair vds - vdsat (own) | at least 50 mV | 105.6 mV | ss, 1.98 V |
-| tail vds - vdsat (own) | at least 50 mV | 344.6 mV | ss, 1.62 V |
+| pair vds - vdsat (own) | at least 50 mV | 91.3 mV | ss, 1.98 V |
+| tail vds - vdsat (own) | at least 50 mV | 338.5 mV | ss, 1.62 V |
 
 Until the layout lands, the three own rows are stretch rows, and a goal holds the worst schematic figure of each to the row's limits, because an extracted item can only stand open and the pending list takes no new rows. They become plain rows with the layout.
 
-The read time is almost all of the fixed SAE delay, which is generous until the next part sets it from the characterised setup. The bitline of a 0 read after a 1 crosses its reference 0.217 to 0.326 ns after the middle of the row's edge, 0.270 ns at tt and 1.8 V.
+The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a 0 read after a 1 crosses its reference 0.119 to 0.176 ns after the middle of the row's edge, 0.146 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.116 ns and the pair margin 97.6 mV (doc/crossings.rst).
 
 ### Hand calculations
 
@@ -218,13 +220,16 @@ The read time is almost all of the fixed SAE delay, which is generous until the 
 | figure | bench | hand or second simulation | test allows |
 |---|---|---|---|
 | tail current, bit 0 with 0x00 selected | 215.0 uA | 215.7 uA, 11 x the 19.61 uA that the pfet output sources | 2 % |
-| bitline of a 0, bit 0 | 1.5982 V | 1.5982 V, 1.8 V - 124.9 uA x 1615.2 Ohm (two units from the kit's res_high_po model) | 3 mV |
-| reference, bit 0 | 1.6987 V | 1.6987 V, 1.8 V - 125.5 uA x 807.6 Ohm | 3 mV |
-| swing at ss and 1.62 V | 0.128 V | design review F1 | at most 0.15 V |
-| crossing of a 0 after a 1 | 0.270 ns | 0.254 ns, two nodes (70.9 fF and 72.7 fF to ground, 96.5 fF between them, the means of the two states) with the cell current stepped on at the middle of the row's edge | 10 % |
-| read time | 4.253 ns | the 4 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 4.1 to 4.6 ns |
+| bitline of a 0, bit 0 | 1.5922 V | 1.5922 V, 1.8 V - 256.4 uA x 810.4 Ohm (two units from the kit's res_high_po model) | 3 mV |
+| reference, bit 0 | 1.6956 V | 1.6956 V, 1.8 V - 257.6 uA x 405.2 Ohm | 3 mV |
+| swing at ss and 1.62 V | 0.139 V | design review F1 | at most 0.15 V |
+| wordline driver | 0.099 ns | 0.095 ns, two stages of constant current (doc/romcol.rst) | 25 % |
+| crossing of a 0 after a 1 | 0.146 ns | 0.149 ns, two nodes (72.2 fF and 76.5 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
+| preamplifier, crossing to outputs crossing | 0.160 ns | 0.146 ns, the output pole and the input pair's Cgs / gm | 25 % |
+| least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.390 ns, the sum of the three above | 20 % |
+| read time | 0.984 ns | the 0.73 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 0.83 to 1.33 ns |
 
-The coupling between the bitline and its reference follows the state of the preamplifier's pair: the admittance of the two nodes, measured in the column at 100 MHz, gives 60.4 fF with 0xFF selected and 132.5 fF with 0x55 selected (design review F2). The two-node model takes their mean. With the first state alone it gives 0.191 ns, and with the second 0.316 ns.
+The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.094 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns.
 
 The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet bias mirror on VDD in a copy of the project, so that no preamplifier gets its bias, as in design review R1. `test_starved_tails_fall_below_the_tail_current_row` runs the `dc` bench on that copy at tt and 1.8 V, where every tail reads 0.14 nA, so the `tail_current` row fails before any read is simulated.
 
@@ -266,14 +271,16 @@ On a fresh machine:
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
 | `kasp/estimate.py` | hand calculations of a drain capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and the two-node crossing of a bitline and its reference |
 | `kasp/romcode.py`, `kasp/readout.py` | the reader of the column's code, and the readout that compares the read bench's Q with it |
+| `kasp/timing.py` | the column's sense-enable searches (`python -m kasp.timing`, outside CI) |
 | `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests |
 | `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
 | `blocks/preamp/` | `sizing.toml`, the sizing request, `sizing.json`, its answer (generated by `make size`), and `crossings.toml`, the configuration of the crossing study |
 | `benches/` | ngspice benches of the specification's rows |
 | `tests/faults/` | planted faults, each a patch that sign-off or a test applies to a copy |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | library manual, sizing method and its generated report, design review and CI budget |
+| `doc/` | library manual, sizing method and its generated report, the column's timing (`romcol.rst`) and its generated table (`timing_report.rst`), crossing runs, design review and CI budget |
 | `tests/cases/sizing/` | the characterisation tables that `make size` wrote, from which the tests solve again |
 | `tests/cases/preamp_*` | the configuration and decks of the preamplifier's hand-calculation tests |
 | `blocks/romcol/code.hex` | the column's code, word 0 first |
+| `blocks/romcol/timing.toml`, `timing.json`, `crossings.toml` | the configuration of the sense-enable searches and their answer (generated by `python -m kasp.timing`), and the configuration of the column's crossing runs |
 | `tests/cases/romcol_*`, `tests/cases/latch_*` | the configurations and decks of the column's hand-calculation tests and of the latch and driver truth tests |
