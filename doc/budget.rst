@@ -50,7 +50,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 12.9 s
    * - romcol read on the schematic, 17 cycles of 1.73 ns (3 x 3)
      - 9
-     - 26.7 s of wall time for one read at tt and 1.8 V, alone on 2 cores (640 MB), of which 6.6 s is the setup and operating point of 677 kit instances (9.8 ms an instance) and about 1.2 s each cycle
+     - 26.7 s of wall time for one read at tt and 1.8 V, alone on 2 cores (640 MB), of which 6.6 s is the setup and operating point of 677 kit instances (2308 devices when each m is counted), 9.8 ms an instance, and about 1.2 s each cycle
      - 2.3 to 5.6
      - 191 s for the spec check of ``signoff run signoff/romcol.toml``, these three rows together (26 runs), and 192.1 s for the whole run
    * - romcol read with mismatch (8 samples at tt)
@@ -77,11 +77,12 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 8
-     - about 4.5 (venvs from an empty cache, 521 tests in 137.0 s, netlists, layouts and the layout checks)
+     - about 4.5 (venvs from an empty cache, 563 tests in 102.2 s in the run at bc07e63, netlists, layouts and the layout checks)
 
 The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the primitives and the extracted preamplifier ending SIGNOFF PASS and the column's schematic SIGNOFF OPEN, its extracted items pending.
 The last run on a clean clone before the hand-in, after the machine was restarted and with one test more, took 1097 s on 2 cores with the same results: 522 tests in 137.3 s, the spec check of the primitives 20 s, of the preamplifier 257 s and of the column 381 s.
 Its spec checks of the preamplifier and the column took 33 s and 80 s longer than in the run above; where the rest of the 347 s went was not measured.
+With the SAE delay set from the characterised setup, the clean-clone run of 2026-12-25 at commit bc07e63 took 581 s on 2 cores with the same results: 563 tests in 102.2 s, the spec check of the primitives 15 s, of the preamplifier 226 s and of the column 172 s.
 The column's runs are the largest part, and they will grow when the column is extracted.
 With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
 The crossing runs of the column (doc/crossings.rst) and ``python -m kasp.timing`` run outside CI.

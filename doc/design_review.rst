@@ -192,7 +192,8 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - The bitline and the reference are modelled as two nodes joined by the coupling capacitance (``kasp.estimate.two_node_crossing``).
        The admittance of the two nodes is measured in the column with INN on its reference load.
        The coupling follows the state of the pair, 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where the pair is balanced, and each node has 72 to 79 fF to ground.
-       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.149 ns for a 0 read after a 1 at tt, against 0.146 ns in the read bench (0.094 and 0.157 ns with 0xFF or 0x55 selected, 0.126 ns with their mean).
+       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.149 ns for a 0 read after a 1 at tt, against 0.146 ns in the read bench (0.094 and 0.157 ns with 0xFF or 0x55 selected).
+       The mean of the two states, the model of the first design, gives 0.126 ns, 14 % short, and is listed as ``kasp:miss:romcol_crossing_mean_states``.
      - ``test_zero_after_one_crossing_follows_the_two_node_model`` (10 %) and ``test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load`` in ``tests/test_romcol_sim.py``, from the read bench's prints of both nodes.
      - fixed on the schematic
    * - F3

@@ -77,7 +77,7 @@ In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline cro
 The hold and width searches and one read of every word then run at that delay.
 The shortest wordline that the hold search tries is 0.3 ns, because the readout must see WL above 90 % of VDD to know which word is selected.
 
-The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 6`` on 2026-12-25 (279 runs in 790 s on six cores).
+The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 6`` on 2026-12-25 (200 runs in 790 s on six cores).
 A figure given as "at most" passed at the bottom of its range.
 
 .. include:: timing_report.rst

@@ -95,18 +95,24 @@ def test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated(hand):
         assert found["word_1_bitline"][bit] - found["word_0_bitline"][bit] <= 0.15
 
 
-def crossing_ns(found, read):
-    """The two-node model of the zero-after-one crossing. The coupling between
-    bitline and reference follows the state of the pair, and the nodes cross as
-    the pair passes balance, so the model takes the admittances with no word
-    selected, where both nodes sit at VDD and the pair is balanced."""
-    def balanced(name):
-        return found[f"word_none_{name}"][0]
+def crossing_ns(found, read, states=("none",)):
+    """The two-node model of the zero-after-one crossing, with the mean of the
+    admittances of the given states. The coupling between bitline and reference
+    follows the state of the pair, and the nodes cross as the pair passes
+    balance, so the model takes the admittances with no word selected, where
+    both nodes sit at VDD and the pair is balanced."""
+    def mean(name):
+        return sum(found[f"word_{state}_{name}"][0] for state in states) / len(states)
 
-    return estimate.two_node_crossing(balanced("bitline_ff") * 1e-15, balanced("reference_ff") * 1e-15,
-                                      balanced("coupling_ff") * 1e-15, balanced("bitline_ohm"),
-                                      balanced("reference_ohm"), found["word_0_cell_ua"][1] * 1e-6,
-                                      read["bitline_before"], read["reference_before"]) * 1e9
+    return estimate.two_node_crossing(mean("bitline_ff") * 1e-15, mean("reference_ff") * 1e-15,
+                                      mean("coupling_ff") * 1e-15, mean("bitline_ohm"), mean("reference_ohm"),
+                                      found["word_0_cell_ua"][1] * 1e-6, read["bitline_before"],
+                                      read["reference_before"]) * 1e9
+
+
+def listed_miss(name):
+    rows = (ROOT / "signoff/pending").read_text().split("\n")
+    return any(row.split()[:1] == [f"kasp:miss:{name}"] for row in rows)
 
 
 def driver_ns(found):
@@ -133,6 +139,14 @@ def preamp_ns(found):
 
 def test_zero_after_one_crossing_follows_the_two_node_model(hand, read):
     assert read["cross_ns"] == pytest.approx(crossing_ns(hand["tt"], read), rel=0.10)
+
+
+def test_the_mean_of_the_states_before_and_after_models_the_crossing(hand, read):
+    """The model of the first design, with the mean of word 1 (0xFF) and word 2
+    (0x55) selected. It holds to 10 % unless it is listed as a miss."""
+    model = crossing_ns(hand["tt"], read, states=(1, 2))
+    within = read["cross_ns"] == pytest.approx(model, rel=0.10)
+    assert within != listed_miss("romcol_crossing_mean_states"), (read["cross_ns"], model)
 
 
 def test_the_wordline_driver_follows_its_hand_delay(hand, read):

@@ -229,7 +229,7 @@ The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a
 | least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.390 ns, the sum of the three above | 20 % |
 | read time | 0.984 ns | the 0.73 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 0.83 to 1.33 ns |
 
-The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.094 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns.
+The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.094 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 14 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
 
 The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet bias mirror on VDD in a copy of the project, so that no preamplifier gets its bias, as in design review R1. `test_starved_tails_fall_below_the_tail_current_row` runs the `dc` bench on that copy at tt and 1.8 V, where every tail reads 0.14 nA, so the `tail_current` row fails before any read is simulated.
 
