@@ -1,19 +1,17 @@
-import json
+import re
 
 import pytest
 
 from kasp import estimate, runs
 from kasp.blocks.romcol import BITS, LOAD
 from kasp.romcode import CODE, read_code
+from kasp.timing import committed
 from conftest import ROOT, faulted_copy
 
 CHECKS = "tests/cases/romcol_checks.toml"
 TEMP = 27.0
-WORDLINE_EDGE_NS = 0.1
-
-
-def characterised():
-    return json.loads((ROOT / "blocks/romcol/timing.json").read_text())
+# the edge of every WL pin in the read bench
+WORDLINE_EDGE_NS = float(re.search(r"\bedge=(\d+)p\b", (ROOT / "benches/read_drive.inc").read_text())[1]) / 1000
 
 
 def one_run(logs):
@@ -164,7 +162,7 @@ def test_the_least_setup_at_tt_follows_the_hand_estimate(hand, read):
     not to the setup. The search's step is 25 ps."""
     found = hand["tt"]
     estimate_ns = driver_ns(found) + crossing_ns(found, read) + preamp_ns(found)
-    case = next(case for case in characterised()["cases"] if (case["corner"], case["vdd"]) == ("tt", 1.8))
+    case = next(case for case in committed()["cases"] if (case["corner"], case["vdd"]) == ("tt", 1.8))
     assert not case["setup"]["bound"]
     assert case["setup"]["least"] == pytest.approx(estimate_ns, rel=0.2)
 
@@ -179,7 +177,7 @@ def test_the_read_bench_senses_a_zero_below_its_reference(read):
 def test_read_time_is_the_sense_delay_and_the_latch(read):
     """The read time is the fixed delay from WL to SAE and the sense latch's
     decision and drive (200 to 450 ps in its own bench, across the corners)."""
-    delay = characterised()["sae_delay_ns"]
+    delay = committed()["sae_delay_ns"]
     assert read["words_correct"] == 16
     assert delay + 0.1 < read["read_time_ns"] < delay + 0.6
 

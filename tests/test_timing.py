@@ -1,4 +1,3 @@
-import json
 import math
 import re
 
@@ -155,12 +154,8 @@ def test_the_report_marks_bounds_and_searches_left_out():
                                                              "at most 0.200", "1.450"]
 
 
-def characterised():
-    return json.loads((ROOT / "blocks/romcol/timing.json").read_text())
-
-
 def test_the_committed_delay_follows_from_the_worst_committed_setup():
-    result = characterised()
+    result = timing.committed()
     setups = [case["setup"]["least"] for case in result["cases"]]
     assert len(result["cases"]) == len(timing.CASES)
     assert result["worst_setup"][2] == max(setups)
@@ -171,8 +166,8 @@ def test_the_read_bench_senses_at_the_committed_delay():
     drive = (ROOT / "benches/read_drive.inc").read_text()
     delay = re.search(r"\bsae_delay=([0-9.]+)n\b", drive)
     assert delay, "read_drive.inc sets no sae_delay"
-    assert float(delay[1]) == pytest.approx(characterised()["sae_delay_ns"], abs=1e-9)
+    assert float(delay[1]) == pytest.approx(timing.committed()["sae_delay_ns"], abs=1e-9)
 
 
 def test_the_committed_report_is_the_generated_one():
-    assert (ROOT / "doc/timing_report.rst").read_text() == timing.report(characterised())
+    assert (ROOT / timing.REPORT).read_text() == timing.report(timing.committed())
