@@ -95,3 +95,28 @@ The ngspice cases of the preamplifier run six calls of ``signoff sim``, among th
 The sizing tests solve the committed tables again and run about 60 short ngspice decks (a three-width characterisation, the check of both solutions at nine cases, and the second simulations).
 ``make size`` runs outside CI: 27 sweeps of 32 widths and 9 checks took 6.3 s on 2 cores.
 The planned sum is 28 to 43 minutes.
+
+Merged fingers
+--------------
+
+Magic writes one kit instance a finger, and ``python -m kasp.merge IN OUT`` writes the like fingers of each device as one instance with ``m`` and ``mult`` (doc/kasp.rst).
+One operating point of each netlist, merged and unmerged, was timed at tt and 1.8 V before the column is assembled.
+Each time is the median of seven runs of the deck that ``signoff sim`` wrote, run again with ``ngspice -b run.sp`` in its folder, pinned with ``taskset -c 2`` to one core of a machine with no other job (ngspice 45, one thread).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - deck at tt, 1.8 V
+     - Magic's netlist
+     - merged
+   * - preamplifier, ``op`` of ``signoff sim signoff/preamp.toml ac op --corner tt --at vdd=1.8`` and of the same bench on the configuration that ``tests/test_merge.py`` writes in ``build/merge_test``
+     - 166 instances, 160 of them MOSFETs, 0.39 s
+     - 12 instances, 6 of them MOSFETs (160 when each m is counted), 0.15 s
+   * - the eight cell arrays of the product's code with their loads, word 0 selected, ``signoff sim tests/cases/romcol_checks.toml arrays_op --corner tt --at vdd=1.8``
+     - 256 MOSFETs and 8 rc-extracted loads, 0.55 s
+     - the same 256 MOSFETs, 0.55 s
+
+The merged preamplifier gives the gain (5.64431), bandwidth (422.5368 MHz) and supply current (239.166 uA) of Magic's netlist to the printed digits.
+No two cells of an array share a row line, so an array has no like fingers and the merge leaves it as it is.
+The merge pays where a device has many fingers, as in the preamplifier, whose 160 fingers become 6 instances, so the column's eight preamplifiers drop from about 1300 instances to about 50.

@@ -183,7 +183,7 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - The cell is 1.2 um by 0.5 um and the data load 810 Ohm at tt (two units of 2.85 um by 2.3 um), so the swing is 0.139 V at ss and 1.62 V.
        The first design, a cell of 0.6 um by 0.5 um on 1.6 kOhm, swung 0.128 V with twice the bitline's time constant (doc/romcol.rst).
        The ``dc`` bench prints both margins of every preamplifier with 0x00, 0xFF and 0x55 selected, and the own rows ``pair_saturation`` and ``tail_saturation`` hold them to 50 mV at every corner and supply.
-     - ``signoff run signoff/romcol.toml`` (worst pair margin 105.6 mV at ss and 1.98 V, tail margin 344.6 mV at ss and 1.62 V, on the schematic).
+     - ``signoff run signoff/romcol.toml`` (worst pair margin 91.3 mV at ss and 1.98 V, tail margin 338.5 mV at ss and 1.62 V, on the schematic with the cell arrays placed as twins).
        ``test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated`` in ``tests/test_romcol_sim.py``.
      - fixed on the schematic
    * - F2
@@ -191,9 +191,9 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - medium
      - The bitline and the reference are modelled as two nodes joined by the coupling capacitance (``kasp.estimate.two_node_crossing``).
        The admittance of the two nodes is measured in the column with INN on its reference load.
-       The coupling follows the state of the pair, 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where the pair is balanced, and each node has 72 to 79 fF to ground.
-       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.149 ns for a 0 read after a 1 at tt, against 0.146 ns in the read bench (0.094 and 0.157 ns with 0xFF or 0x55 selected).
-       The mean of the two states, the model of the first design, gives 0.126 ns, 14 % short, and is listed as ``kasp:miss:romcol_crossing_mean_states``.
+       The coupling follows the state of the pair, 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where the pair is balanced, and each node has 74 to 82 fF to ground.
+       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.150 ns for a 0 read after a 1 at tt, against 0.147 ns in the read bench (0.095 and 0.158 ns with 0xFF or 0x55 selected).
+       The mean of the two states, the model of the first design, gives 0.127 ns, 14 % short, and is listed as ``kasp:miss:romcol_crossing_mean_states``.
      - ``test_zero_after_one_crossing_follows_the_two_node_model`` (10 %) and ``test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load`` in ``tests/test_romcol_sim.py``, from the read bench's prints of both nodes.
      - fixed on the schematic
    * - F3
@@ -201,7 +201,7 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - medium
      - The least setup is searched at every corner and supply, and the SAE delay is set from the worst.
        A cell of twice the width on half the load cut the setup at ss and 1.62 V from 0.625 to 0.475 ns, and the read time at tt with one fixed delay is 0.984 ns, against 0.57 to 0.76 ns for OpenRAM's ROM of the same size and code.
-       The least setup plus SAE to Q at tt is 0.682 ns.
+       The least setup plus SAE to Q at tt is 0.684 ns.
      - doc/romcol.rst, from the run of ``python -m kasp.timing`` named there.
      - fixed on the schematic
    * - F4
@@ -233,3 +233,69 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - The own row ``supply_current_mismatch`` of ``signoff/preamp.toml`` in ``signoff run signoff/preamp.toml``.
        ``test_supply_spread_matches_pelgrom`` holds the sampled sigma at tt and 1.8 V on the schematic (1.60 uA) to the Pelgrom estimate from the kit's threshold mismatch and the reference's gm/Id (1.41 uA) within 35 %.
      - fixed
+
+Review of the column layout and views plan
+------------------------------------------
+
+F7 to F11 were worked through the plan's column layout and views, the column's schematic, its benches and its timing, and the sign-off command's rules for drawn layouts, analog rows and models.
+F12 came from a probe of the command's models check of the column at one corner on the schematic, made at the same review.
+F7 is fixed by the merge of extracted netlists, and the column's sign-off on the merged netlist follows with its layout.
+F8 to F12 belong to the views of the column, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 29 20 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F7
+     - Magic's extraction writes one kit device a finger, about 2300 for the column.
+       With one instance a finger the schematic column took about 115 s of setup for a DC run, against 11 s with ``m``, so the 17 extracted reads and 9 DC runs would take about 70 CPU-minutes and the models checks about 200 more, against 60 minutes on 2 cores.
+     - high
+     - ``python -m kasp.merge`` writes the like parallel fingers of an extracted netlist (same four nets, model, W and L) as one instance with ``m`` and ``mult``, keeps every parasitic capacitor, the port order and the net names, and carries the junctions so that their totals are exact under the kit's ``permod = 1``.
+       The column is to be signed off on that netlist with ``extracted = "path"``, and the Liberty characterised on it.
+     - ``tests/test_merge.py``: the merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist at tt and 1.8 V within 0.5 % (equal to the printed digits), the same gate width for each model and the same wiring capacitance, and a deck of separate and merged fingers gives the same junction capacitance.
+       One operating point of each netlist is timed in doc/budget.rst (preamplifier 0.39 s against 0.15 s merged).
+       Later part (column assembly): the column signed off on its merged netlist, and the timed CI run.
+     - merge built
+   * - F8
+     - Sign-off's arcs check holds SAE to Q to the Liberty within 5 % or 2 ps, and SAE to Q depends on how long WL has led SAE and on the word read before.
+       On the schematic at ss and 1.62 V it is 0.385 ns with WL 0.73 ns ahead and 0.559 ns at the least setup (``blocks/romcol/timing.json``).
+     - high
+     - The characteriser takes the WL lead and the history from the decks that the models configuration writes, read once with a stub Liberty, and characterises SAE to Q at exactly that condition, the slowest word and bit for each Q, which the datasheet states.
+     - Later part (views): ``signoff run signoff/romcol_models.toml`` (arcs), and a pytest that compares one characterised delay with a hand-set ngspice deck at the same condition.
+     - open
+   * - F9
+     - The arcs check requires the block to work at each published constraint and to fail 30 % short of it.
+       The column reads with WL falling 0.43 ns before SAE and with SAE high for 0.1 ns at tt and ff, the bottoms of the searched ranges, so constraints published there fail for being too long.
+     - high
+     - The least setup found on the extracted netlist is published at each corner, the SAE width searches go below 0.1 ns until they fail, and the hold of WL until SAE has risen, longer than its edge on purpose, is listed under ``[models] differs`` with its reason.
+     - Later part (views): the extracted setup search in ``blocks/romcol/timing.json`` and ``signoff run signoff/romcol_models.toml`` (arcs).
+       Until then the row ``kasp:miss:romcol_sae_timing`` stands.
+     - open
+   * - F10
+     - The column is biased, not static CMOS, and draws about 1.96 mA with no word selected, 4.0 mA with 0xFF and 6.1 mA with 0x00 at tt.
+       One leakage figure cannot hold all three states, and the energy of the WL pin follows the length of its pulse rather than the charge it switches.
+     - medium
+     - The Liberty gives the static power per selected state with ``when``, or leakage and energy are listed under ``differs`` and held to the project's own definitions (static current per state, charge per read) in tests.
+     - Later part (views): a pytest of the static current of each state against the op bench, and ``signoff run signoff/romcol_models.toml``.
+     - open
+   * - F11
+     - The logic check drives every input vector.
+       With two wordlines high, a bit that differs between the two words sees its bitline and its reference at the same level, and with none high both sit at VDD, so Q is decided by offsets, and the SR latch can hold Q near VDD / 2 before the first SAE.
+     - medium
+     - The models configuration sets ``legal`` to exactly one WL high, the Verilog and the Liberty function are defined there only, and ``start`` sets the latch's held node to the Verilog's initial value.
+     - Later part (views): ``signoff run signoff/romcol_models.toml`` (logic).
+     - open
+   * - F12
+     - The probe ran the models check of the column at one corner on the schematic: a 600 ns logic transient took 178 to 274 s on one core, and with a Liberty whose tables came from ngspice 268 arc transients took 220 s on six cores.
+       With guessed tables the failing arcs were retried through 2178 transients and a leakage deck that did not finish in 10 minutes, 45 minutes on six cores in all, so a wrong Liberty in CI overruns the limit.
+       A ``start`` on a net inside a subcircuit is written as ``.ic v(xdut.held)`` and ignored.
+     - high
+     - The Liberty is characterised with the command's own stimulus (an earlier word read first, then the new WL ahead of SAE, all eight Q at the index load), its tables are compared with one arcs run outside CI before they are committed, leakage and the long hold stand under ``differs``, ``start`` names the flat extracted net, and the models run is timed on 2 cores before it joins ``.ci/run``.
+     - Later part (views): the models run's time in doc/budget.rst, and ``signoff run signoff/romcol_models.toml``.
+     - open

@@ -220,6 +220,82 @@ The transistor and resistor generators place the ring with ``guard_around``.
 The ring alone holds no device, so LVS cannot judge it as a cell, and it is signed off inside every cell that it surrounds.
 Its schematic generator gives a cell with its one port and no device.
 
+ROM cell array
+--------------
+
+``rom_array`` (``kasp/blocks/rom_array.py``) draws the cells of one bit of the ROM column from the code, and ``kasp.schematics.rom_array`` writes its twin with the same ports.
+Each word is a row with a data cell and a reference cell, both nfet_01v8 of ``CELL_WIDTH`` by ``CELL_LENGTH`` (``kasp/blocks/romcol.py``, 1.2 um by 0.5 um).
+The data column stands left of the centre line and the reference column right of it, 1.2 um apart, and every layer but the diffusion contacts is a mirror image about that line.
+
+A cell is an island of diffusion with the drain above the gate and the source below, each 0.285 um long and contacted across the width.
+The source's met1 runs outwards to the ring, so VSS never crosses the centre.
+The drain's met1 pad joins the bitline above it through one via, and the drain's diffusion contacts are drawn where the word stores 0 on this bit and left out where it stores 1.
+Only the contacts change with the code, so the metal of the data bitline is the same for every code and mirrors that of the reference, whose every drain is contacted.
+A stored 1 leaves its drain as a diffusion of its own, which the twin writes as the floating net ``open<word>``.
+
+A word's gate is one poly line across both columns, contacted at the centre and stacked through li1, met1 and met2 up to its met3 row line.
+The row lines run from edge to edge of the cell, so that the column can strap a row across all eight slices, and the bitlines run in met2 over their columns from the bottom edge to the top edge.
+The cell sits in one p+ ring, which the met3 and met2 lines cross.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``bit``
+     - the bit of the word, 0 to 7
+   * - ``code``
+     - the code file, read by ``kasp.romcode`` (default ``blocks/romcol/code.hex``)
+   * - ``row_pitch``
+     - the distance between rows in um (default ``ROW_PITCH``, 4.0 um); row ``w``'s gate and row line lie at ``w * pitch + pitch / 2`` from the cell's origin
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - R0 to R15
+     - met3, edge to edge
+     - row lines, the gates of word 0 to 15
+   * - BL
+     - met2, bottom edge
+     - data bitline
+   * - REF
+     - met2, bottom edge
+     - reference bitline
+   * - VSS
+     - met1, the ring
+     - sources and body
+
+The least row pitch is 1.34 um, set by the spacing of the diffusion islands of two rows, and a smaller pitch is refused.
+The cell is named ``rom_array_b<bit>`` for the product's code at the default pitch.
+Another code adds ``_c`` and the bit's 16 stored values in hex (word 0 in the lowest bit), and another pitch adds ``_p`` and the pitch in nm.
+``python -m kasp.blocks.rom_array BIT [--code FILE] [--row-pitch UM] [--out DIR]`` writes one array's GDS, and it exits with status 2 and a message on a bit outside 0 to 7, a pitch below the least one or off the grid, and every code file that ``kasp.romcode`` refuses.
+
+``make gds netlists`` builds the eight arrays of the product's code, ``rom_array_b0`` to ``rom_array_b7`` (6.07 um by 63.54 um, 385.7 um2), and ``rom_array_b5_c96a9_p1340``, bit 5 of the second code ``tests/cases/code_second.hex`` at the least pitch (143.5 um2).
+Each passes the kit's KLayout deck, Magic's full rules, LVS with device sizes and extraction in ``signoff run signoff/romcol.toml``, and the ring check of ``make checks``.
+The planted fault ``flipped_bit_contact`` leaves out the drain contacts of word 0 on bit 0 in the layout alone, and LVS fails.
+
+The capacitance of a row line and of the reference bitline of ``rom_array_b0`` after extraction is compared in ``tests/test_rom_array.py`` with a hand calculation from the model card.
+The bench is ``tests/cases/rom_array_cap.sp`` at tt on Magic's netlist, with row 0 at 1.8 V and its drains and sources at ground (both channels inverted), and the reference at 1.7 V with every row low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - bench
+     - hand calculation
+   * - row 0
+     - 11.64 fF
+     - 12.22 fF, two gates of the oxide capacitance over 1.2 um by 0.48 um, the overlaps and fringe on both sides and 1.44 fF of extracted wiring
+   * - reference bitline
+     - 24.73 fF
+     - 24.73 fF, 16 drain junctions of 0.342 um2 and 2.97 um (gate edge included) at 1.7 V of reverse bias, their overlaps and 12.60 fF of extracted wiring
+
+The hand value of the row is 5 % high, because the model reduces the oxide capacitance in inversion by the depth of the channel charge, which the hand calculation leaves out.
+The test allows 15 %.
+
 Layout checks
 -------------
 
@@ -241,7 +317,7 @@ It takes the schematic's width from ``w`` or from the width code of a fixed-widt
 Signed-off sizes
 ----------------
 
-Every cell in ``kasp/cells.py`` passes the kit's KLayout deck, Magic's full rules, netgen LVS and Magic extraction in ``signoff run signoff/primitives.toml``.
+Every primitive size in ``kasp/cells.py`` passes the kit's KLayout deck, Magic's full rules, netgen LVS and Magic extraction in ``signoff run signoff/primitives.toml``.
 The resistor arrays are extracted with wire resistance (``parasitics = "rc"``), so that the wiring counts in each resistance.
 The specification's rows hold the first size of each primitive, and the project's own rows hold the second size to the same bound.
 The edge sizes at the end of ``kasp/cells.py`` are held to DRC, LVS and extraction with no bench.
@@ -314,3 +390,22 @@ The bench reads the load 0.55 % above the model alone, because Magic's resistanc
 These comparisons are held by ``tests/test_estimates.py``.
 
 The reference of the tail mirror sits at 0.93 V at tt and 1.8 V, and that of the pfet mirror at a source-gate voltage of 1.06 to 1.25 V.
+
+Merged extracted netlists
+-------------------------
+
+Magic writes one kit instance a finger, and ngspice's setup grows with the count of kit instances.
+``python -m kasp.merge IN OUT`` writes a netlist from ``signoff extract`` again with the like parallel fingers of each MOSFET as one instance with ``m`` and ``mult`` set to their count.
+Fingers are alike when they share the model, W, L, every other parameter, the gate and body nets and the pair of drain and source nets in either order.
+Two fingers that differ only in their gate net or only in their length stay apart.
+The merged instance keeps the first finger's name and orientation, and a finger with drain and source exchanged counts its source junction on the drain side.
+Every other line (resistors, parasitic capacitors, comments, the subcircuit line with its port order) is kept in order, and net names are unchanged.
+
+Magic puts the whole junction of a shared diffusion on one finger and writes zero on the others.
+The kit's cards take W times nf off each instance's pd and ps (``permod = 1``), and a probe at 0.9 V showed that a side with no perimeter beyond the gate edge counts as zero, not as negative.
+The merged instance therefore takes sum(ad) / N and sum(max(pd - W nf, 0)) / N + W nf on each side, which gives exactly the unmerged junction once ``m`` multiplies it.
+``mult`` keeps the threshold mismatch of the whole gate area, as in the schematic twins.
+
+``tests/test_merge.py`` holds the merged preamplifier to the gain, bandwidth and supply current of Magic's netlist at tt and 1.8 V within 0.5 %, through ``signoff sim`` on a configuration with ``extracted`` set to the merged netlist.
+The merge refuses a missing or empty file, a netlist with no subcircuit or an unclosed one, an instance line with too few fields, and a parameter that is not a plain number.
+The run times are in doc/budget.rst.

@@ -77,7 +77,7 @@ In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline cro
 The hold and width searches and one read of every word then run at that delay.
 The shortest wordline that the hold search tries is 0.3 ns, because the readout must see WL above 90 % of VDD to know which word is selected.
 
-The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 6`` on 2026-12-25 (200 runs in 790 s on six cores).
+The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 6`` on 2026-12-25 with the cell arrays placed as twins (200 runs in 857 s on six cores).
 A figure given as "at most" passed at the bottom of its range.
 
 .. include:: timing_report.rst
@@ -109,15 +109,15 @@ The latch's offset and aperture are left out, and its resolution adds to SAE to 
      - 0.099 ns
      - two stages, each a half swing of its node (29.7 fF and 64.9 fF, the means of low and high) at the mean current of its switching device between VDD and VDD / 2 across it (854 uA and 2497 uA), plus a quarter of its input edge
    * - bitline crossing its reference
-     - 0.149 ns
-     - 0.146 ns
-     - the two-node model of design review F2 with the admittances of the balanced pair (no word selected), 124.1 fF of coupling, 72.2 fF and 76.5 fF to ground
+     - 0.150 ns
+     - 0.147 ns
+     - the two-node model of design review F2 with the admittances of the balanced pair (no word selected), 124.1 fF of coupling, 74.1 fF and 79.6 fF to ground
    * - preamplifier, bitline crossing to outputs crossing
-     - 0.146 ns
+     - 0.145 ns
      - 0.160 ns
-     - the output pole, 2374 Ohm and 26.0 fF (0.062 ns), and the input pair's Cgs / gm, 298.6 fF over 3.56 mS (0.084 ns)
+     - the output pole, 2374 Ohm and 25.9 fF (0.061 ns), and the input pair's Cgs / gm, 298.6 fF over 3.56 mS (0.084 ns)
    * - setup
-     - 0.390 ns
+     - 0.391 ns
      - 0.400 ns, the least that passed (0.375 ns failed)
      -
 
@@ -142,21 +142,21 @@ The read time with the fixed delay is what a controller with one delay gets.
      - read time at 0.73 ns
    * - tt, 27 C, 1.8 V
      - 0.57 to 0.76 ns
-     - 0.682 ns
+     - 0.684 ns
      - 0.984 ns
    * - ss, 125 C, 1.62 V
      - 1.30 ns
-     - 0.989 ns
+     - 1.034 ns
      - 1.115 ns
    * - ff, -40 C, 1.98 V
      - 0.51 ns
-     - 0.531 ns
+     - 0.532 ns
      - 0.907 ns
 
-At tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.160 ns) in about equal parts.
-At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.176 ns and 0.202 ns for the same three, and at ff and 1.98 V 0.077 ns, 0.119 ns and 0.128 ns.
-Their sum exceeds the least setup by up to 35 ps, the part of the preamplifier's swing that the latch still follows after SAE rises.
-SAE to Q is the latch: 0.28 ns at tt and 0.51 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.25 ns and 0.39 ns at the fixed delay, where the preamplifier's outputs have separated.
+At tt the setup is the driver (0.099 ns), the bitline (0.147 ns) and the preamplifier (0.160 ns) in about equal parts.
+At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.178 ns and 0.203 ns for the same three, and at ff and 1.98 V 0.078 ns, 0.120 ns and 0.128 ns.
+Their sum exceeds the least setup by up to 38 ps, the part of the preamplifier's swing that the latch still follows after SAE rises.
+SAE to Q is the latch: 0.28 ns at tt and 0.56 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.25 ns and 0.39 ns at the fixed delay, where the preamplifier's outputs have separated.
 With one delay the read time at tt is bound by the setup at ss and its margin, so it stands 0.3 ns above the fastest read at tt.
 
 Designs tried

@@ -14,13 +14,14 @@ MODULES = {
     "guard": "guard",
     "preamp": "preamp",
     "romcol": "romcol",
+    "rom_array": "rom_array",
 }
 
 
 def generator(name, view="layout"):
     """Layout or schematic generator of a primitive or a block, by its name."""
     if view == "layout":
-        package = "kasp.blocks" if name in dict(cells.BLOCKS) else "kasp.primitives"
+        package = "kasp.blocks" if name in dict(cells.BLOCKS + cells.COLUMN) else "kasp.primitives"
     else:
         package = "kasp.schematics"
     return getattr(importlib.import_module(f"{package}.{MODULES[name]}"), name)
@@ -28,7 +29,7 @@ def generator(name, view="layout"):
 
 def layouts(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for name, params in cells.PRIMITIVES + cells.BLOCKS:
+    for name, params in cells.PRIMITIVES + cells.COLUMN + cells.BLOCKS:
         cell = generator(name)(**params)
         cell.layout().write(str(folder / f"{cell.name}.gds"))
         print(f"gds {cell.name}")
@@ -38,7 +39,7 @@ def netlists(folder):
     import hdl21
 
     folder.mkdir(parents=True, exist_ok=True)
-    for name, params in cells.PRIMITIVES + cells.BLOCKS + cells.SCHEMATICS:
+    for name, params in cells.PRIMITIVES + cells.COLUMN + cells.BLOCKS + cells.SCHEMATICS:
         module = generator(name, "schematic")(**params)
         with open(folder / f"{module.name}.spice", "w") as out:
             hdl21.netlist(module, out, fmt="spice")

@@ -1,5 +1,11 @@
 """Cells that are built and signed off, by generator and parameters."""
 
+from pathlib import Path
+
+from kasp.blocks.romcol import BITS
+
+SECOND_CODE = Path(__file__).resolve().parent.parent / "tests" / "cases" / "code_second.hex"
+
 PRIMITIVES = [
     ("cc_pair", dict(finger_width=1.875, length=0.5, fingers=32, dummies=2, rows=2)),
     ("cc_pair", dict(finger_width=1.0, length=0.5, fingers=8, dummies=2, rows=1)),
@@ -36,6 +42,11 @@ PRIMITIVES = [
                     dummies=1)),
     ("mirror", dict(device="pfet_01v8", finger_width=0.42, length=0.15, fingers=2, ratio=4, outputs=4,
                     dummies=2)),
+]
+
+# cells of the ROM column; the last holds a second code at the least row pitch
+COLUMN = [("rom_array", dict(bit=bit)) for bit in range(BITS)] + [
+    ("rom_array", dict(bit=5, code=SECOND_CODE, row_pitch=1.34)),
 ]
 
 # blocks placed from the primitives

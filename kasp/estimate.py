@@ -6,6 +6,8 @@ from kasp import tech
 
 JUNCTION = ["cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs",
             "cgdo", "cf"]
+GATE = ["toxe", "epsrox", "dlc", "dwc", "cgso", "cgdo", "cf"]
+EPSILON_0 = 8.854187e-12
 
 
 class EstimateError(ValueError):
@@ -71,11 +73,20 @@ def model_bin(width_um, length_um, corner="tt", kit=tech.KIT, scale=None):
     """Junction and overlap parameters of the nfet_01v8 model bin that holds
     a finger of this width and length, in SI units."""
     scale = scale or {"sw_nsd_pw_cj": 1.35e-3, "sw_func_nsd_pw_cj": 1.0, "sw_func_tox_lv_ratio": 1.0}
+    return _bin_values(width_um, length_um, JUNCTION, scale, kit)
+
+
+def gate_bin(width_um, length_um, corner="tt", kit=tech.KIT):
+    """Oxide and overlap parameters of the same bin, in SI units."""
+    return _bin_values(width_um, length_um, GATE, {"sw_func_tox_lv_ratio": 1.0}, kit)
+
+
+def _bin_values(width_um, length_um, keys, scale, kit):
     for values in tech.model_cards("nfet_01v8", kit):
         lmin, lmax = float(values["lmin"]), float(values["lmax"])
         wmin, wmax = float(values["wmin"]), float(values["wmax"])
         if lmin <= length_um * 1e-6 < lmax and wmin <= width_um * 1e-6 < wmax:
-            return {key: _evaluate(values[key], scale) for key in JUNCTION}
+            return {key: _evaluate(values[key], scale) for key in keys}
     raise EstimateError(f"no nfet_01v8 bin holds w = {width_um} um, l = {length_um} um")
 
 
@@ -111,6 +122,25 @@ def drain_capacitance(devices, capacitors, net, reverse_volts, params):
             fingers += 1
     if not fingers:
         raise EstimateError(f"no device has a drain or source on {net}")
+    return total + wiring_capacitance(capacitors, net)
+
+
+def gate_capacitance(devices, capacitors, net, params):
+    """Capacitance of a gate net to AC ground in F with every channel inverted
+    and its drain and source at AC ground: the oxide over the effective gate
+    area, the source and drain overlaps with their fringe, and all wiring
+    capacitance that touches the net."""
+    p = params
+    oxide = p["epsrox"] * EPSILON_0 / p["toxe"]
+    total = 0.0
+    gates = [device for device in devices if device.gate == net]
+    if not gates:
+        raise EstimateError(f"no device has its gate on {net}")
+    for device in gates:
+        width = device.w * 1e-6 - 2 * p["dwc"]
+        length = device.l * 1e-6 - 2 * p["dlc"]
+        total += oxide * width * length
+        total += (p["cgso"] + p["cgdo"] + 2 * p["cf"]) * width
     return total + wiring_capacitance(capacitors, net)
 
 

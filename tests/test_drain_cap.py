@@ -42,14 +42,18 @@ def test_garbled_netlists_fail():
         estimate.drain_capacitance(devices, capacitors, "GA", 1.0, PARAMS)
 
 
-def test_model_bin_lookup():
-    params = estimate.model_bin(1.0, 0.5)
-    assert set(params) == set(estimate.JUNCTION)
-    assert params["cjs"] == pytest.approx(1.35e-3)
+@pytest.mark.parametrize("lookup, keys, key, value", [
+    (estimate.model_bin, estimate.JUNCTION, "cjs", 1.35e-3),
+    (estimate.gate_bin, estimate.GATE, "toxe", 4.148e-9),
+])
+def test_model_bin_lookup(lookup, keys, key, value):
+    params = lookup(1.0, 0.5)
+    assert set(params) == set(keys)
+    assert params[key] == pytest.approx(value)
     with pytest.raises(estimate.EstimateError, match="no nfet_01v8 bin"):
-        estimate.model_bin(1.0, 1000.0)
+        lookup(1.0, 1000.0)
     with pytest.raises(tech.KitError, match="nokit"):
-        estimate.model_bin(1.0, 0.5, kit="nokit")
+        lookup(1.0, 0.5, kit="nokit")
 
 
 def test_bench_drain_capacitance_matches_the_hand_calculation(built):
@@ -68,3 +72,21 @@ def test_bench_drain_capacitance_matches_the_hand_calculation(built):
     bench = {"DA": float(line[1]), "DB": float(line[2])}
     for net in ("DA", "DB"):
         assert bench[net] == pytest.approx(hand[net], rel=0.1), (net, bench, hand)
+
+
+GATE = {"toxe": 4e-9, "epsrox": 4.0, "dlc": 0.01e-6, "dwc": 0.05e-6, "cgso": 2e-10, "cgdo": 3e-10, "cf": 1e-11}
+
+
+def test_gate_capacitance_counts_oxide_overlaps_and_wiring():
+    devices, capacitors = estimate.read_netlist((CASES / "drain_terminals.spice").read_text())
+    # two fingers on GA, each 0.9 um by 0.48 um of oxide at 4 x 8.854 pF/m over 4 nm, with
+    # overlaps of 2e-10 and 3e-10 F/m and a fringe of 1e-11 F/m on each side over 0.9 um
+    finger = 4 * 8.854187e-12 / 4e-9 * 0.9e-6 * 0.48e-6 + (2e-10 + 3e-10 + 2e-11) * 0.9e-6
+    assert estimate.gate_capacitance(devices, capacitors, "GA", GATE) == pytest.approx(2 * finger)
+    assert estimate.gate_capacitance(devices, capacitors, "GB", GATE) == pytest.approx(finger)
+
+
+def test_a_gate_net_with_no_device_fails():
+    devices, capacitors = estimate.read_netlist((CASES / "drain_terminals.spice").read_text())
+    with pytest.raises(estimate.EstimateError, match="no device has its gate on DA"):
+        estimate.gate_capacitance(devices, capacitors, "DA", GATE)

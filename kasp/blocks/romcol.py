@@ -8,6 +8,10 @@ BITS = 8
 CELL_WIDTH = 1.2
 CELL_LENGTH = 0.5
 
+# row pitch of the cell arrays in um, about half the height of a wordline driver drawn from mos
+# rows (7.6 um for its 4 um pfet), so that two columns of drivers can share the rows
+ROW_PITCH = 4.0
+
 # data load A and reference load B (half of A) of one bit, in one array
 LOAD = dict(width=2.85, length=2.3, units=2, dummies=1, ratio=2)
 

@@ -16,7 +16,7 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     args = parser.parse_args(argv)
     failed = 0
-    for name, params in cells.PRIMITIVES:
+    for name, params in cells.PRIMITIVES + cells.COLUMN:
         cell = build.generator(name)(**params).name
         gds = str(args.gds / f"{cell}.gds")
         if name not in RINGLESS:

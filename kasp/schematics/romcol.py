@@ -1,21 +1,19 @@
 import hdl21 as h
 
 from kasp import tech
-from kasp.blocks.romcol import BIAS_SINK, BIAS_SOURCE, BITS, CELL_LENGTH, CELL_WIDTH, LOAD, PORTS, WORDS
-from kasp.primitives.mos import finger_junction
-from kasp.romcode import CODE, read_code
-from kasp.schematics.devices import nfet
+from kasp.blocks.romcol import BIAS_SINK, BIAS_SOURCE, BITS, LOAD, PORTS, WORDS
+from kasp.romcode import CODE
 from kasp.schematics.driver import wl_driver
 from kasp.schematics.latch import sense_latch
 from kasp.schematics.mirror import mirror
 from kasp.schematics.preamp import preamp
 from kasp.schematics.resistors import res_array
+from kasp.schematics.rom_array import rom_array
 from kasp.sizing.design import ANSWER
 
 
 def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
     tech.kit_root(kit)
-    words = read_code(code)
     module = h.Module(name="romcol")
     for port in PORTS:
         module.add(h.Inout(name=port))
@@ -29,14 +27,11 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
         module.add(driver(IN=getattr(module, f"WL{word}"), OUT=net(f"row{word}"), VDD=module.VDD,
                           VSS=module.VSS), name=f"driver{word}")
 
-    # a contacted drain stores 0; an uncontacted one is a floating diffusion, as the layout extracts it
-    cell = nfet(CELL_WIDTH, CELL_LENGTH, finger_junction(CELL_WIDTH, CELL_LENGTH))
-    for word, value in enumerate(words):
-        row = net(f"row{word}")
-        for bit in range(BITS):
-            drain = net(f"open{word}_{bit}") if (value >> bit) & 1 else net(f"bl{bit}")
-            module.add(cell(d=drain, g=row, s=module.VSS, b=module.VSS), name=f"cell{word}_{bit}")
-            module.add(cell(d=net(f"ref{bit}"), g=row, s=module.VSS, b=module.VSS), name=f"refcell{word}_{bit}")
+    # cell arrays, read from the code as the layout is
+    for bit in range(BITS):
+        rows = {f"R{word}": net(f"row{word}") for word in range(WORDS)}
+        module.add(rom_array(bit, code, kit=kit)(**rows, BL=net(f"bl{bit}"), REF=net(f"ref{bit}"), VSS=module.VSS),
+                   name=f"array{bit}")
 
     # bias
     sink = mirror(**BIAS_SINK, kit=kit)

@@ -33,8 +33,8 @@ foreach word 0 1
   foreach bit 0 1 2 3 4 5 6 7
     let bitline = v(xdut.bl{$bit})
     let reference = v(xdut.ref{$bit})
-    let cell_ua = @m.xdut.xcell{$word}_{$bit}.msky130_fd_pr__nfet_01v8[id] * 1e6
-    let reference_cell_ua = @m.xdut.xrefcell{$word}_{$bit}.msky130_fd_pr__nfet_01v8[id] * 1e6
+    let cell_ua = @m.xdut.xarray{$bit}.xcell{$word}.msky130_fd_pr__nfet_01v8[id] * 1e6
+    let reference_cell_ua = @m.xdut.xarray{$bit}.xrefcell{$word}.msky130_fd_pr__nfet_01v8[id] * 1e6
     let bias_ua = @m.xdut.xpreamp{$bit}.xbias.xmin.msky130_fd_pr__nfet_01v8[id] * 1e6
     let tail_ua = @m.xdut.xpreamp{$bit}.xbias.xmout.msky130_fd_pr__nfet_01v8[id] * 1e6
     echo "word_{$word}_bitline = $&bitline"

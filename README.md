@@ -23,7 +23,7 @@ Every generator refuses a parameter set that it cannot draw exactly with a messa
 
 ## Signed-off cells
 
-Every cell in `kasp/cells.py` is signed off in `signoff/primitives.toml`. The cells that a row of the specification or of the project holds are these:
+Every primitive size in `kasp/cells.py` is signed off in `signoff/primitives.toml`, and the cell arrays of the ROM column in `signoff/romcol.toml`. The cells that a row of the specification or of the project holds are these:
 
 | cell | size | row |
 |---|---|---|
@@ -167,13 +167,13 @@ With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), s
 
 ## ROM column
 
-The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. The design constants that the schematic and the coming layout share are in `kasp/blocks/romcol.py`.
+The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. Its first cell of its own, the cell array of each bit, is laid out and signed off. The design constants that the schematic and the layout share are in `kasp/blocks/romcol.py`.
 
-Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 1.2 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The device without a contact keeps its drain as a floating net of its own (`open<word>_<bit>`), as the layout will extract it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w2850_l2300_u2_d1_ratio2`: A is two units of 2.85 um by 2.3 um in series (810 Ohm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
+Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 1.2 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The cells of each bit form one `rom_array`, whose layout generator and twin both read the code, and the column's schematic places the eight twins (`array0` to `array7`). The device without a contact keeps its drain as a floating net of its own (`open<word>` inside the array), as the layout extracts it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w2850_l2300_u2_d1_ratio2`: A is two units of 2.85 um by 2.3 um in series (810 Ohm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
 
 Each bit has a `preamp` with INP on the bitline and INN on the reference, and a sense latch. The sense latch is a StrongARM latch clocked by SAE, an SR latch of two NAND gates that holds the decision while SAE is low, and two inverters that drive Q. IBIAS (20 uA into the pin) is sunk by the reference of `mirror_nfet_w1000_l3000_f4_n1_o1_d2`, whose output draws the current through the diode of `mirror_pfet_w4000_l1000_f4_n1_o8_d2`. Its eight outputs source 20 uA into the IBIAS pin of each preamplifier. Each WL pin drives its row through `wl_driver`, two inverters. The latches and the drivers are built from the `mos` twins.
 
-The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0x00, 0xFF, 0x55, 0xAA, the walking ones 0x01 to 0x80, then 0xFE, 0xFD, 0xFB and 0xF7. `kasp.romcode` reads it for the schematic and for the coming layout, and refuses a file that is not exactly 16 words of 8 bits.
+The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0x00, 0xFF, 0x55, 0xAA, the walking ones 0x01 to 0x80, then 0xFE, 0xFD, 0xFB and 0xF7. `kasp.romcode` reads it for both views of every array, and refuses a file that is not exactly 16 words of 8 bits.
 
 | pin | function |
 |---|---|
@@ -187,6 +187,18 @@ A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, a
 
 SAE must rise at least 0.475 ns after WL, the worst setup over the corners and supplies, and the read bench raises it 0.73 ns after WL at every corner. The setup, WL hold and SAE widths at every corner and supply, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
 
+### Cell array
+
+`rom_array` draws one bit's 16 data and 16 reference cells in two columns at a row pitch of 4.0 um, the data drain contacted where the word stores 0, inside one p+ ring (doc/kasp.rst). Each word's gate is poly across both columns, contacted at the centre line up to a met3 row line that runs from edge to edge, and the data bitline and the reference are mirror images in met2. `make gds netlists` builds `rom_array_b0` to `rom_array_b7` (385.7 um2 each) and one array of a second code at the least pitch of 1.34 um, and `signoff run signoff/romcol.toml` holds all nine to DRC, LVS with device sizes and extraction. The planted fault `flipped_bit_contact` leaves out one drain contact of a stored 0 in the layout alone, and LVS catches it. `tests/test_rom_array.py` reads every built array back and counts the drains that reach the bitline, for the product's code and for the second code, and compares the extracted row and reference capacitance with a hand calculation (row 0: 11.64 fF against 12.22 fF, reference: 24.73 fF against 24.73 fF, at tt).
+
+| port | layer | function |
+|---|---|---|
+| R0 to R15 | met3, edge to edge | row lines |
+| BL, REF | met2, bottom to top edge, pins at the bottom | data and reference bitlines |
+| VSS | met1 ring | sources and body |
+
+The column will be signed off on its extracted netlist with the like fingers merged (`python -m kasp.merge`, design review F7), so that its runs fit the CI budget. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
+
 ### Benches and figures
 
 The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 and 1.98 V. `column_drive.inc` feeds 20 uA into IBIAS from the supply and loads each Q with 10 fF.
@@ -198,7 +210,7 @@ The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 a
 
 `read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
 
-The figures below come from `signoff run signoff/romcol.toml` on the schematic, run on 2026-12-25 on 2 cores in 192 s (doc/budget.rst).
+The figures below come from `signoff run signoff/romcol.toml` on the schematic with the cell arrays placed as twins, run on 2026-12-25 on 2 cores in 212 s, the nine arrays' DRC, LVS and extraction included (doc/budget.rst).
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
@@ -211,7 +223,7 @@ The figures below come from `signoff run signoff/romcol.toml` on the schematic, 
 
 Until the layout lands, the three own rows are stretch rows, and a goal holds the worst schematic figure of each to the row's limits, because an extracted item can only stand open and the pending list takes no new rows. They become plain rows with the layout.
 
-The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a 0 read after a 1 crosses its reference 0.119 to 0.176 ns after the middle of the row's edge, 0.146 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.116 ns and the pair margin 97.6 mV (doc/crossings.rst).
+The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a 0 read after a 1 crosses its reference 0.120 to 0.178 ns after the middle of the row's edge, 0.147 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.116 ns and the pair margin 97.6 mV (doc/crossings.rst).
 
 ### Hand calculations
 
@@ -224,12 +236,12 @@ The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a
 | reference, bit 0 | 1.6956 V | 1.6956 V, 1.8 V - 257.6 uA x 405.2 Ohm | 3 mV |
 | swing at ss and 1.62 V | 0.139 V | design review F1 | at most 0.15 V |
 | wordline driver | 0.099 ns | 0.095 ns, two stages of constant current (doc/romcol.rst) | 25 % |
-| crossing of a 0 after a 1 | 0.146 ns | 0.149 ns, two nodes (72.2 fF and 76.5 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
-| preamplifier, crossing to outputs crossing | 0.160 ns | 0.146 ns, the output pole and the input pair's Cgs / gm | 25 % |
-| least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.390 ns, the sum of the three above | 20 % |
+| crossing of a 0 after a 1 | 0.147 ns | 0.150 ns, two nodes (74.1 fF and 79.6 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
+| preamplifier, crossing to outputs crossing | 0.160 ns | 0.145 ns, the output pole and the input pair's Cgs / gm | 25 % |
+| least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.391 ns, the sum of the three above | 20 % |
 | read time | 0.984 ns | the 0.73 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 0.83 to 1.33 ns |
 
-The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.094 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 14 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
+The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.095 ns, with 0x55 0.158 ns and with the mean of the two 0.127 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 14 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
 
 The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet bias mirror on VDD in a copy of the project, so that no preamplifier gets its bias, as in design review R1. `test_starved_tails_fall_below_the_tail_current_row` runs the `dc` bench on that copy at tt and 1.8 V, where every tail reads 0.14 nA, so the `tail_current` row fails before any read is simulated.
 
@@ -237,7 +249,7 @@ The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet 
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml`. `make signoff` runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
+The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml` and also signs off the cell arrays. `make signoff` runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
 
 `make checks` reads every res_high_po body of the primitives from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. In a block it wants every transistor gate and resistor body inside a closed, contacted tap loop that holds no device of another primitive, and one more such loop around the whole block (`kasp.checks.ring`). `.ci/run` runs it before sign-off.
 
@@ -265,14 +277,15 @@ On a fresh machine:
 |---|---|
 | `kasp/tech.py`, `kasp/draw.py` | layers and design rules of the kit; rectangles, cuts, vias and pins |
 | `kasp/primitives/` | layout generators |
-| `kasp/blocks/` | block layouts placed from the primitives, and the ROM column's design constants (`romcol.py`) |
+| `kasp/blocks/` | block layouts placed from the primitives, the ROM cell array (`rom_array.py`) and the ROM column's design constants (`romcol.py`) |
 | `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
 | `kasp/cells.py` | the cells that are built and signed off |
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
-| `kasp/estimate.py` | hand calculations of a drain capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and the two-node crossing of a bitline and its reference |
+| `kasp/estimate.py` | hand calculations of a drain or a gate capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and the two-node crossing of a bitline and its reference |
 | `kasp/romcode.py`, `kasp/readout.py` | the reader of the column's code, and the readout that compares the read bench's Q with it |
 | `kasp/timing.py` | the column's sense-enable searches (`python -m kasp.timing`, outside CI) |
 | `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests |
+| `kasp/merge.py` | merges the like fingers of an extracted netlist (`python -m kasp.merge IN OUT`) |
 | `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
 | `blocks/preamp/` | `sizing.toml`, the sizing request, `sizing.json`, its answer (generated by `make size`), and `crossings.toml`, the configuration of the crossing study |
 | `benches/` | ngspice benches of the specification's rows |
@@ -282,5 +295,6 @@ On a fresh machine:
 | `tests/cases/sizing/` | the characterisation tables that `make size` wrote, from which the tests solve again |
 | `tests/cases/preamp_*` | the configuration and decks of the preamplifier's hand-calculation tests |
 | `blocks/romcol/code.hex` | the column's code, word 0 first |
+| `tests/cases/code_second.hex` | a second code, built for the tests and for the array signed off at the least pitch |
 | `blocks/romcol/timing.toml`, `timing.json`, `crossings.toml` | the configuration of the sense-enable searches and their answer (generated by `python -m kasp.timing`), and the configuration of the column's crossing runs |
 | `tests/cases/romcol_*`, `tests/cases/latch_*` | the configurations and decks of the column's hand-calculation tests and of the latch and driver truth tests |
