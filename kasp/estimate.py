@@ -76,7 +76,7 @@ def model_bin(width_um, length_um, corner="tt", kit=tech.KIT, scale=None):
     return _bin_values(width_um, length_um, JUNCTION, scale, kit)
 
 
-def gate_bin(width_um, length_um, corner="tt", kit=tech.KIT):
+def gate_bin(width_um, length_um, kit=tech.KIT):
     """Oxide and overlap parameters of the same bin, in SI units."""
     return _bin_values(width_um, length_um, GATE, {"sw_func_tox_lv_ratio": 1.0}, kit)
 

@@ -12,32 +12,6 @@ CASES = ROOT / "tests" / "cases"
 FINGERS = CASES / "merge_fingers.spice"
 FOLDER = ROOT / "build" / "merge_test"
 NOMINAL = dict(corner="tt", at="vdd=1.8", samples=0, schematic=False)
-CONFIG = """include = "signoff/preamp.limits.toml"
-
-[library]
-cells = ["preamp"]
-layout = "build/gds/{cell}.gds"
-schematic = "build/netlist/{cell}.spice"
-
-[[cell]]
-name = "preamp"
-parasitics = "c"
-ports = "INP INN OUTP OUTN IBIAS VDD VSS"
-extracted = "build/merge_test/preamp.spice"
-
-[spice]
-init = ["set num_threads=1"]
-
-[[bench]]
-name = "op"
-deck = "benches/op.sp"
-cell = ["preamp"]
-
-[[bench]]
-name = "ac"
-deck = "benches/ac.sp"
-cell = ["preamp"]
-"""
 
 
 @pytest.fixture(scope="module")
@@ -169,13 +143,17 @@ def test_cli_fails_on_a_missing_or_garbled_netlist(tmp_path):
 @pytest.fixture(scope="module")
 def preamp(built):
     """Magic's netlist of the preamplifier and its merged copy, the latter
-    signed off through a configuration of its own in build/merge_test."""
+    simulated through a copy of signoff/preamp.toml in build/merge_test that
+    names it as the extracted netlist."""
     extracted = extract("signoff/preamp.toml", "preamp")
     merged = merge.merge(extracted, "build/extracted/preamp.spice")
     shutil.rmtree(FOLDER, ignore_errors=True)
     FOLDER.mkdir(parents=True)
     (FOLDER / "preamp.spice").write_text(merged)
-    (FOLDER / "preamp.toml").write_text(CONFIG)
+    config = (ROOT / "signoff/preamp.toml").read_text()
+    cell = 'ports = "INP INN OUTP OUTN IBIAS VDD VSS"\n'
+    assert config.count(cell) == 1
+    (FOLDER / "preamp.toml").write_text(config.replace(cell, cell + 'extracted = "build/merge_test/preamp.spice"\n'))
     return extracted, merged
 
 

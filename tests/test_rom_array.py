@@ -9,7 +9,7 @@ import pytest
 
 from kasp import cells, draw, estimate, runs, tech
 from kasp.blocks import rom_array
-from kasp.blocks.romcol import BITS, WORDS
+from kasp.blocks.romcol import BITS, CELL_LENGTH, CELL_WIDTH, WORDS
 from kasp.checks import ring
 from kasp.romcode import CODE, read_code
 from conftest import ROOT, extract, run_hdl21
@@ -207,9 +207,8 @@ def test_the_schematic_twin_holds_the_same_cells():
     assert result.returncode == 0, result.stderr
     devices = re.findall(r"^x(\w+)\n\+ (\S+) (\S+) (\S+) (\S+) \n\+ (\S+)", result.stdout, re.M)
     assert len(devices) == 2 * WORDS
-    values = rom_array.stored(3, SECOND)
-    for word, value in enumerate(values):
-        found = {name: (drain, gate, source, body) for name, drain, gate, source, body, _ in devices}
+    found = {name: (drain, gate, source, body) for name, drain, gate, source, body, _ in devices}
+    for word, value in enumerate(rom_array.stored(3, SECOND)):
         assert found[f"cell{word}"] == ("open" + str(word) if value else "BL", f"R{word}", "VSS", "VSS")
         assert found[f"refcell{word}"] == ("REF", f"R{word}", "VSS", "VSS")
     junction = rom_array.cell_junction()
@@ -236,9 +235,9 @@ def test_row_and_reference_capacitance_match_the_hand_calculation(built):
     a 1.8 V supply, cells off) from the junctions, overlaps and wiring. The
     bench runs on the netlist that signoff extract writes."""
     devices, capacitors = estimate.read_netlist(extract("signoff/romcol.toml", "rom_array_b0"))
-    hand = {"row_ff": estimate.gate_capacitance(devices, capacitors, "R0", estimate.gate_bin(1.2, 0.5)),
-            "reference_ff": estimate.drain_capacitance(devices, capacitors, "REF", 1.7,
-                                                       estimate.model_bin(1.2, 0.5))}
+    size = (CELL_WIDTH, CELL_LENGTH)
+    hand = {"row_ff": estimate.gate_capacitance(devices, capacitors, "R0", estimate.gate_bin(*size)),
+            "reference_ff": estimate.drain_capacitance(devices, capacitors, "REF", 1.7, estimate.model_bin(*size))}
     logs = runs.simulate("tests/cases/romcol_checks.toml", ["array_cap"], "build/test/rom_array/cap",
                          corner="tt", at="vdd=1.8", samples=0, schematic=False)
     assert len(logs["array_cap"]) == 1, logs
