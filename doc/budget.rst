@@ -48,7 +48,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - a rebuild, then the gain row, LVS or the ring check
      - under 1
      - 12.9 s
-   * - romcol read on the schematic, 17 cycles of 1.73 ns (3 x 3)
+   * - romcol read on the schematic, 17 cycles of 1.75 ns (3 x 3)
      - 9
      - 26.7 s of wall time for one read at tt and 1.8 V, alone on 2 cores (640 MB), of which 6.6 s is the setup and operating point of 677 kit instances (2308 devices when each m is counted), 9.8 ms an instance, and about 1.2 s each cycle
      - 2.3 to 5.6
@@ -65,7 +65,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - in the row above
    * - romcol_models checks
      - about 100
-     - about 10 s (estimate), the setup of 677 instances and about three cycles of 1.73 ns
+     - about 10 s (estimate), the setup of 677 instances and about three cycles of 1.75 ns
      - 4 to 10
      - not built yet, about 8.5 minutes on 2 cores at the same count
    * - DRC, LVS and extraction of all designs

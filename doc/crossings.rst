@@ -255,7 +255,7 @@ ROM column
 ----------
 
 ``blocks/romcol/crossings.toml`` includes ``signoff/romcol.toml``, and through it the locked limits, unchanged, and adds the six corners.
-The read bench raises SAE 0.73 ns after WL, the fixed delay of doc/romcol.rst.
+The read bench raises SAE 0.75 ns after WL, the fixed delay of doc/romcol.rst.
 The figures below come from this command on the column's schematic, run on 2026-12-25 pinned to two cores, which took 671 s for 18 dc runs, 18 reads and 8 mismatch samples of the read at each corner, at the corner's own supply.
 
 .. code-block:: sh

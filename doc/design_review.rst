@@ -100,7 +100,7 @@ The status column says whether the fix is built.
        A controller that raises SAE 0.5 ns after WL meets every delay arc and still latches the old bit, because the bitline (3.7 kOhm and 250 fF) needs about 0.64 ns plus 0.2 ns of driver delay to cross the reference.
      - high
      - WL-to-SAE setup, WL hold after SAE and the least SAE high and low widths are searched at each corner and supply on the schematic by ``python -m kasp.timing`` (doc/romcol.rst).
-       The worst setup is 0.475 ns at ss and 1.62 V, and the read bench raises SAE 0.73 ns after WL at every corner, the worst setup and a margin of 0.25 ns.
+       The worst setup is 0.500 ns at ss and 1.62 V, and the read bench raises SAE 0.75 ns after WL at every corner, the worst setup and a margin of 0.25 ns.
        The constraints will be given in the Liberty, the Verilog timing checks and the datasheet, with SAE to Q as the delay arc.
      - ``tests/test_timing.py`` for the search, and ``test_the_least_setup_at_tt_follows_the_hand_estimate`` in ``tests/test_romcol_sim.py``.
        The Liberty constraints wait for the column's views, listed in ``signoff/pending`` as ``kasp:miss:romcol_sae_timing``.
@@ -192,15 +192,15 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - The bitline and the reference are modelled as two nodes joined by the coupling capacitance (``kasp.estimate.two_node_crossing``).
        The admittance of the two nodes is measured in the column with INN on its reference load.
        The coupling follows the state of the pair, 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where the pair is balanced, and each node has 74 to 82 fF to ground.
-       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.150 ns for a 0 read after a 1 at tt, against 0.147 ns in the read bench (0.095 and 0.158 ns with 0xFF or 0x55 selected).
-       The mean of the two states, the model of the first design, gives 0.127 ns, 14 % short, and is listed as ``kasp:miss:romcol_crossing_mean_states``.
+       The nodes cross as the pair passes balance, so the model takes the balanced state and gives 0.149 ns for a 0 read after a 1 at tt, against 0.146 ns in the read bench (0.095 and 0.157 ns with 0xFF or 0x55 selected).
+       The mean of the two states, the model of the first design, gives 0.126 ns, 13 % short, and is listed as ``kasp:miss:romcol_crossing_mean_states``.
      - ``test_zero_after_one_crossing_follows_the_two_node_model`` (10 %) and ``test_bitline_levels_are_the_supply_less_the_cell_current_times_the_load`` in ``tests/test_romcol_sim.py``, from the read bench's prints of both nodes.
      - fixed on the schematic
    * - F3
      - One fixed WL-to-SAE delay must cover the setup at ss and 1.62 V, so an aim of 1.5 ns at tt cannot be met.
      - medium
      - The least setup is searched at every corner and supply, and the SAE delay is set from the worst.
-       A cell of twice the width on half the load cut the setup at ss and 1.62 V from 0.625 to 0.475 ns, and the read time at tt with one fixed delay is 0.984 ns, against 0.57 to 0.76 ns for OpenRAM's ROM of the same size and code.
+       A cell of twice the width on half the load cut the setup at ss and 1.62 V from 0.625 to 0.475 ns, and the read time at tt with one fixed delay is 0.975 ns, against 0.57 to 0.76 ns for OpenRAM's ROM of the same size and code.
        The least setup plus SAE to Q at tt is 0.684 ns.
      - doc/romcol.rst, from the run of ``python -m kasp.timing`` named there.
      - fixed on the schematic
@@ -264,7 +264,7 @@ F8 to F12 belong to the views of the column, which are not built yet.
      - merge built
    * - F8
      - Sign-off's arcs check holds SAE to Q to the Liberty within 5 % or 2 ps, and SAE to Q depends on how long WL has led SAE and on the word read before.
-       On the schematic at ss and 1.62 V it is 0.385 ns with WL 0.73 ns ahead and 0.559 ns at the least setup (``blocks/romcol/timing.json``).
+       On the schematic at ss and 1.62 V it is 0.329 ns with WL 0.75 ns ahead and 0.381 ns at the least setup (``blocks/romcol/timing.json``).
      - high
      - The characteriser takes the WL lead and the history from the decks that the models configuration writes, read once with a stub Liberty, and characterises SAE to Q at exactly that condition, the slowest word and bit for each Q, which the datasheet states.
      - Later part (views): ``signoff run signoff/romcol_models.toml`` (arcs), and a pytest that compares one characterised delay with a hand-set ngspice deck at the same condition.

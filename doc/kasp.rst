@@ -296,6 +296,74 @@ The bench is ``tests/cases/rom_array_cap.sp`` at tt on Magic's netlist, with row
 The hand value of the row is 5 % high, because the model reduces the oxide capacitance in inversion by the depth of the channel charge, which the hand calculation leaves out.
 The test allows 15 %.
 
+Sense latch and wordline driver
+-------------------------------
+
+``sense_latch`` (``kasp/blocks/latch.py``) and ``wl_driver`` (``kasp/blocks/driver.py``) draw the ROM column's latch and wordline driver, and ``kasp.schematics.latch`` and ``kasp.schematics.driver`` write their twins.
+Both take their sizes from ``kasp/blocks/romcol.py``, each a tuple of finger width in um, length in um and fingers, so that the layout and the schematic cannot part.
+Each device is a row of fingers turned on its side (``kasp/blocks/logic.py``): the fingers run along x and stack along y, the gate contacts make a met1 bar on one side, the sources a met1 comb on the other, and the drains a met2 bar over the middle.
+Every terminal is stretched along y to a met3 track of its net and stacked up to it, and met4 risers join the tracks of the two rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size (finger width x length x fingers)
+   * - StrongARM tail (``TAIL``), drawn as two halves either side of the centre line
+     - 2.0 um x 0.15 um x 4, so the fingers must split into two even halves
+   * - input pair (``PAIR``)
+     - 2.0 um x 0.15 um x 4 each
+   * - cross-coupled nfets (``LATCH_N``) and pfets (``LATCH_P``)
+     - 1.5 um x 0.15 um x 4 and 1.5 um x 0.15 um x 2 each
+   * - reset pfets of OUTP, OUTN, xp and xn (``RESET``)
+     - 1.0 um x 0.15 um x 2 each
+   * - the SR latch's NAND nfets and pfets (``NAND_N``, ``NAND_P``)
+     - 1.26 um x 0.15 um x 2 each
+   * - output inverters (``BUFFER_N``, ``BUFFER_P``), the first and then the one that drives Q
+     - nfets 0.84 um x 2 and 1.68 um x 2, pfets 1.68 um x 2 and 3.36 um x 2, all 0.15 um long
+   * - wordline driver (``FIRST_N``, ``FIRST_P``, ``SECOND_N``, ``SECOND_P``)
+     - 1.0 um x 2 and 2.0 um x 2, then 2.0 um x 4 and 4.0 um x 4, all 0.15 um long
+
+The sense latch has its nfets in one row inside a p+ ring, above its pfets in an n-well inside an n+ ring.
+The StrongARM's devices are mirror images about x = 0: from the centre line outwards the tail half, the input device and the cross-coupled nfet, and in the pfet row the cross-coupled pfet, the output reset and the inner-node reset.
+The SR latch and the two inverters stand right of the StrongARM, 1.5 um clear of it, so that no gate of theirs faces one side's SAE gate and not the other's.
+The wiring gives the two halves the same parasitics, since the StrongARM turns a difference of a fraction of a femtofarad between its outputs into millivolts of offset (doc/romcol.rst):
+
+* OUTN and OUTP take the outermost tracks of both rows, OUTN the bottom one and OUTP the top one, over one span, and every gate and drain bar of either reaches both tracks.
+* xn lies two tracks from OUTN and xp two tracks from OUTP.
+* The risers of OUTN, OUTP, xn, xp and SAE run from the top track of the nfet row to the bottom track of the pfet row, so that each crosses both outputs' tracks.
+* SAE's line from side to side is the middle track of the pfet row.
+
+``tests/test_latch_layout.py`` holds the mirror image of every StrongARM device and equal metal, layer by layer from li1 to met4, on OUTN and OUTP, on xn and xp, and on the two halves of the tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - function
+   * - INP, INN
+     - met4, top edge
+     - inputs, from the preamplifier's OUTP and OUTN
+   * - SAE
+     - met3, left and right edges, one line
+     - sense enable, rising edge decides
+   * - Q
+     - met4, bottom edge
+     - data out
+   * - VDD, VSS
+     - met1, the rings
+     - supplies and bodies
+
+The drawn latch is 36.96 um by 14.09 um (520.6 um2), within the preamplifier's 46.19 um.
+
+``wl_driver`` draws its two inverters side by side in one row pitch (``row_pitch``, default ``ROW_PITCH``), the nfets in a p+ ring on the left and the pfets in an n+ ring in an n-well on the right.
+The rings' bottom and top sides are centred on y = 0 and y = the pitch, so that drivers stacked at the pitch share them, and a column of 16 keeps a ring around every device.
+IN is a met3 track from the left edge 1 um below the middle of the pitch, and OUT a met3 track to the right edge at the middle of the pitch, the height of row 0's line in ``rom_array``.
+The drawn driver is 17.62 um by 4.77 um, its rings' outer halves included.
+
+Both cells pass the kit's KLayout deck, Magic's full rules, LVS with device sizes and extraction in ``signoff run signoff/romcol.toml``, and the ring check of ``make checks``.
+
 Layout checks
 -------------
 
@@ -307,7 +375,7 @@ Layout checks
    * - check
      - what fails
    * - ``kasp.checks.ring``
-     - a tap ring that is not one closed loop, is left uncovered by li1 or met1, has a gap between contacts longer than two contact spacings and one contact, or leaves a gate or resistor body outside it (every cell but the MIM arrays)
+     - a tap ring that is not one closed loop, is left uncovered by li1 or met1, has a gap between contacts longer than two contact spacings and one contact, or leaves a gate or resistor body outside it (every cell but the MIM arrays); in a cell with nfets and pfets, an nfet gate outside a p+ loop, a pfet gate outside an n+ loop or outside an n-well, a loop with no implant, or a fault of any loop
    * - ``kasp.checks.bodies``
      - a res_high_po body whose drawn width or length differs from the schematic's w and l by more than 1 %, a count that differs, or an unreadable layout or netlist; LVS does not compare resistor bodies
 

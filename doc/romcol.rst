@@ -77,15 +77,16 @@ In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline cro
 The hold and width searches and one read of every word then run at that delay.
 The shortest wordline that the hold search tries is 0.3 ns, because the readout must see WL above 90 % of VDD to know which word is selected.
 
-The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 6`` on 2026-12-25 with the cell arrays placed as twins (200 runs in 857 s on six cores).
+The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 4`` on 2026-12-25 with the cell arrays placed as twins and the sense latch at the sizes of its layout (195 runs in 882 s on four cores).
 A figure given as "at most" passed at the bottom of its range.
 
 .. include:: timing_report.rst
 
-The worst setup is 0.475 ns at ss and 1.62 V (and at ss and 1.8 V), so the fixed delay is 0.73 ns, and ``benches/read_drive.inc`` sets it for the read bench at every corner.
-A word's cycle in the bench is that delay plus 1 ns, 1.73 ns.
+The worst setup is 0.500 ns at ss and 1.62 V, so the fixed delay is 0.75 ns, and ``benches/read_drive.inc`` sets it for the read bench at every corner.
+A word's cycle in the bench is that delay plus 1 ns, 1.75 ns.
+With the latch's first sizes the worst setup was 0.475 ns and the delay 0.73 ns; the latch's input pair, enlarged for its layout, loads the preamplifier's outputs with 3.4 fF more (29.3 fF against 25.9 fF at tt), and the setup at ss and 1.62 V took one more step of the search.
 
-The WL hold passed at the bottom of its range everywhere, with WL falling 0.43 ns before SAE.
+The WL hold passed at the bottom of its range everywhere, with WL falling 0.45 ns before SAE.
 Once WL falls, both nodes of a bit recover to VDD, and the reference (405 Ohm) recovers about twice as fast as the bitline of a 0 (810 Ohm), so the bit still reads correctly for a while.
 That margin comes from a difference of time constants that mismatch and wiring will move, so the views will not publish a negative hold.
 The constraint for the Liberty is WL held until SAE has risen.
@@ -109,15 +110,15 @@ The latch's offset and aperture are left out, and its resolution adds to SAE to 
      - 0.099 ns
      - two stages, each a half swing of its node (29.7 fF and 64.9 fF, the means of low and high) at the mean current of its switching device between VDD and VDD / 2 across it (854 uA and 2497 uA), plus a quarter of its input edge
    * - bitline crossing its reference
-     - 0.150 ns
-     - 0.147 ns
+     - 0.149 ns
+     - 0.146 ns
      - the two-node model of design review F2 with the admittances of the balanced pair (no word selected), 124.1 fF of coupling, 74.1 fF and 79.6 fF to ground
    * - preamplifier, bitline crossing to outputs crossing
-     - 0.145 ns
-     - 0.160 ns
-     - the output pole, 2374 Ohm and 25.9 fF (0.061 ns), and the input pair's Cgs / gm, 298.6 fF over 3.56 mS (0.084 ns)
+     - 0.153 ns
+     - 0.168 ns
+     - the output pole, 2373 Ohm and 29.3 fF (0.069 ns), and the input pair's Cgs / gm, 298.6 fF over 3.56 mS (0.084 ns)
    * - setup
-     - 0.391 ns
+     - 0.398 ns
      - 0.400 ns, the least that passed (0.375 ns failed)
      -
 
@@ -139,30 +140,30 @@ The read time with the fixed delay is what a controller with one delay gets.
    * - corner
      - OpenRAM
      - least setup + SAE to Q
-     - read time at 0.73 ns
+     - read time at 0.75 ns
    * - tt, 27 C, 1.8 V
      - 0.57 to 0.76 ns
-     - 0.684 ns
-     - 0.984 ns
+     - 0.667 ns
+     - 0.975 ns
    * - ss, 125 C, 1.62 V
      - 1.30 ns
-     - 1.034 ns
-     - 1.115 ns
+     - 0.881 ns
+     - 1.079 ns
    * - ff, -40 C, 1.98 V
      - 0.51 ns
-     - 0.532 ns
-     - 0.907 ns
+     - 0.517 ns
+     - 0.915 ns
 
-At tt the setup is the driver (0.099 ns), the bitline (0.147 ns) and the preamplifier (0.160 ns) in about equal parts.
-At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.178 ns and 0.203 ns for the same three, and at ff and 1.98 V 0.078 ns, 0.120 ns and 0.128 ns.
-Their sum exceeds the least setup by up to 38 ps, the part of the preamplifier's swing that the latch still follows after SAE rises.
-SAE to Q is the latch: 0.28 ns at tt and 0.56 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.25 ns and 0.39 ns at the fixed delay, where the preamplifier's outputs have separated.
+At tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.168 ns) in about equal parts.
+At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.176 ns and 0.213 ns for the same three, and at ff and 1.98 V 0.078 ns, 0.119 ns and 0.135 ns.
+Their sum exceeds the least setup by up to 21 ps, the part of the preamplifier's swing that the latch still follows after SAE rises.
+SAE to Q is the latch: 0.27 ns at tt and 0.38 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.23 ns and 0.33 ns at the fixed delay, where the preamplifier's outputs have separated.
 With one delay the read time at tt is bound by the setup at ss and its margin, so it stands 0.3 ns above the fastest read at tt.
 
 Designs tried
 ~~~~~~~~~~~~~
 
-Each design was searched for the setup alone with ``python -m kasp.timing --setup-only -j 2`` on 2026-12-25, and then read once at its own fixed delay.
+Each design was searched for the setup alone with ``python -m kasp.timing --setup-only -j 2`` on 2026-12-25, and then read once at its own fixed delay, all with the latch's first sizes, before its layout enlarged it.
 The swing at ss and 1.62 V is 0.128 V, 0.139 V and 0.144 V in the three, because the cell current and the load change by nearly the same factor.
 
 .. list-table::
@@ -196,3 +197,42 @@ It would also put 1 um resistor units, with a larger share of head resistance, u
 
 A sense enable that tracks the corner, from a replica bitline, was not built.
 At tt it could save at most the spread between the worst setup and the setup at tt (0.075 ns) and part of the margin, at the cost of a replica column, a new timing port and a self-timed path to characterise.
+
+Sense latch after extraction
+----------------------------
+
+The StrongARM latch turns a difference between its two outputs' parasitics into offset.
+When SAE rises, the reset pfets let go of OUTP and OUTN and the SAE edge couples into both; a tenth of a femtofarad more on one output lifts it by about 14 mV more than the other, against 13 fF of node.
+The drawings below were each extracted and run with ``signoff sim signoff/romcol.toml latch`` and with ``signoff sim signoff/romcol.toml latch_offset --corner tt --samples 0`` (no mismatch) on 2026-12-25, and only the last is kept in the tree; the sigmas are of ``latch_offset`` at its 40 samples.
+The coupling of each drawing was read from Magic's netlist, and the share of one capacitor in the offset was found by setting it to its mirror's value in a copy of that netlist and running the offset deck again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - SAE to Q, worst
+     - flip without mismatch
+     - what the extraction showed
+   * - the schematic's first sizes (pair 1.0 um x 4, cross-coupled 0.5 um x 2, NAND 0.42 um x 2), the SR latch mirrored with the StrongARM, held and held_b across the cell
+     - 0.82 ns at ss, 1.98 V; no decision within SAE's 0.5 ns at ss, 1.62 V
+     - between -20 mV and -40 mV
+     - held 10.8 fF and held_b 9.1 fF of wiring; SAE coupled 1.36 fF into OUTP and 1.00 fF into OUTN, and setting the two equal moved the flip to within 5 mV
+   * - the SR latch and the inverters moved right of the StrongARM, then the devices enlarged (pair 2.0 um x 4, cross-coupled 1.5 um x 2, NAND 1.26 um x 2, inverters twice as wide)
+     - 0.54 ns at ss, 1.62 V
+     - +6.6 mV to +15.4 mV as the tracks were reordered
+     - SAE's gate on the outer reset pfet faced the first NAND gate of the SR latch on one side only (0.18 fF more to OUTN), and the tail's met1 lay under OUTP's track alone (0.3 fF to 0.5 fF more to OUTP)
+   * - OUTN and OUTP on the outermost tracks, every bar of either reaching both tracks, the risers crossing both, SAE's line on the middle track of the pfet row, 1.5 um between the StrongARM and the SR latch
+     - 0.553 ns at ss, 1.62 V
+     - +3.9 mV (schematic +0.02 mV)
+     - equal metal on OUTN and OUTP on every layer, and 13.5 fF and 14.3 fF on them in all; the schematic truth test of ``tests/test_latch.py`` then failed its +20 mV decision after 450 ps of SAE low, because the 0.42 um reset pfets had brought the output that fell only to 1.763 V against 1.822 V on the other
+   * - the reset pfets enlarged to 1.0 um x 2
+     - 0.540 ns at ss, 1.62 V
+     - +0.61 mV
+     - the truth tests pass again; 40 samples give a sigma of 17.4 mV, of which the hand estimate puts 11.7 mV on the cross-coupled nfets
+   * - the cross-coupled nfets doubled to 1.5 um x 4 (kept)
+     - 0.520 ns at ss, 1.62 V
+     - +0.12 mV (schematic +0.07 mV)
+     - sigma 11.88 mV over 40 samples, against 9.93 mV on the schematic
+
+The outputs of the kept drawing carry about 14 fF each, about twice the devices' own, so the latch was enlarged until SAE to Q met its 0.6 ns with the slower sign at ss and 1.62 V, 0.520 ns, against 0.374 ns on the schematic at the same sizes.
+Magic's netlist of the equal-metal drawings still gave SAE 0.3 fF more to OUTN than to OUTP, and this was not traced further; the flip without mismatch of the kept drawing is +0.12 mV.

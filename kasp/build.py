@@ -15,6 +15,8 @@ MODULES = {
     "preamp": "preamp",
     "romcol": "romcol",
     "rom_array": "rom_array",
+    "sense_latch": "latch",
+    "wl_driver": "driver",
 }
 
 

@@ -47,6 +47,8 @@ PRIMITIVES = [
 # cells of the ROM column; the last holds a second code at the least row pitch
 COLUMN = [("rom_array", dict(bit=bit)) for bit in range(BITS)] + [
     ("rom_array", dict(bit=5, code=SECOND_CODE, row_pitch=1.34)),
+    ("sense_latch", {}),
+    ("wl_driver", {}),
 ]
 
 # blocks placed from the primitives

@@ -322,3 +322,84 @@ def two_node_crossing(bitline_f, reference_f, coupling_f, bitline_ohm, reference
         middle = (low + high) / 2
         low, high = (middle, high) if gap(middle) > 0 else (low, middle)
     return (low + high) / 2
+
+
+def metal_terms(layer="met3", variant="", kit=tech.KIT):
+    """Sheet resistance in Ohm per square of a metal, and its area (F/um2) and
+    fringe (F/um) capacitance to substrate, from the extract section of the
+    kit's Magic tech file. The variant "" is the nominal style, and "hrhc" or
+    "lrlc" a corner of the resistance and the capacitance."""
+    text = tech._read(tech.kit_root(kit) / "libs.tech/magic/sky130A.tech")
+    start = text.find("\nextract\n")
+    if start < 0:
+        raise EstimateError("no extract section in the Magic tech file")
+    section = text[start:text.find("\nend\n", start)]
+    names = {"met1": "m1", "met2": "m2", "met3": "m3", "met4": "m4", "met5": "m5"}
+    if layer not in names:
+        raise EstimateError(f"layer {layer!r} is not a metal the estimate reads")
+    short, plane = names[layer], "metal" + layer[-1]
+
+    # the first statement of each kind that the variant takes, as Magic reads them
+    keys = {("resist", f"(all{short})/{plane}"): "sheet", ("defaultareacap", f"all{short}"): "area",
+            ("defaultperimeter", f"all{short}"): "fringe"}
+    chosen, found = True, {}
+    for line in section.splitlines():
+        words = line.split()
+        if words[:1] == ["variants"]:
+            chosen = words[1] == "*" or f"({variant})" in words[1].split(",")
+        elif chosen and len(words) >= 3 and keys.get(tuple(words[:2])) not in (None, *found):
+            column = 2 if words[0] == "resist" else 3
+            try:
+                found[keys[tuple(words[:2])]] = float(words[column])
+            except (IndexError, ValueError):
+                raise EstimateError(f"unreadable {words[0]} of {layer} in the Magic tech file: {line.strip()!r}") \
+                    from None
+    missing = [key for key in keys.values() if key not in found]
+    if missing:
+        raise EstimateError(f"{layer} has no {' or '.join(missing)} term for variant {variant!r} "
+                            f"in the Magic tech file")
+
+    # milliohm per square, aF/um2 and aF/um
+    return {"sheet": found["sheet"] / 1000, "area": found["area"] * 1e-18, "fringe": found["fringe"] * 1e-18}
+
+
+def metal_line(length_um, width_um, layer="met3", variant="", kit=tech.KIT):
+    """Resistance in Ohm and capacitance in F of a straight metal line over
+    field: its squares at the sheet resistance, and its area and the fringe of
+    both long sides to substrate. The ends, which join other metal, are left
+    out."""
+    if not (length_um > 0 and width_um > 0):
+        raise EstimateError(f"a line of {length_um} um by {width_um} um has no size")
+    terms = metal_terms(layer, variant, kit)
+    return (terms["sheet"] * length_um / width_um,
+            (terms["area"] * width_um + 2 * terms["fringe"]) * length_um)
+
+
+def row_strap(slice_um, array_um, width_um, layer="met3", variant="", kit=tech.KIT):
+    """Resistance in Ohm and capacitance in F of a row's strap across one bit
+    slice. The extracted array holds its own row line's capacitance but no
+    resistance, so the resistance runs over the whole slice and the
+    capacitance over the gap between two arrays."""
+    if not 0 < array_um < slice_um:
+        raise EstimateError(f"an array of {array_um} um does not fit a slice of {slice_um} um")
+    resistance = metal_line(slice_um, width_um, layer, variant, kit)[0]
+    capacitance = metal_line(slice_um - array_um, width_um, layer, variant, kit)[1]
+    return resistance, capacitance
+
+
+def latch_offset_sigma(pair, latch_n, gm_over_id, latch_vth, kit=tech.KIT):
+    """Input offset sigma in V of a StrongARM latch from its input pair and
+    cross-coupled nfets, each size (finger width um, length um, fingers). The
+    pair's threshold difference is at the input. That of the cross-coupled
+    nfets is divided by the gain from the input to xp and xn at the moment
+    those nfets turn on, when xp and xn have fallen by a threshold: the
+    pair's gm / Id times that threshold (B. Razavi, "The StrongARM latch",
+    IEEE Solid-State Circuits Magazine, 2015)."""
+    if not (gm_over_id > 0 and latch_vth > 0):
+        raise EstimateError(f"gm / Id of {gm_over_id} /V and a threshold of {latch_vth} V give no gain")
+
+    def difference(size):
+        width, length, fingers = size
+        return 2 ** 0.5 * threshold_sigma(width, length, kit) / fingers ** 0.5
+
+    return (difference(pair) ** 2 + (difference(latch_n) / (gm_over_id * latch_vth)) ** 2) ** 0.5

@@ -113,13 +113,15 @@ def listed_miss(name):
     return any(row.split()[:1] == [f"kasp:miss:{name}"] for row in rows)
 
 
-def driver_ns(found):
+def driver_ns(found, first="nfirst", second="psecond", edge=WORDLINE_EDGE_NS):
     """Two stages, each charging its node through a half swing at the mean of its
     switching device's current at VDD and at VDD / 2 across it, the node's
     capacitance the mean of the row low and high. A stage starts a quarter of its
-    input edge early as its device turns on, and its own edge is twice its delay."""
-    edge, total = WORDLINE_EDGE_NS, 0.0
-    for node, device in (("mid", "nfirst"), ("row", "psecond")):
+    input edge early as its device turns on, and its own edge is twice its delay.
+    The row rises through the first nfet and the second pfet, and falls through
+    the other two."""
+    total = 0.0
+    for node, device in (("mid", first), ("row", second)):
         capacitance = sum(found[f"{node}_ff"]) / 2 * 1e-15
         current = sum(found[f"{device}_ua"]) / 2 * 1e-6
         step = capacitance * found["vdd"] / 2 / current * 1e9

@@ -75,12 +75,15 @@ def cover_layers(layout, cell):
 def ring_faults(layout, cell):
     """What keeps the cell's tap ring from being one closed, contacted loop
     around every transistor gate and resistor body; an empty list for a good
-    ring."""
+    ring. A cell with both nfets and pfets needs a ring of each kind instead."""
     faults = []
     tap = region(layout, cell, "tap").merged()
     found = devices(layout, cell)
     if found.is_empty():
         faults.append("no device in the cell")
+    kinds = {name: found & region(layout, cell, implant) for name, implant in (("nfet", "nsdm"), ("pfet", "psdm"))}
+    if all(not gates.is_empty() for gates in kinds.values()):
+        return faults + kind_faults(layout, cell, tap, kinds)
     rings = [polygon for polygon in tap.each() if polygon.holes() == 1]
     if len(rings) != 1:
         return faults + [f"{len(rings)} closed tap loops, not one"]
@@ -90,6 +93,29 @@ def ring_faults(layout, cell):
     if not outside.is_empty():
         faults.append(f"{outside.count()} devices outside the ring")
     return faults + loop_faults(ring, inside, cover_layers(layout, cell))
+
+
+def kind_faults(layout, cell, tap, kinds):
+    """Nfets inside contacted p+ loops, and pfets inside contacted n+ loops in an n-well."""
+    faults = []
+    layers = cover_layers(layout, cell)
+    implants = {"p": region(layout, cell, "psdm"), "n": region(layout, cell, "nsdm")}
+    inside = {"p": kdb.Region(), "n": kdb.Region()}
+    for ring, hole in loops(tap):
+        kind = max(implants, key=lambda name: (ring & implants[name]).area())
+        if (ring & implants[kind]).is_empty():
+            faults.append(f"a tap loop at {ring.bbox()} has no implant")
+            continue
+        inside[kind] += hole
+        faults += [f"{kind}+ ring at {ring.bbox()}: {fault}" for fault in loop_faults(ring, hole, layers)]
+    for device, kind in (("nfet", "p"), ("pfet", "n")):
+        outside = kinds[device].merged().not_inside(inside[kind].merged())
+        if not outside.is_empty():
+            faults.append(f"{outside.count()} {device} gates outside a {kind}+ ring")
+    bare = kinds["pfet"].merged().not_inside(region(layout, cell, "nwell").merged())
+    if not bare.is_empty():
+        faults.append(f"{bare.count()} pfet gates outside an n-well")
+    return faults
 
 
 def loops(tap):

@@ -1,13 +1,8 @@
 import functools
 
 from kasp import tech
+from kasp.blocks.romcol import FIRST_N, FIRST_P, SECOND_N, SECOND_P
 from kasp.schematics.latch import inverter, ports, signals
-
-# sizes are (finger width um, length um, fingers)
-FIRST_N = (1.0, 0.15, 2)
-FIRST_P = (2.0, 0.15, 2)
-SECOND_N = (2.0, 0.15, 4)
-SECOND_P = (4.0, 0.15, 4)
 
 
 @functools.cache

@@ -3,18 +3,8 @@ import functools
 import hdl21 as h
 
 from kasp import tech
+from kasp.blocks.romcol import BUFFER_N, BUFFER_P, LATCH_N, LATCH_P, NAND_N, NAND_P, PAIR, RESET, TAIL
 from kasp.schematics.mos import mos
-
-# sizes are (finger width um, length um, fingers)
-TAIL = (1.0, 0.15, 4)
-PAIR = (1.0, 0.15, 4)
-LATCH_N = (0.5, 0.15, 2)
-LATCH_P = (0.5, 0.15, 2)
-RESET = (0.42, 0.15, 2)
-NAND_N = (0.42, 0.15, 2)
-NAND_P = (0.42, 0.15, 2)
-BUFFER_N = ((0.42, 0.15, 2), (0.84, 0.15, 2))
-BUFFER_P = ((0.84, 0.15, 2), (1.68, 0.15, 2))
 
 
 @functools.cache

@@ -167,11 +167,11 @@ With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), s
 
 ## ROM column
 
-The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. Its first cell of its own, the cell array of each bit, is laid out and signed off. The design constants that the schematic and the layout share are in `kasp/blocks/romcol.py`.
+The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. Its own cells, the cell array of each bit, the sense latch and the wordline driver, are laid out and signed off after extraction. The design constants that the schematic and the layout share are in `kasp/blocks/romcol.py`.
 
 Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 1.2 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The cells of each bit form one `rom_array`, whose layout generator and twin both read the code, and the column's schematic places the eight twins (`array0` to `array7`). The device without a contact keeps its drain as a floating net of its own (`open<word>` inside the array), as the layout extracts it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w2850_l2300_u2_d1_ratio2`: A is two units of 2.85 um by 2.3 um in series (810 Ohm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
 
-Each bit has a `preamp` with INP on the bitline and INN on the reference, and a sense latch. The sense latch is a StrongARM latch clocked by SAE, an SR latch of two NAND gates that holds the decision while SAE is low, and two inverters that drive Q. IBIAS (20 uA into the pin) is sunk by the reference of `mirror_nfet_w1000_l3000_f4_n1_o1_d2`, whose output draws the current through the diode of `mirror_pfet_w4000_l1000_f4_n1_o8_d2`. Its eight outputs source 20 uA into the IBIAS pin of each preamplifier. Each WL pin drives its row through `wl_driver`, two inverters. The latches and the drivers are built from the `mos` twins.
+Each bit has a `preamp` with INP on the bitline and INN on the reference, and a sense latch. The sense latch is a StrongARM latch clocked by SAE, an SR latch of two NAND gates that holds the decision while SAE is low, and two inverters that drive Q. IBIAS (20 uA into the pin) is sunk by the reference of `mirror_nfet_w1000_l3000_f4_n1_o1_d2`, whose output draws the current through the diode of `mirror_pfet_w4000_l1000_f4_n1_o8_d2`. Its eight outputs source 20 uA into the IBIAS pin of each preamplifier. Each WL pin drives its row through `wl_driver`, two inverters. The latches and the drivers are built from the `mos` twins, at the sizes of `kasp/blocks/romcol.py` that their layouts also take.
 
 The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0x00, 0xFF, 0x55, 0xAA, the walking ones 0x01 to 0x80, then 0xFE, 0xFD, 0xFB and 0xF7. `kasp.romcode` reads it for both views of every array, and refuses a file that is not exactly 16 words of 8 bits.
 
@@ -185,7 +185,7 @@ The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0
 
 A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, and a stored 1 leaves it at VDD. The swing is 0.139 V at ss, 125 C and 1.62 V, and it grows to 0.280 V at ff and 1.98 V, where the cell is strongest. The product of cell current and load keeps the swing within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1). Within that product, the wide cell on a low load halves the bitline's time constant against the first design (0.6 um on 1.6 kOhm).
 
-SAE must rise at least 0.475 ns after WL, the worst setup over the corners and supplies, and the read bench raises it 0.73 ns after WL at every corner. The setup, WL hold and SAE widths at every corner and supply, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
+SAE must rise at least 0.500 ns after WL, the worst setup over the corners and supplies, and the read bench raises it 0.75 ns after WL at every corner. The setup, WL hold and SAE widths at every corner and supply, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
 
 ### Cell array
 
@@ -197,6 +197,41 @@ SAE must rise at least 0.475 ns after WL, the worst setup over the corners and s
 | BL, REF | met2, bottom to top edge, pins at the bottom | data and reference bitlines |
 | VSS | met1 ring | sources and body |
 
+### Sense latch and wordline driver
+
+`sense_latch` draws the StrongARM latch, the SR latch and the two output inverters, the nfets in a p+ ring above the pfets in an n-well inside an n+ ring (doc/kasp.rst). The StrongARM's devices are mirror images about its centre line, and its outputs and inner nodes carry equal metal on every layer. The SR latch and the inverters stand to its right. The cell is 36.96 um by 14.09 um (520.6 um2), within the preamplifier's 46.19 um, with INP and INN on met4 at the top edge, Q on met4 at the bottom edge and SAE on one met3 line from the left edge to the right edge.
+
+`wl_driver` draws its two inverters in one row pitch, 17.62 um wide, with IN on met3 at the left edge and OUT on met3 at the right edge at the height of the array's row line. The rings' top and bottom sides lie on the pitch's edges, so the 16 drivers stack in one column beside the first slice and share them.
+
+The cell array's rows follow the driver: one driver a row at a pitch of 4.0 um, the least at which the driver fits with its fingers along the row. Two driver columns sharing rows at 2.0 um would shorten each bitline from 63.5 um to about 32 um, but the outer column's OUT would have to cross the inner column's drivers on a higher metal. KASP architecture (section "Column layout") has the rows follow the drivers and expects the column's area row of 20,000 um2 to stay out of reach with eight preamplifiers of about 2500 um2, so the pitch keeps each OUT level with its own row line and every wire on its own metal.
+
+| bench | prints | how |
+|---|---|---|
+| `latch` | `right_decisions` of 2, `sae_to_q_ns` of each right decision | .tran of the extracted latch with INP and INN at the preamplifier's output common mode at that corner and supply (`latch_inputs.inc`, generated by `python -m kasp.latch_inputs` from the extracted preamplifier's `op` bench) and apart by -200 mV, then +20 mV, then -20 mV, one SAE cycle of `read_drive.inc` each; Q read before the next SAE; 10 fF on Q |
+| `latch_offset` | `offset_mv` through `kasp.flip` | in one run, `alterparam` and `reset`: the difference at -100 mV and +100 mV, then 12 halvings of the bracket, one SAE edge a trial with SAE held high 2 ns; `kasp.flip` checks that the ends decide apart and that every trial is the middle of its bracket, and fails on a run cut short, an undecided Q or a garbled line |
+| `driver` | `delay_ns` of each edge, and the far end of the row | .tran of the extracted driver with a 100 ps edge on IN and one row of the column on OUT (`driver_row.inc`): row 0 of the eight extracted arrays with every bitline at VDD - 0.1 V, joined by one pi section of met3 strap a slice (6.579 Ohm and 3.4528 fF, `estimate.row_strap` of the preamplifier's width, the array's width and the 0.33 um row line) |
+
+The figures below come from `signoff run signoff/romcol.toml` on 2026-12-25, and the schematic's from `signoff sim signoff/romcol.toml latch driver latch_offset --schematic` on the same tree.
+
+| row | limit | worst after extraction | where | worst on the schematic |
+|---|---|---|---|---|
+| `latch_truth` | 2 of 2 | 2 | every corner and supply | 2 |
+| `latch_sae_to_q` | at most 0.6 ns | 0.520 ns (0.358 ns at tt and 1.8 V) | ss, 1.62 V, the -20 mV decision | 0.374 ns, ss, 1.62 V |
+| `latch_offset` | sigma at most 20 mV | 11.88 mV (mean -2.60 mV) | tt, 40 samples | 9.93 mV |
+| `driver_delay` | at most 0.25 ns | 0.184 ns (0.143 ns at tt and 1.8 V) | ss, 1.62 V, OUT falling | 0.166 ns, ss, 1.62 V |
+
+The offset referred back through the preamplifier's gain of about 4 at ss and 1.62 V is near 3 mV, far inside the 70 mV half swing of a bitline there. Without mismatch the extracted latch flips at +0.12 mV and the schematic at +0.07 mV; how the drawing was brought there is in doc/romcol.rst.
+
+`tests/test_latch_sim.py` compares the figures with hand calculations at tt, on the extracted netlists, from the runs of `make test` in `build/test/latch/`.
+
+| figure | bench | hand | test allows |
+|---|---|---|---|
+| offset sigma, 40 samples | 11.88 mV | 11.44 mV: the kit's threshold mismatch of the input pair (7.93 mV between the two) and of the cross-coupled nfets (9.99 mV), the latter divided by the pair's gm / Id (1.603 /V, `tests/cases/latch_bias.sp`) times their threshold (0.755 V), in quadrature | 35 % |
+| driver, IN rising | 0.121 ns | 0.115 ns | 25 % |
+| driver, IN falling | 0.143 ns | 0.125 ns | 25 % |
+
+The driver's hand delay is the method of the schematic's driver term: two stages, each a half swing of its node at the mean current of its switching device between VDD and VDD / 2 across it, plus a quarter of its input edge (`tests/cases/driver_hand.sp`: the inner node 33.5 fF and 37.5 fF, OUT 89.8 fF and 133.2 fF with IN low and high).
+
 The column will be signed off on its extracted netlist with the like fingers merged (`python -m kasp.merge`, design review F7), so that its runs fit the CI budget. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
 
 ### Benches and figures
@@ -206,15 +241,15 @@ The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 a
 | bench | prints | how |
 |---|---|---|
 | `dc` | `tail_ua`, `tail_margin_mv` and `pair_margin_mv` (both input devices) of each preamplifier, with the bitline and reference levels | .op with word 0 (0x00), word 1 (0xFF) and word 2 (0x55) selected in turn; vds - vdsat is read on copies of the tail and input devices held at the node voltages of their match (`column_probe.inc`) |
-| `read` | `read_time_ns`, `words_correct`, and for bit 1 reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.73 ns cycle each, every wordline falling as the next rises; SAE rises 0.73 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
+| `read` | `read_time_ns`, `words_correct`, and for bit 1 reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.75 ns cycle each, every wordline falling as the next rises; SAE rises 0.75 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
 
 `read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
 
-The figures below come from `signoff run signoff/romcol.toml` on the schematic with the cell arrays placed as twins, run on 2026-12-25 on 2 cores in 212 s, the nine arrays' DRC, LVS and extraction included (doc/budget.rst).
+The figures below come from `signoff run signoff/romcol.toml` on the schematic with the cell arrays placed as twins and the sense latch at the sizes of its layout, run on 2026-12-25 (its time on 2 cores is in doc/budget.rst).
 
 | row | limit | worst on the schematic | where |
 |---|---|---|---|
-| read time | at most 10 ns | 1.115 ns (0.984 ns at tt and 1.8 V), with SAE 0.73 ns after WL | ss, 1.62 V |
+| read time | at most 10 ns | 1.079 ns (0.975 ns at tt and 1.8 V), with SAE 0.75 ns after WL | ss, 1.62 V |
 | words correct | 16 | 16 | every corner and supply |
 | words correct, 8 mismatch samples | 16 in every sample | 16 | tt, 1.8 V |
 | tail current (own) | 198 to 242 uA | 209.8 uA (highest 220.8 uA at ff and 1.98 V) | tt, 1.62 V |
@@ -223,7 +258,7 @@ The figures below come from `signoff run signoff/romcol.toml` on the schematic w
 
 Until the layout lands, the three own rows are stretch rows, and a goal holds the worst schematic figure of each to the row's limits, because an extracted item can only stand open and the pending list takes no new rows. They become plain rows with the layout.
 
-The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a 0 read after a 1 crosses its reference 0.120 to 0.178 ns after the middle of the row's edge, 0.147 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.116 ns and the pair margin 97.6 mV (doc/crossings.rst).
+The read time is the SAE delay and the latch, whose own bench gives 0.17 to 0.37 ns on the schematic. The bitline of a 0 read after a 1 crosses its reference 0.119 to 0.176 ns after the middle of the row's edge, 0.146 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.116 ns and the pair margin 97.6 mV (doc/crossings.rst).
 
 ### Hand calculations
 
@@ -236,12 +271,12 @@ The read time is the SAE delay and the latch's 0.18 to 0.39 ns. The bitline of a
 | reference, bit 0 | 1.6956 V | 1.6956 V, 1.8 V - 257.6 uA x 405.2 Ohm | 3 mV |
 | swing at ss and 1.62 V | 0.139 V | design review F1 | at most 0.15 V |
 | wordline driver | 0.099 ns | 0.095 ns, two stages of constant current (doc/romcol.rst) | 25 % |
-| crossing of a 0 after a 1 | 0.147 ns | 0.150 ns, two nodes (74.1 fF and 79.6 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
-| preamplifier, crossing to outputs crossing | 0.160 ns | 0.145 ns, the output pole and the input pair's Cgs / gm | 25 % |
+| crossing of a 0 after a 1 | 0.146 ns | 0.149 ns, two nodes (74.1 fF and 79.6 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
+| preamplifier, crossing to outputs crossing | 0.168 ns | 0.153 ns, the output pole and the input pair's Cgs / gm | 25 % |
 | least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.391 ns, the sum of the three above | 20 % |
-| read time | 0.984 ns | the 0.73 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 0.83 to 1.33 ns |
+| read time | 0.975 ns | the 0.75 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 0.85 to 1.35 ns |
 
-The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.095 ns, with 0x55 0.158 ns and with the mean of the two 0.127 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 14 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
+The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.095 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 13 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
 
 The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet bias mirror on VDD in a copy of the project, so that no preamplifier gets its bias, as in design review R1. `test_starved_tails_fall_below_the_tail_current_row` runs the `dc` bench on that copy at tt and 1.8 V, where every tail reads 0.14 nA, so the `tail_current` row fails before any read is simulated.
 
@@ -249,9 +284,9 @@ The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet 
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml` and also signs off the cell arrays. `make signoff` runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
+The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml` and also signs off the cell arrays, the sense latch and the wordline driver after extraction, with rows of their own. `make signoff` runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
 
-`make checks` reads every res_high_po body of the primitives from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. In a block it wants every transistor gate and resistor body inside a closed, contacted tap loop that holds no device of another primitive, and one more such loop around the whole block (`kasp.checks.ring`). `.ci/run` runs it before sign-off.
+`make checks` reads every res_high_po body of the primitives from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. In a block it wants every transistor gate and resistor body inside a closed, contacted tap loop that holds no device of another primitive, and one more such loop around the whole block (`kasp.checks.ring`). In a cell with nfets and pfets, such as the sense latch and the wordline driver, it wants every nfet gate inside a p+ loop and every pfet gate inside an n+ loop and an n-well. `.ci/run` runs it before sign-off.
 
 ## Tools
 
@@ -277,12 +312,14 @@ On a fresh machine:
 |---|---|
 | `kasp/tech.py`, `kasp/draw.py` | layers and design rules of the kit; rectangles, cuts, vias and pins |
 | `kasp/primitives/` | layout generators |
-| `kasp/blocks/` | block layouts placed from the primitives, the ROM cell array (`rom_array.py`) and the ROM column's design constants (`romcol.py`) |
+| `kasp/blocks/` | block layouts placed from the primitives, the ROM cell array (`rom_array.py`), the sense latch (`latch.py`) and the wordline driver (`driver.py`) with the devices and tracks they share (`logic.py`), and the ROM column's design constants and sizes (`romcol.py`) |
 | `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
 | `kasp/cells.py` | the cells that are built and signed off |
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
-| `kasp/estimate.py` | hand calculations of a drain or a gate capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and the two-node crossing of a bitline and its reference |
+| `kasp/estimate.py` | hand calculations of a drain or a gate capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and of the StrongARM latch, the two-node crossing of a bitline and its reference, and a metal line's resistance and capacitance from Magic's tech file (the row strap) |
 | `kasp/romcode.py`, `kasp/readout.py` | the reader of the column's code, and the readout that compares the read bench's Q with it |
+| `kasp/flip.py` | reads the trials of the latch's offset search back from its log and prints where the decision flips (the `latch_offset` bench's post script) |
+| `kasp/latch_inputs.py` | writes `benches/latch_inputs.inc`, the preamplifier's extracted output common mode at every corner and supply (`python -m kasp.latch_inputs`) |
 | `kasp/timing.py` | the column's sense-enable searches (`python -m kasp.timing`, outside CI) |
 | `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests |
 | `kasp/merge.py` | merges the like fingers of an extracted netlist (`python -m kasp.merge IN OUT`) |
@@ -297,4 +334,4 @@ On a fresh machine:
 | `blocks/romcol/code.hex` | the column's code, word 0 first |
 | `tests/cases/code_second.hex` | a second code, built for the tests and for the array signed off at the least pitch |
 | `blocks/romcol/timing.toml`, `timing.json`, `crossings.toml` | the configuration of the sense-enable searches and their answer (generated by `python -m kasp.timing`), and the configuration of the column's crossing runs |
-| `tests/cases/romcol_*`, `tests/cases/latch_*` | the configurations and decks of the column's hand-calculation tests and of the latch and driver truth tests |
+| `tests/cases/romcol_*`, `tests/cases/latch_*`, `tests/cases/driver_hand.sp`, `tests/cases/flip_sample.log` | the configurations and decks of the column's hand-calculation tests, of the latch and driver truth tests and of their hand calculations after extraction; one log of the offset search and one of the preamplifier's op bench, read back by the tests |
