@@ -63,6 +63,11 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - about 11 s
      - under 0.4
      - in the row above
+   * - romcol sense latch and wordline driver after extraction: ``latch`` (3 x 3), ``latch_offset`` (40 samples at tt, 14 transients of 2.3 ns each in one run) and ``driver`` (3 x 3, with the eight extracted arrays)
+     - 58
+     - under 1 s for a latch or driver run; one offset sample about 4.5 s of CPU
+     - under 2 (the plan's row for the latch and driver cells)
+     - in the romcol row above: its spec check took 283 s in the clean-clone run at 3fb41e3, against 158 s at 49b4dd4, of which the 40 offset samples alone take about 94 s on 2 cores (``signoff sim signoff/romcol.toml latch_offset --corner tt -j 2``)
    * - romcol_models checks
      - about 100
      - about 10 s (estimate), the setup of 677 instances and about three cycles of 1.75 ns
@@ -72,18 +77,19 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column's nine cell arrays took 5 s of DRC, 4 s of LVS and 4 s of extraction in the clean-clone run at 49b4dd4, and the column itself has no layout yet
+     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column's nine cell arrays took 5 s of DRC, 4 s of LVS and 4 s of extraction in the clean-clone run at 49b4dd4, and with the sense latch and the wordline driver 22 s, 5 s and 5 s at 3fb41e3; the column itself has no layout yet
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - about 4.5 (venvs from an empty cache, 629 tests in 117.0 s in the run at 49b4dd4, netlists, layouts and the layout checks)
+     - about 6.5 (venvs from an empty cache, 727 tests in 237.7 s in the run at 3fb41e3, netlists, layouts and the layout checks); the latch's tests run its 40 offset samples, the driver and its hand deck after extraction and the latch inputs' op runs again (about 2 minutes)
 
 The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the primitives and the extracted preamplifier ending SIGNOFF PASS and the column's schematic SIGNOFF OPEN, its extracted items pending.
 The last run on a clean clone before the hand-in, after the machine was restarted and with one test more, took 1097 s on 2 cores with the same results: 522 tests in 137.3 s, the spec check of the primitives 20 s, of the preamplifier 257 s and of the column 381 s.
 Its spec checks of the preamplifier and the column took 33 s and 80 s longer than in the run above; where the rest of the 347 s went was not measured.
 With the SAE delay set from the characterised setup, the clean-clone run of 2026-12-25 at commit bc07e63 took 581 s on 2 cores with the same results: 563 tests in 102.2 s, the spec check of the primitives 15 s, of the preamplifier 226 s and of the column 172 s.
 With the cell arrays signed off and the merge tested, the clean-clone run of 2026-12-25 at commit 49b4dd4 took 563 s on 2 cores with the same results: 629 tests in 117.0 s, the spec check of the primitives 16 s, of the preamplifier 204 s and of the column 158 s.
+With the sense latch and the wordline driver signed off after extraction, the clean-clone run of 2026-12-25 at commit 3fb41e3 took 837 s on 2 cores (``taskset -c 0,1``, empty HOME, while the column's crossing runs used two other cores for its first 9 minutes), with the primitives and the preamplifier ending SIGNOFF PASS and the column SIGNOFF OPEN on its pending rows alone: 727 tests in 237.7 s, the spec check of the primitives 16 s, of the preamplifier 232 s and of the column 283 s.
 The column's runs are the largest part, and they will grow when the column is extracted.
 With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
 The crossing runs of the column (doc/crossings.rst) and ``python -m kasp.timing`` run outside CI.

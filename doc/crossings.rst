@@ -256,7 +256,7 @@ ROM column
 
 ``blocks/romcol/crossings.toml`` includes ``signoff/romcol.toml``, and through it the locked limits, unchanged, and adds the six corners.
 The read bench raises SAE 0.75 ns after WL, the fixed delay of doc/romcol.rst.
-The figures below come from this command on the column's schematic, run on 2026-12-25 pinned to two cores, which took 671 s for 18 dc runs, 18 reads and 8 mismatch samples of the read at each corner, at the corner's own supply.
+The figures below come from this command on the column's schematic with the sense latch at the sizes of its layout, run on 2026-12-25 pinned to two cores, which took 563 s for 18 dc runs, 18 reads and 8 mismatch samples of the read at each corner, at the corner's own supply.
 
 .. code-block:: sh
 
@@ -283,44 +283,44 @@ Each figure is the worst of the three supplies, and the supply where it falls is
      - at least 50
      - at least 50
    * - ``slow_cold``
-     - 1.107 (1.62)
+     - 1.070 (1.62)
      - 0.181 (1.62)
      - 203.5 to 215.1
      - 173.5 (1.98)
      - 364.3 (1.62)
    * - ``fast_hot``
-     - 0.984 (1.62)
-     - 0.135 (1.62)
-     - 214.6 to 222.7
+     - 0.993 (1.62)
+     - 0.134 (1.62)
+     - 214.5 to 222.7
      - 216.0 (1.98)
      - 400.3 (1.62)
    * - ``ss_passives_low``
-     - 1.116 (1.62)
+     - 1.076 (1.62)
      - 0.139 (1.62)
      - 211.0 to 219.8
      - 285.5 (1.98)
      - 358.7 (1.62)
    * - ``ff_passives_high``
-     - 0.977 (1.62)
-     - 0.172 (1.62)
+     - 0.984 (1.62)
+     - 0.171 (1.62)
      - 210.0 to 220.8
      - 113.4 (1.98)
      - 392.0 (1.62)
    * - ``tt_passives_low``
-     - 1.035 (1.62)
+     - 1.023 (1.62)
      - 0.137 (1.62)
      - 209.9 to 219.4
      - 298.8 (1.98)
      - 395.6 (1.62)
    * - ``tt_passives_high``
-     - 1.035 (1.62)
-     - 0.174 (1.62)
+     - 1.024 (1.62)
+     - 0.173 (1.62)
      - 209.7 to 219.3
      - 97.6 (1.98)
      - 371.0 (1.62)
 
-The worst read time, 1.116 ns at ``ss_passives_low`` and 1.62 V, is within 1 ps of the ss corner's 1.115 ns, because the read time at one fixed delay is the delay and the latch.
-The slowest bitline, 0.181 ns at ``slow_cold`` and 1.62 V, comes with the high loads, and there the preamplifier's outputs cross 0.487 ns after WL, 0.24 ns before SAE.
+The worst read time, 1.076 ns at ``ss_passives_low`` and 1.62 V, is within 4 ps of the ss corner's 1.079 ns, because the read time at one fixed delay is the delay and the latch.
+The slowest bitline, 0.181 ns at ``slow_cold`` and 1.62 V, comes with the high loads, and there the preamplifier's outputs cross 0.496 ns after WL, 0.25 ns before SAE.
 Among the crossings the pair margin is least at ``tt_passives_high`` and 1.98 V (97.6 mV), where the high loads widen the swing, against 91.3 mV at the specification's ss corner.
-In the mismatch samples the read time moved by 2.4 ps in sigma at most.
+In the mismatch samples the read time moved by 0.8 ps in sigma at most.
 No crossing needed a mend, and no row was added.

@@ -194,3 +194,11 @@ def test_a_ring_without_implant_is_found():
     box = ring_box(cell, "psdm")
     cut(cell, (box.left - 1000, box.bottom - 1000, box.right + 1000, box.top + 1000), ("psdm",))
     assert any("has no implant" in fault for fault in ring.ring_faults(cell.layout(), cell))
+
+
+@pytest.mark.parametrize("p_width, n_width, kind", [(3000, 1000, "p"), (1000, 3000, "n"), (0, 0, None)])
+def test_a_loop_takes_the_implant_that_covers_more_of_it(p_width, n_width, kind):
+    ring_region = kdb.Region(kdb.Box(0, 0, 4000, 4000)) - kdb.Region(kdb.Box(500, 500, 3500, 3500))
+    implants = {"p": kdb.Region(kdb.Box(0, 0, p_width, 4000)) if p_width else kdb.Region(),
+                "n": kdb.Region(kdb.Box(4000 - n_width, 0, 4000, 4000)) if n_width else kdb.Region()}
+    assert ring.loop_kind(ring_region, implants) == kind

@@ -102,8 +102,8 @@ def kind_faults(layout, cell, tap, kinds):
     implants = {"p": region(layout, cell, "psdm"), "n": region(layout, cell, "nsdm")}
     inside = {"p": kdb.Region(), "n": kdb.Region()}
     for ring, hole in loops(tap):
-        kind = max(implants, key=lambda name: (ring & implants[name]).area())
-        if (ring & implants[kind]).is_empty():
+        kind = loop_kind(ring, implants)
+        if kind is None:
             faults.append(f"a tap loop at {ring.bbox()} has no implant")
             continue
         inside[kind] += hole
@@ -116,6 +116,13 @@ def kind_faults(layout, cell, tap, kinds):
     if not bare.is_empty():
         faults.append(f"{bare.count()} pfet gates outside an n-well")
     return faults
+
+
+def loop_kind(ring, implants):
+    """The implant, "p" or "n", that covers more of a tap loop; None where neither covers any."""
+    areas = {name: (ring & implant).area() for name, implant in implants.items()}
+    kind = max(areas, key=areas.get)
+    return kind if areas[kind] > 0 else None
 
 
 def loops(tap):

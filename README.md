@@ -203,7 +203,7 @@ SAE must rise at least 0.500 ns after WL, the worst setup over the corners and s
 
 `wl_driver` draws its two inverters in one row pitch, 17.62 um wide, with IN on met3 at the left edge and OUT on met3 at the right edge at the height of the array's row line. The rings' top and bottom sides lie on the pitch's edges, so the 16 drivers stack in one column beside the first slice and share them.
 
-The cell array's rows follow the driver: one driver a row at a pitch of 4.0 um, the least at which the driver fits with its fingers along the row. Two driver columns sharing rows at 2.0 um would shorten each bitline from 63.5 um to about 32 um, but the outer column's OUT would have to cross the inner column's drivers on a higher metal. KASP architecture (section "Column layout") has the rows follow the drivers and expects the column's area row of 20,000 um2 to stay out of reach with eight preamplifiers of about 2500 um2, so the pitch keeps each OUT level with its own row line and every wire on its own metal.
+The cell array's rows follow the driver: one driver a row at a pitch of 4.0 um, which the driver fits with its fingers along the row (a smaller pitch for the driver was not tried). Two driver columns sharing rows at 2.0 um would shorten each bitline from 63.5 um to about 32 um, but the outer column's OUT would have to cross the inner column's drivers on a higher metal. KASP architecture (section "Column layout") has the rows follow the drivers and expects the column's area row of 20,000 um2 to stay out of reach with eight preamplifiers of about 2500 um2, so the pitch keeps each OUT level with its own row line and every wire on its own metal.
 
 | bench | prints | how |
 |---|---|---|
@@ -258,7 +258,7 @@ The figures below come from `signoff run signoff/romcol.toml` on the schematic w
 
 Until the layout lands, the three own rows are stretch rows, and a goal holds the worst schematic figure of each to the row's limits, because an extracted item can only stand open and the pending list takes no new rows. They become plain rows with the layout.
 
-The read time is the SAE delay and the latch, whose own bench gives 0.17 to 0.37 ns on the schematic. The bitline of a 0 read after a 1 crosses its reference 0.119 to 0.176 ns after the middle of the row's edge, 0.146 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.116 ns and the pair margin 97.6 mV (doc/crossings.rst).
+The read time is the SAE delay and the latch, whose own bench gives 0.17 to 0.37 ns on the schematic. The bitline of a 0 read after a 1 crosses its reference 0.119 to 0.176 ns after the middle of the row's edge, 0.146 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.076 ns and the pair margin 97.6 mV (doc/crossings.rst).
 
 ### Hand calculations
 
