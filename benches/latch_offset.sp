@@ -4,8 +4,9 @@ vsupply vdd 0 {vdd}
 cq q 0 10f
 .include latch_inputs.inc
 
-* one decision a transient: SAE rises once and stays high far longer than the latch takes
-.param difference=0 sae_at=0.2n edge=100p read_at=2.2n
+* one decision a transient: SAE rises once and stays high far longer than the latch takes,
+* and Q is read 2 ns after SAE starts to rise
+.param difference=0 sae_at=0.2n edge=100p
 vsae sae 0 pwl(0 0 {sae_at} 0 {sae_at+edge} {vdd})
 einp inp common vdiff 0 0.5
 einn inn common vdiff 0 -0.5
@@ -26,7 +27,6 @@ let high = 0.1
 let steps = 12
 let trials = steps + 2
 let trial = 0
-let step = 0
 echo "flip range $&low $&high steps $&steps"
 while trial < trials
   setplot const
