@@ -44,7 +44,8 @@ PRIMITIVES = [
                     dummies=2)),
 ]
 
-# cells of the ROM column; the last holds a second code at the least row pitch
+# cells of the ROM column: the eight arrays, one more array of a second code at the least row
+# pitch, the sense latch and the wordline driver
 COLUMN = [("rom_array", dict(bit=bit)) for bit in range(BITS)] + [
     ("rom_array", dict(bit=5, code=SECOND_CODE, row_pitch=1.34)),
     ("sense_latch", {}),
