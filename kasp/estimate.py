@@ -244,6 +244,11 @@ def threshold_sigma(width_um, length_um, kit=tech.KIT):
     return terms["vth"] * _evaluate(geometry, {}) / (width_um * length_um) ** 0.5
 
 
+def threshold_difference(width_um, length_um, fingers, kit=tech.KIT):
+    """Sigma in V of the threshold difference of two like devices of nfet_01v8."""
+    return 2 ** 0.5 * threshold_sigma(width_um, length_um, kit) / fingers ** 0.5
+
+
 def resistor_sigma(width_um, length_um, temp=27.0, kit=tech.KIT, res="nom", process="tt"):
     """Resistance sigma in Ohm of one res_high_po unit: body and head drawn
     independently, each over the drawn size as the kit's model takes it."""
@@ -398,8 +403,5 @@ def latch_offset_sigma(pair, latch_n, gm_over_id, latch_vth, kit=tech.KIT):
     if not (gm_over_id > 0 and latch_vth > 0):
         raise EstimateError(f"gm / Id of {gm_over_id} /V and a threshold of {latch_vth} V give no gain")
 
-    def difference(size):
-        width, length, fingers = size
-        return 2 ** 0.5 * threshold_sigma(width, length, kit) / fingers ** 0.5
-
-    return (difference(pair) ** 2 + (difference(latch_n) / (gm_over_id * latch_vth)) ** 2) ** 0.5
+    pair_v, latch_v = (threshold_difference(*size, kit=kit) for size in (pair, latch_n))
+    return (pair_v ** 2 + (latch_v / (gm_over_id * latch_vth)) ** 2) ** 0.5

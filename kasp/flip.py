@@ -1,10 +1,9 @@
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
+from kasp.runs import run_file
 from kasp.sizing.spice import FAILURE
 
 RANGE = re.compile(r"^flip range (\S+) (\S+) steps (\S+)\s*$")
@@ -116,11 +115,8 @@ def main(argv=None):
     try:
         if len(args) > 1:
             raise FlipError("usage: python -m kasp.flip [RUN_LOG]")
-        if args:
-            log = Path(args[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        else:
+        log = run_file(args, "run.log")
+        if log is None:
             raise FlipError("no run log given and SIGNOFF_DIR is not set")
         if not log.is_file():
             raise FlipError(f"{log} is missing")

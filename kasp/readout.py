@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from bisect import bisect_left
@@ -7,6 +6,7 @@ from pathlib import Path
 
 from kasp.blocks.romcol import BITS, WORDS
 from kasp.romcode import CODE, CodeError, read_ascii, read_code
+from kasp.runs import run_file
 
 WORDLINES = [f"v(wl{word})" for word in range(WORDS)]
 OUTPUTS = [f"v(q{bit})" for bit in range(BITS)]
@@ -171,11 +171,8 @@ def main(argv=None):
     try:
         if len(args) > 2:
             raise ReadoutError("usage: python -m kasp.readout [WAVEFORMS] [CODE]")
-        if args:
-            waveforms = Path(args[0])
-        elif os.environ.get("SIGNOFF_DIR"):
-            waveforms = Path(os.environ["SIGNOFF_DIR"]) / "read.txt"
-        else:
+        waveforms = run_file(args, "read.txt")
+        if waveforms is None:
             raise ReadoutError("no waveform file given and SIGNOFF_DIR is not set")
         code = read_code(args[1] if len(args) > 1 else CODE)
         correct, worst, unsettled, lines = judge(read_waveforms(waveforms), code)

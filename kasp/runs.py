@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -11,6 +12,16 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 class RunError(RuntimeError):
     pass
+
+
+def run_file(args, name):
+    """The file that a bench's post script reads: its first argument, else name in the
+    run folder that signoff gives in SIGNOFF_DIR, else None."""
+    if args:
+        return Path(args[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    return None
 
 
 def printed(text, names, label="run"):

@@ -8,7 +8,7 @@ from kasp import flip
 from kasp.flip import FlipError
 from conftest import ROOT
 
-SAMPLE = ROOT / "tests/cases/flip_sample.log"
+SAMPLE = ROOT / "tests/cases/flip_sample.txt"
 
 
 def bisection(offset, low=-0.1, high=0.1, steps=12, supply=1.8, q_high=None, q_low=2.6e-7):
@@ -43,8 +43,9 @@ def test_the_flip_is_found_within_the_last_step(offset):
 
 
 def test_the_committed_sample_gives_its_bisection():
-    """Sample 1 of a 40-sample run: the last bracket of its trials."""
-    assert offset_of(SAMPLE.read_text()) == pytest.approx(-0.0104004 + (0.0104492 - 0.0104004) / 2, abs=1e-7)
+    """Sample 1 of a 40-sample run of an earlier drawing, cut to ngspice's header and the lines
+    around each trial; its last bracket runs from -10.4004 mV to -10.3516 mV."""
+    assert offset_of(SAMPLE.read_text()) == pytest.approx((-0.0104004 - 0.0103516) / 2, abs=1e-7)
 
 
 @pytest.mark.parametrize("offset", [-0.2, 0.15])

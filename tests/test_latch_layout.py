@@ -9,6 +9,7 @@ from kasp.params import nm
 from kasp.primitives.guard import ring_width
 from conftest import ROOT
 from layout_nets import Wiring
+from test_latch_sim import width_um
 from test_ring_block import cut
 
 STRONGARM = [name for name, *_ in latch.N_LEFT + latch.P_LEFT]
@@ -19,6 +20,10 @@ METALS = ["li", "met1", "met2", "met3", "met4"]
 def sense():
     cell, nrow, prow = latch.drawn()
     return cell, {**nrow.devices, **prow.devices}, Wiring(cell)
+
+
+def merged(cell, name):
+    return kdb.Region(cell.begin_shapes_rec(draw.layer(cell, name))).merged()
 
 
 def mirrored(box):
@@ -80,10 +85,7 @@ def labels(cell):
 
 
 def test_the_latch_is_no_wider_than_the_preamplifier(built, sense):
-    layout = kdb.Layout()
-    layout.read(str(ROOT / "build/gds/preamp.gds"))
-    preamp = layout.top_cell().bbox()
-    assert sense[0].bbox().width() <= preamp.width()
+    assert sense[0].bbox().width() / 1000 <= width_um(ROOT / "build/gds/preamp.gds")
 
 
 def test_inputs_leave_the_top_edge_and_q_the_bottom_edge_in_met4(sense):
@@ -104,7 +106,7 @@ def test_sae_crosses_the_cell_on_one_met3_line(sense):
     left, right = sae[0][1], sae[1][1]
     assert (left.left, right.right) == (bbox.left, bbox.right)
     assert left.center().y == right.center().y
-    line = kdb.Region(cell.begin_shapes_rec(draw.layer(cell, "met3"))).merged()
+    line = merged(cell, "met3")
     assert any(polygon.bbox().contains(left.center()) and polygon.bbox().contains(right.center())
                for polygon in line.each())
     assert wiring.name_at("met3", left.center()) == "SAE"
@@ -117,7 +119,7 @@ def drive():
 
 def test_the_driver_rings_are_centred_on_the_row_pitch_edges(drive):
     """Both rings' bottom and top sides straddle y = 0 and y = the pitch, half a ring width either side."""
-    tap = kdb.Region(drive.begin_shapes_rec(draw.layer(drive, "tap"))).merged()
+    tap = merged(drive, "tap")
     pitch, half = nm(ROW_PITCH, "row_pitch"), ring_width() // 2
     assert [(polygon.bbox().bottom, polygon.bbox().top, polygon.holes()) for polygon in tap.each()] == \
         [(-half, pitch + half, 1)] * 2
@@ -143,9 +145,9 @@ def stack(cell, count):
 
 def test_stacked_drivers_share_their_ring_sides_and_keep_every_ring(drive):
     """Sixteen drivers at the pitch: each ring between two rows is one side of both."""
-    single = kdb.Region(drive.begin_shapes_rec(draw.layer(drive, "tap"))).merged()
+    single = merged(drive, "tap")
     column = stack(driver.wl_driver(), 16)
-    tap = kdb.Region(column.begin_shapes_rec(draw.layer(column, "tap"))).merged()
+    tap = merged(column, "tap")
     holes = sum(polygon.holes() for polygon in tap.each())
     assert holes == 2 * 16
     assert tap.area() < 16 * single.area()
@@ -158,22 +160,17 @@ def test_the_drawn_cells_pass_the_ring_check(make):
     assert ring.ring_faults(cell.layout(), cell) == []
 
 
-def pfet_region(cell):
-    box = kdb.Region(cell.begin_shapes_rec(draw.layer(cell, "nwell"))).merged().bbox()
-    return box
-
-
 def ring_box(cell, implant):
-    tap = kdb.Region(cell.begin_shapes_rec(draw.layer(cell, "tap"))).merged()
-    marked = kdb.Region(cell.begin_shapes_rec(draw.layer(cell, implant))).merged()
-    return next(polygon.bbox() for polygon in tap.each() if polygon.holes() and not (tap & marked).is_empty()
-                and not (kdb.Region(polygon) & marked).is_empty())
+    """The tap loop that the implant covers."""
+    marked = merged(cell, implant)
+    return next(polygon.bbox() for polygon in merged(cell, "tap").each()
+                if polygon.holes() and not (kdb.Region(polygon) & marked).is_empty())
 
 
 @pytest.mark.parametrize("make", [lambda: latch.sense_latch(), lambda: driver.wl_driver()])
 def test_a_pfet_outside_the_n_well_is_found(make):
     cell = make()
-    box = pfet_region(cell)
+    box = merged(cell, "nwell").bbox()
     cut(cell, (box.left, box.bottom, box.right, box.top), ("nwell",))
     assert any("outside an n-well" in fault for fault in ring.ring_faults(cell.layout(), cell))
 

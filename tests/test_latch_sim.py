@@ -155,7 +155,7 @@ def test_the_committed_latch_inputs_are_the_generated_ones(built):
 def planted_logs(tmp_path, edit=None, drop=None):
     """A folder of op runs at every corner and supply, each the committed tt 1.8 V log with its title
     and common mode set to that run's; edit changes the text of one run, drop removes one."""
-    case = (ROOT / "tests/cases/latch_inputs_op.log").read_text()
+    case = (ROOT / "tests/cases/latch_inputs_op.txt").read_text()
     temps = latch_inputs.corners()
     for corner, temp in temps.items():
         for vdd in latch_inputs.SUPPLIES:
