@@ -3,7 +3,7 @@ VENV := .venv
 HDL21_VENV := .venv-hdl21
 PIP_FLAGS := --no-cache-dir --disable-pip-version-check -q
 
-.PHONY: all setup size netlists gds checks signoff test clean
+.PHONY: all setup size netlists gds checks merged signoff test clean
 
 all: setup size netlists gds checks signoff
 
@@ -41,7 +41,13 @@ gds: setup
 checks: netlists gds
 	$(VENV)/bin/python -m kasp.checks.cells build/gds build/netlist
 
-signoff: netlists gds
+# the column is signed off on Magic's netlist with like fingers merged, which ngspice sets up far faster
+merged: netlists gds
+	signoff extract -D merged= signoff/romcol.toml romcol
+	mkdir -p build/merged
+	$(VENV)/bin/python -m kasp.merge build/extracted/romcol.spice build/merged/romcol.spice
+
+signoff: netlists gds merged
 	signoff run signoff/primitives.toml
 	signoff run signoff/preamp.toml
 	signoff run signoff/romcol.toml

@@ -1,5 +1,7 @@
 * copies of one preamplifier's tail and input devices, each held at the node voltages of its
-* match in the column; the tail copy carries the tail's current and both report vdsat
+* match in the column; the tail copy carries the tail's current and both report vdsat, and the
+* source node of the input copies follows the tail, so that the deck reads it by one name before
+* and after extraction
 .subckt column_probe tail bias inp inn outp outn
 vtail drain_t copy_t 0
 etail copy_t 0 tail 0 1

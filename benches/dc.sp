@@ -13,9 +13,9 @@ foreach word 0 1 2
   op
   foreach bit 0 1 2 3 4 5 6 7
     let tail_ua = -i(v.xprobe{$bit}.vtail) * 1e6
-    let tail_margin = (v(xdut.xpreamp{$bit}.tail) - @m.xprobe{$bit}.xtail.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-    let margin_a = (v(xdut.outn{$bit}) - v(xdut.xpreamp{$bit}.tail) - @m.xprobe{$bit}.xa.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-    let margin_b = (v(xdut.outp{$bit}) - v(xdut.xpreamp{$bit}.tail) - @m.xprobe{$bit}.xb.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+    let tail_margin = (v(xprobe{$bit}.source) - @m.xprobe{$bit}.xtail.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+    let margin_a = (v(xdut.outn{$bit}) - v(xprobe{$bit}.source) - @m.xprobe{$bit}.xa.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
+    let margin_b = (v(xdut.outp{$bit}) - v(xprobe{$bit}.source) - @m.xprobe{$bit}.xb.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
     let bitline = v(xdut.bl{$bit})
     let reference = v(xdut.ref{$bit})
     echo "tail_ua = $&tail_ua"

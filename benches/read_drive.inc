@@ -2,7 +2,7 @@
 * word 15 first, to set every latch, then words 0 to 15; each wordline falls as the next rises
 * unless hold cuts it short. sae_delay, hold, sae_high and sae_low run between the 50 % points
 * of the pins
-.param start=1n edge=100p sae_delay=0.75n cycle={sae_delay+1n} hold={cycle-sae_delay}
+.param start=1n edge=100p sae_delay=0.98n cycle={sae_delay+1n} hold={cycle-sae_delay}
 .param sae_high=0.5n sae_low={cycle-sae_high}
 .param stop={start+17*cycle}
 .csparam start={start} cycle={cycle} sae_delay={sae_delay} edge={edge} stop={stop}

@@ -255,7 +255,8 @@ ROM column
 ----------
 
 ``blocks/romcol/crossings.toml`` includes ``signoff/romcol.toml``, and through it the locked limits, unchanged, and adds the six corners.
-The read bench raises SAE 0.75 ns after WL, the fixed delay of doc/romcol.rst.
+The read bench raised SAE 0.75 ns after WL in these runs, the fixed delay on the schematic.
+It now raises SAE 0.98 ns after WL, the delay that the extracted column needs (doc/romcol.rst), and the crossing runs of the column's layout are not made yet.
 The figures below come from this command on the column's schematic with the sense latch at the sizes of its layout, run on 2026-12-25 pinned to two cores, which took 563 s for 18 dc runs, 18 reads and 8 mismatch samples of the read at each corner, at the corner's own supply.
 
 .. code-block:: sh

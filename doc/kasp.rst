@@ -364,6 +364,31 @@ The drawn driver is 17.62 um by 4.77 um, its rings' outer halves included.
 
 Both cells pass the kit's KLayout deck, Magic's full rules, LVS with device sizes and extraction in ``signoff run signoff/romcol.toml``, and the ring check of ``make checks``.
 
+Blocks
+------
+
+A block is a placement of signed-off cells and the wiring between them.
+``kasp.place`` copies a cell into the block's layout and places it with ``Placed``, a cell with its offset, a turn by a multiple of 90 degrees and a mirror about the x axis, whose pins, box and shapes come back in block coordinates.
+``via3`` and ``tracks`` are the via row and the track finder that the preamplifier and the column share.
+
+``romcol`` (``kasp/blocks/column.py``) draws the ROM column from the sizes of ``kasp/blocks/romcol.py``, and ``kasp.schematics.romcol`` writes its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``code``
+     - the code file, read by ``kasp.romcode`` for every array (default ``blocks/romcol/code.hex``)
+   * - ``sizing``
+     - the preamplifier's sizing answer (default ``blocks/preamp/sizing.json``)
+   * - ``kit``
+     - the process kit, which must be sky130A
+
+The slices stand at the preamplifier's width plus ``CHANNEL`` (4 um), which holds the reference of one slice and the bias and bitline risers of the next.
+The first slice starts ``LATCH_CLEARANCE`` (5.5 um) right of the VDD spine, because its mirrored latch reaches 4.11 um left of its preamplifier.
+Every rectangle of the routing lies on the 5 nm grid, a via stack that passes through met3 carries a met3 pad of the layer's least area, and the labels of the placed cells are removed, so that Magic does not join two nets that share a label.
+
 Layout checks
 -------------
 
@@ -475,5 +500,6 @@ The merged instance therefore takes sum(ad) / N and sum(max(pd - W nf, 0)) / N +
 ``mult`` keeps the threshold mismatch of the whole gate area, as in the schematic twins.
 
 ``tests/test_merge.py`` holds the merged preamplifier to the gain, bandwidth and supply current of Magic's netlist at tt and 1.8 V within 0.5 %, through ``signoff sim`` on a configuration with ``extracted`` set to the merged netlist.
-The merge refuses a missing or empty file, a netlist with no subcircuit or an unclosed one, an instance line with too few fields, and a parameter that is not a plain number.
+The merge refuses a missing or empty file, a netlist with no subcircuit or an unclosed one, an instance line with too few fields, and a parameter that is not a number.
+A number may carry a SPICE scale (``k``, ``meg``, ``m``, ``u`` and the others), because Magic writes a large junction that way, as ``ps=2.5357k`` on the dummy that holds the column's substrate perimeter.
 The run times are in doc/budget.rst.

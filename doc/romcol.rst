@@ -73,7 +73,7 @@ The setup searches come first.
 The fixed delay is the worst setup plus a margin of 0.25 ns, rounded up to 10 ps.
 The margin covers what the searches leave out.
 These are the wiring of the bitline and of the preamplifier, which the schematic lacks, the mismatch of the cells, the preamplifier and the latch, and the crossing corners.
-In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline crossing and the preamplifier's turn moved by under 5 ps in sigma, so most of the margin is held for the wiring, until the extracted column is read at the same delay.
+In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline crossing and the preamplifier's turn moved by under 5 ps in sigma, so most of the margin is held for the wiring.
 The hold and width searches and one read of every word then run at that delay.
 The shortest wordline that the hold search tries is 0.3 ns, because the readout must see WL above 90 % of VDD to know which word is selected.
 
@@ -82,8 +82,8 @@ A figure given as "at most" passed at the bottom of its range.
 
 .. include:: timing_report.rst
 
-The worst setup is 0.500 ns at ss and 1.62 V, so the fixed delay is 0.75 ns, and ``benches/read_drive.inc`` sets it for the read bench at every corner.
-A word's cycle in the bench is that delay plus 1 ns, 1.75 ns.
+On the schematic the worst setup is 0.500 ns at ss and 1.62 V, which gives a fixed delay of 0.75 ns, and the searches above ran at that delay.
+The extracted column needs more (section "Column after extraction"), so ``benches/read_drive.inc`` sets 0.98 ns for the read bench at every corner, and a word's cycle in the bench is that delay plus 1 ns, 1.98 ns.
 With the latch's first sizes the worst setup was 0.475 ns and the delay 0.73 ns; the latch's input pair, enlarged for its layout, loads the preamplifier's outputs with 3.4 fF more (29.3 fF against 25.9 fF at tt), and the setup at ss and 1.62 V took one more step of the search.
 
 The WL hold passed at the bottom of its range everywhere, with WL falling 0.45 ns before SAE.
@@ -130,29 +130,37 @@ Read time beside OpenRAM
 ------------------------
 
 OpenRAM's ROM compiler (1.2.48), generated for 16 words of 8 bits with this code, gives its worst clk-to-dout with its decoder on the schematic and without wiring.
-The column's figures below exclude a decoder, and are taken on the schematic from the run named above.
-The least setup plus SAE to Q is the fastest read at that corner alone, with SAE placed at its own least setup.
-The read time with the fixed delay is what a controller with one delay gets.
+The column's figures below exclude a decoder.
+The least setup plus SAE to Q is the fastest read at that corner alone, with SAE placed at its own least setup, on the schematic from the run named above and, at ss, on the extracted column from the search of section "Column after extraction".
+The read time with the fixed delay is what a controller with one delay gets, on the schematic at 0.75 ns from the run named above, and on the extracted column at 0.98 ns from ``signoff run signoff/romcol.toml`` on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - OpenRAM
-     - least setup + SAE to Q
-     - read time at 0.75 ns
+     - least setup + SAE to Q, schematic
+     - read time at 0.75 ns, schematic
+     - least setup + SAE to Q, extracted
+     - read time at 0.98 ns, extracted
    * - tt, 27 C, 1.8 V
      - 0.57 to 0.76 ns
      - 0.667 ns
      - 0.975 ns
+     - not searched
+     - 1.275 ns
    * - ss, 125 C, 1.62 V
      - 1.30 ns
      - 0.881 ns
      - 1.079 ns
+     - 1.369 ns
+     - 1.426 ns
    * - ff, -40 C, 1.98 V
      - 0.51 ns
      - 0.517 ns
      - 0.915 ns
+     - not searched
+     - 1.193 ns
 
 At tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.168 ns) in about equal parts.
 At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.176 ns and 0.213 ns for the same three, and at ff and 1.98 V 0.078 ns, 0.119 ns and 0.135 ns.
@@ -197,6 +205,80 @@ It would also put 1 um resistor units, with a larger share of head resistance, u
 
 A sense enable that tracks the corner, from a replica bitline, was not built.
 At tt it could save at most the spread between the worst setup and the setup at tt (0.075 ns) and part of the margin, at the cost of a replica column, a new timing port and a self-timed path to characterise.
+
+Column after extraction
+-----------------------
+
+The column is signed off on Magic's netlist of its layout with the like fingers of each device merged (README, section "Column layout").
+Its read at 0.98 ns is slower than the schematic's at every corner, and the bench's terms show where the time goes.
+The figures below are bit 1 reading 0 after 1 in the read bench, on the extracted column from ``signoff run signoff/romcol.toml`` and on the schematic from ``signoff sim signoff/romcol.toml read --schematic``, both at 0.98 ns on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, supply
+     - driver (ns)
+     - bitline crossing (ns)
+     - preamplifier (ns)
+     - read time (ns)
+   * - tt, 1.8 V, schematic
+     - 0.099
+     - 0.146
+     - 0.168
+     - 1.204
+   * - tt, 1.8 V, extracted
+     - 0.124
+     - 0.185
+     - 0.319
+     - 1.275
+   * - ss, 1.62 V, schematic
+     - 0.132
+     - 0.176
+     - 0.213
+     - 1.306
+   * - ss, 1.62 V, extracted
+     - 0.169
+     - 0.220
+     - 0.384
+     - 1.426
+   * - ff, 1.98 V, schematic
+     - 0.078
+     - 0.119
+     - 0.135
+     - 1.144
+   * - ff, 1.98 V, extracted
+     - 0.095
+     - 0.153
+     - 0.266
+     - 1.193
+
+The preamplifier's term nearly doubles.
+Magic's netlist gives each output of a preamplifier in the column 49.7 fF of wiring, of which 42.0 fF is the preamplifier's own layout (24.6 fF of it to the tail, under the output straps) and 7.7 fF the column's run down to the latch.
+The schematic has none of it, and the sense latch's input adds only a few femtofarads more.
+The bitline carries 54.1 fF of wiring, 28.1 fF of it the preamplifier's input, and the row 48.1 fF.
+These shares were read from the netlist and were not separated by simulation.
+
+``python -m kasp.timing --extracted -j 6`` searched the setup again at ss and 1.62 V on the merged netlist on 2026-12-25, without mismatch and in the sign-off's 8 mismatch samples (seeds 1 to 8, those of ``words_correct_mismatch``), with the range and steps of the schematic's setup search, and wrote ``blocks/romcol/timing_extracted.json`` (72 runs in 390 s on 6 cores).
+A trial with mismatch passes only when every sample reads every word, so its edge is the worst sample's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - least setup
+     - words read correctly in the 8 samples at 0.70, 0.75 and 0.775 ns
+   * - without mismatch
+     - 0.725 ns (0.700 ns fails)
+     - no samples
+   * - 8 mismatch samples
+     - 0.775 ns (0.750 ns fails)
+     - 1 to 5 at 0.70 ns, 14 to 16 at 0.75 ns (samples 3, 6 and 8 fail), 16 at 0.775 ns
+
+The fixed delay must cover the setup without mismatch with the schematic's margin of 0.25 ns and the worst sample's with 0.1 ns, that is 0.98 ns and 0.88 ns, rounded up to 10 ps (``kasp.timing.delay_after_extraction``).
+The delay of 0.75 ns that the schematic set is therefore short after extraction, and three of the eight samples misread words at ss and 1.62 V with it, so ``benches/read_drive.inc`` now sets 0.98 ns.
+The read time row's limit is unchanged, and the worst read time after extraction is 1.426 ns at ss and 1.62 V.
+The sum of the three terms at ss and 1.62 V, 0.773 ns, stands 48 ps above the searched setup, which ``test_the_extracted_setup_follows_the_read_benchs_terms`` in ``tests/test_romcol_sim.py`` holds within 20 %.
+The schematic's hold and SAE width searches were not repeated after extraction, and the setup at tt and ff was not searched on the extracted column.
 
 Sense latch after extraction
 ----------------------------

@@ -19,14 +19,19 @@ MODULES = {
     "wl_driver": "driver",
 }
 
+# layouts whose module is not named as the schematic's
+LAYOUT_MODULES = {"romcol": "column"}
+
 
 def generator(name, view="layout"):
     """Layout or schematic generator of a primitive or a block, by its name."""
+    module = MODULES[name]
     if view == "layout":
         package = "kasp.blocks" if name in dict(cells.BLOCKS + cells.COLUMN) else "kasp.primitives"
+        module = LAYOUT_MODULES.get(name, module)
     else:
         package = "kasp.schematics"
-    return getattr(importlib.import_module(f"{package}.{MODULES[name]}"), name)
+    return getattr(importlib.import_module(f"{package}.{module}"), name)
 
 
 def layouts(folder):
@@ -41,7 +46,7 @@ def netlists(folder):
     import hdl21
 
     folder.mkdir(parents=True, exist_ok=True)
-    for name, params in cells.PRIMITIVES + cells.COLUMN + cells.BLOCKS + cells.SCHEMATICS:
+    for name, params in cells.PRIMITIVES + cells.COLUMN + cells.BLOCKS:
         module = generator(name, "schematic")(**params)
         with open(folder / f"{module.name}.spice", "w") as out:
             hdl21.netlist(module, out, fmt="spice")

@@ -52,12 +52,8 @@ COLUMN = [("rom_array", dict(bit=bit)) for bit in range(BITS)] + [
     ("wl_driver", {}),
 ]
 
-# blocks placed from the primitives
+# blocks placed from signed-off cells
 BLOCKS = [
     ("preamp", {}),
-]
-
-# blocks that exist as schematics only, until their layout lands
-SCHEMATICS = [
     ("romcol", {}),
 ]

@@ -6,7 +6,8 @@ from pathlib import Path
 
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
 KIT = "sky130_fd_pr__"
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTION = ("ad", "pd", "as", "ps")
 SWAPPED = ("as", "ps", "ad", "pd")
 PERIMETERS = ("pd", "ps")
@@ -62,8 +63,9 @@ def statements(lines):
 
 
 def instance(statement, subcircuit, subcircuits):
-    """The fields of one X line, its parameters checked as plain numbers; a
-    Finger for a kit MOSFET, otherwise None."""
+    """The fields of one X line, its parameters checked as numbers with an
+    optional SPICE scale (Magic writes a perimeter of 2535.7 um as 2.5357k);
+    a Finger for a kit MOSFET, otherwise None."""
     words = statement.words
     line = statement.lines[0] + 1
     positional = []
@@ -74,11 +76,13 @@ def instance(statement, subcircuit, subcircuits):
     params, texts = {}, {}
     for word in words[len(positional):]:
         name, _, value = word.partition("=")
-        if not name or not NUMBER.match(value):
+        number = NUMBER.match(value)
+        if not name or not number:
             raise MergeError(f"line {line}: {words[0]} has parameter {word!r}, not name=number")
         if name.lower() in params:
             raise MergeError(f"line {line}: {words[0]} gives {name} twice")
-        params[name.lower()] = float(value)
+        mantissa, scale = number.groups()
+        params[name.lower()] = float(mantissa) * (SCALES[scale.lower()] if scale else 1.0)
         texts[name.lower()] = word
     if len(positional) < 3:
         raise MergeError(f"line {line}: {words[0]} has too few fields: {' '.join(words)!r}")

@@ -1,6 +1,7 @@
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +17,7 @@ CONFIG = "blocks/romcol/timing.toml"
 BENCH = "sweep"
 ANSWER = "blocks/romcol/timing.json"
 REPORT = "doc/timing_report.rst"
+DRIVE = "benches/read_drive.inc"
 CASES = [(corner, vdd) for corner in ("tt", "ss", "ff") for vdd in (1.62, 1.8, 1.98)]
 
 # the wordline must stay up this long for the readout to see it at 90 % of VDD
@@ -25,6 +27,13 @@ SHORTEST_WORDLINE_NS = 0.3
 # column's slower preamplifier and bitline wiring and the samples' mismatch are not searched, so
 # the fixed delay carries this margin over the worst setup found
 MARGIN_NS = 0.25
+
+# after extraction the setup is searched again at the slowest case, without mismatch and in the
+# sign-off's samples; the worst sample keeps this margin, the nominal setup the margin above
+SAMPLE_MARGIN_NS = 0.1
+EXTRACTED_CASE = ("ss", 1.62)
+EXTRACTED_SAMPLES = 8
+EXTRACTED_ANSWER = "blocks/romcol/timing_extracted.json"
 
 # SAE runs from 50 % of WL to 50 % of SAE, on the pins; every value is in ns
 SETUP = dict(low=0.2, high=1.8, steps=6)
@@ -118,9 +127,17 @@ def judge_run(folder, code):
 
 
 def read_once(corner, vdd, values, out, code, root=ROOT):
-    """One read of every word at a corner and supply, with deck parameters in ns."""
-    command = ["signoff", "sim", CONFIG, BENCH, "--schematic", "--corner", corner, "--at", f"vdd={vdd}",
-               "--samples", "0", "--out", str(out), "-j", "1"]
+    """One read of every word of the schematic at a corner and supply, with deck parameters in ns."""
+    return read_runs(corner, vdd, values, out, code, root)[0]
+
+
+def read_runs(corner, vdd, values, out, code, root=ROOT, schematic=True, samples=0, cores=1):
+    """Reads of every word at a corner and supply, one a mismatch sample in the
+    sign-off's own seeds or one without mismatch, in order of their folders."""
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", f"vdd={vdd}",
+               "--samples", str(samples), "--out", str(out), "-j", str(cores)]
+    if schematic:
+        command.append("--schematic")
     for name, value in values.items():
         command += ["--at", f"{name}={value:.4f}n"]
     try:
@@ -130,10 +147,13 @@ def read_once(corner, vdd, values, out, code, root=ROOT):
     if result.returncode:
         raise TimingError(f"{' '.join(command)} failed (exit {result.returncode}): {result.stdout[-1000:]}"
                           f"{result.stderr[-1000:]}")
-    folders = [path for path in (Path(root) / out / "spec" / BENCH).glob("*") if path.is_dir()]
-    if len(folders) != 1:
-        raise TimingError(f"{out}: expected one run of {BENCH}, found {len(folders)}")
-    return judge_run(folders[0], code)
+    folders = sorted((path for path in (Path(root) / out / "spec" / BENCH).glob("*") if path.is_dir()),
+                     key=lambda path: [int(part) if part.isdigit() else part for part in path.name.split("_")])
+    expected = samples or 1
+    if len(folders) != expected:
+        raise TimingError(f"{out}: expected {expected} run{'s' if expected > 1 else ''} of {BENCH}, "
+                          f"found {len(folders)}")
+    return [judge_run(folder, code) for folder in folders]
 
 
 def searches(delay_ns):
@@ -190,6 +210,45 @@ def characterise(out, code, cores, root=ROOT, setup_only=False):
             "cases": table}
 
 
+def delay_after_extraction(nominal_ns, worst_sample_ns):
+    """The least fixed delay that covers the extracted setup without mismatch
+    with the schematic's margin and the worst sample's with its own."""
+    return max(fixed_delay(nominal_ns), fixed_delay(worst_sample_ns, SAMPLE_MARGIN_NS))
+
+
+def extracted_setup(out, code, cores, root=ROOT, samples=EXTRACTED_SAMPLES):
+    """Setup searches on the extracted column at its slowest case, without
+    mismatch and over the samples; a trial of the latter passes only when every
+    sample reads every word, so its edge is the worst sample's."""
+    corner, vdd = EXTRACTED_CASE
+    counts = {"nominal": iter(range(2 + SETUP["steps"])), "mismatch": iter(range(2 + SETUP["steps"]))}
+    passes = []
+
+    def nominal(value):
+        correct, read_time = read_runs(corner, vdd, {"sae_delay": value}, Path(out) / "nominal"
+                                       / str(next(counts["nominal"])), code, root, schematic=False)[0]
+        return Trial(value, correct == WORDS, read_time)
+
+    def sampled(value):
+        found = read_runs(corner, vdd, {"sae_delay": value}, Path(out) / "mismatch" / str(next(counts["mismatch"])),
+                          code, root, schematic=False, samples=samples, cores=max(1, cores - 1))
+        passes.append({"value": value, "words": [correct for correct, _ in found]})
+        times = [read_time for _, read_time in found]
+        return Trial(value, all(correct == WORDS for correct, _ in found),
+                     None if None in times else max(times))
+
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {name: pool.submit(least_passing, trial, **SETUP)
+                for name, trial in (("nominal", nominal), ("mismatch", sampled))}
+        edges = {name: job.result() for name, job in jobs.items()}
+    for name, edge in edges.items():
+        if edge.bound:
+            raise TimingError(f"the {name} setup passes at the bottom of its search, {SETUP['low']} ns; lower it")
+    return {"corner": corner, "vdd": vdd, "samples": samples, "nominal": asdict(edges["nominal"]),
+            "mismatch": asdict(edges["mismatch"]), "sample_words": passes,
+            "delay_needed_ns": delay_after_extraction(edges["nominal"].least, edges["mismatch"].least)}
+
+
 def report(result):
     """The table of the column's document."""
     def figure(edge):
@@ -221,9 +280,19 @@ def report(result):
     return "\n".join(lines) + "\n"
 
 
-def committed(root=ROOT):
-    """The committed answer of the searches."""
-    return json.loads((Path(root) / ANSWER).read_text())
+def committed(root=ROOT, answer=ANSWER):
+    """The committed answer of the searches, on the schematic or, with
+    EXTRACTED_ANSWER, of the extracted search."""
+    return json.loads((Path(root) / answer).read_text())
+
+
+def bench_delay(root=ROOT):
+    """The fixed WL-to-SAE delay in ns that the read bench applies."""
+    path = Path(root) / DRIVE
+    found = re.findall(r"\bsae_delay=([0-9.]+)n\b", path.read_text())
+    if len(found) != 1:
+        raise TimingError(f"{path} sets sae_delay {len(found)} times, not once")
+    return float(found[0])
 
 
 def main(argv=None):
@@ -233,7 +302,22 @@ def main(argv=None):
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--setup-only", action="store_true", help="leave out the hold and the SAE widths")
+    parser.add_argument("--extracted", action="store_true",
+                        help=f"search the setup of the extracted column at {EXTRACTED_CASE[0]}, {EXTRACTED_CASE[1]} V "
+                             f"alone, without mismatch and in {EXTRACTED_SAMPLES} samples, into {EXTRACTED_ANSWER}")
     args = parser.parse_args(argv)
+    if args.extracted:
+        try:
+            result = extracted_setup(args.out, read_code(), args.cores)
+        except TimingError as error:
+            print(f"timing: {error}", file=sys.stderr)
+            return 1
+        Path(EXTRACTED_ANSWER).write_text(json.dumps({"generated_by": "python -m kasp.timing --extracted",
+                                                      **result}, indent=1) + "\n")
+        print(f"setup_nominal_ns = {result['nominal']['least']}")
+        print(f"setup_worst_sample_ns = {result['mismatch']['least']}")
+        print(f"delay_needed_ns = {result['delay_needed_ns']}")
+        return 0
     try:
         result = characterise(args.out, read_code(), args.cores, setup_only=args.setup_only)
     except TimingError as error:

@@ -108,14 +108,31 @@ def test_merged_fingers_simulate_as_the_fingers(fingers, tmp_path):
     (".subckt a D G S B\nX0 D G S sky130_fd_pr__nfet_01v8 w=1 l=0.5\n.ends\n", "3 terminals"),
     (".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=half\n.ends\n", "not name=number"),
     (".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 ad\n.ends\n", "not name=number"),
+    (".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 ps=2.5x\n.ends\n", "not name=number"),
+    (".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 ps=2.5kk\n.ends\n", "not name=number"),
     (".subckt a D G S B\nX0 D G S B\n.ends\n", "neither a kit device"),
     (".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 l=0.5\n.ends\n", "no w"),
     ("+ w=1\n.subckt a D\n.ends\n", "continuation"),
 ], ids=["empty", "no_subckt", "no_ends", "stray_ends", "few_fields", "three_terminals", "word_value",
-        "bare_word", "unknown_subcircuit", "no_width", "continuation_first"])
+        "bare_word", "unknown_scale", "two_scales", "unknown_subcircuit", "no_width", "continuation_first"])
 def test_garbled_netlists_fail(text, message):
     with pytest.raises(merge.MergeError, match=message):
         merge.merge(text, "case")
+
+
+@pytest.mark.parametrize("value, number", [("2.5357k", 2535.7), ("1.5meg", 1.5e6), ("3u", 3e-6), ("2F", 2e-15),
+                                           ("4e-1m", 4e-4), ("289.06439", 289.06439)])
+def test_scaled_values_are_read(value, number):
+    text = f".subckt a D G S B\nX0 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 as={value}\n.ends\n"
+    assert merge.mosfets(text)[0].params["as"] == pytest.approx(number, rel=1e-12)
+
+
+def test_scaled_junctions_are_summed():
+    fingers = "".join(f"X{index} D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.5 as={value} ps={value}\n"
+                      for index, value in enumerate(("2.5k", "500")))
+    merged = merge.mosfets(merge.merge(f".subckt a D G S B\n{fingers}.ends\n", "case"))[0]
+    assert merged.params["as"] == pytest.approx(1500)
+    assert merged.params["ps"] == pytest.approx((2500 - 1 + 500 - 1) / 2 + 1)
 
 
 def cli(*paths):

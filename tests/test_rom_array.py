@@ -244,3 +244,22 @@ def test_row_and_reference_capacitance_match_the_hand_calculation(built):
     bench = runs.printed(next(iter(logs["array_cap"].values())), list(hand), "array_cap")
     for name, value in hand.items():
         assert bench[name][0] == pytest.approx(value * 1e15, rel=0.15), (name, bench, hand)
+
+
+def test_a_new_code_changes_only_the_column_schematics_arrays():
+    script = ("import hdl21, io\nfrom kasp.schematics.romcol import romcol\n"
+              f"for code in ({str(CODE)!r}, {str(SECOND)!r}):\n"
+              "    out = io.StringIO()\n    hdl21.netlist(romcol(code), out, fmt='spice')\n"
+              "    print(out.getvalue())\n    print('=== next code')")
+    result = run_hdl21(script)
+    assert result.returncode == 0, result.stderr
+    first, second = (text.strip() for text in result.stdout.split("=== next code")[:2])
+
+    def outside_arrays(text):
+        """Every subcircuit but the arrays', and the column's lines with each array's cell name dropped."""
+        kept = re.sub(r"\.SUBCKT rom_array_b\d\w*\n.*?\.ENDS\n", "", text, flags=re.S)
+        return re.sub(r"rom_array_b\d\w*", "rom_array", kept)
+
+    assert first != second
+    assert outside_arrays(first) == outside_arrays(second)
+    assert first.count(".SUBCKT rom_array_b") == second.count(".SUBCKT rom_array_b") == BITS

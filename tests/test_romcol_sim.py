@@ -1,11 +1,12 @@
 import re
+import subprocess
 
 import pytest
 
-from kasp import estimate, runs
+from kasp import estimate, merge, runs
 from kasp.blocks.romcol import BITS, LOAD
 from kasp.romcode import CODE, read_code
-from kasp.timing import committed
+from kasp.timing import EXTRACTED_ANSWER, bench_delay, committed
 from conftest import ROOT, faulted_copy
 
 CHECKS = "tests/cases/romcol_checks.toml"
@@ -179,7 +180,7 @@ def test_the_read_bench_senses_a_zero_below_its_reference(read):
 def test_read_time_is_the_sense_delay_and_the_latch(read):
     """The read time is the fixed delay from WL to SAE and the sense latch's
     decision and drive (200 to 450 ps in its own bench, across the corners)."""
-    delay = committed()["sae_delay_ns"]
+    delay = bench_delay()
     assert read["words_correct"] == 16
     assert delay + 0.1 < read["read_time_ns"] < delay + 0.6
 
@@ -199,3 +200,30 @@ def test_starved_tails_fall_below_the_tail_current_row(starved):
     row fails before any read is simulated."""
     assert len(starved) == 3 * BITS
     assert max(starved) < 198 / 10
+
+
+@pytest.fixture(scope="module")
+def extracted_read(built):
+    """The read bench at ss and 1.62 V on the column's merged extracted
+    netlist, written as make merged writes it."""
+    result = subprocess.run(["signoff", "extract", "-D", "merged=", "signoff/romcol.toml", "romcol"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    merged = ROOT / "build/merged/romcol.spice"
+    merged.parent.mkdir(parents=True, exist_ok=True)
+    merged.write_text(merge.merge((ROOT / "build/extracted/romcol.spice").read_text(), "build/extracted/romcol.spice"))
+    logs = runs.simulate("signoff/romcol.toml", ["read"], "build/test/romcol/extracted", corner="ss", at="vdd=1.62",
+                         samples=0, schematic=False)
+    text = one_run(logs["read"])
+    return {name: values[0] for name, values in runs.printed(text, ("driver_ns", "cross_ns", "preamp_ns"),
+                                                              "extracted read").items()}
+
+
+def test_the_extracted_setup_follows_the_read_benchs_terms(extracted_read):
+    """The setup searched on the extracted column at ss and 1.62 V against the
+    driver, the crossing and the preamplifier that the read bench prints on
+    the same netlist, in series up to the outputs' crossing."""
+    extracted = committed(answer=EXTRACTED_ANSWER)
+    assert (extracted["corner"], extracted["vdd"]) == ("ss", 1.62)
+    estimate_ns = sum(extracted_read.values())
+    assert extracted["nominal"]["least"] == pytest.approx(estimate_ns, rel=0.2)

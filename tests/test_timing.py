@@ -1,5 +1,4 @@
 import math
-import re
 
 import pytest
 
@@ -162,12 +161,85 @@ def test_the_committed_delay_follows_from_the_worst_committed_setup():
     assert result["sae_delay_ns"] == fixed_delay(max(setups), result["margin_ns"])
 
 
-def test_the_read_bench_senses_at_the_committed_delay():
-    drive = (ROOT / "benches/read_drive.inc").read_text()
-    delay = re.search(r"\bsae_delay=([0-9.]+)n\b", drive)
-    assert delay, "read_drive.inc sets no sae_delay"
-    assert float(delay[1]) == pytest.approx(timing.committed()["sae_delay_ns"], abs=1e-9)
+def test_the_read_bench_senses_at_the_greater_committed_delay():
+    """The schematic's searches set one delay and the extracted column's another;
+    the bench takes the greater."""
+    extracted = timing.committed(answer=timing.EXTRACTED_ANSWER)
+    needed = max(timing.committed()["sae_delay_ns"], extracted["delay_needed_ns"])
+    assert timing.bench_delay() == pytest.approx(needed, abs=1e-9)
+
+
+def test_the_committed_extracted_delay_follows_from_its_setups():
+    extracted = timing.committed(answer=timing.EXTRACTED_ANSWER)
+    assert (extracted["corner"], extracted["vdd"]) == timing.EXTRACTED_CASE
+    assert extracted["samples"] == timing.EXTRACTED_SAMPLES
+    edges = [extracted[name] for name in ("nominal", "mismatch")]
+    assert not any(edge["bound"] for edge in edges)
+    assert extracted["delay_needed_ns"] == timing.delay_after_extraction(*(edge["least"] for edge in edges))
+    failing = [trial["value"] for trial in extracted["sample_words"] if min(trial["words"]) < 16]
+    assert len(extracted["sample_words"]) == len(edges[1]["trials"])
+    assert all(value < edges[1]["least"] for value in failing)
+
+
+@pytest.mark.parametrize("text, message", [("", "0 times"), (".param sae_delay=0.7n\n.param sae_delay=0.8n\n",
+                                                              "2 times")], ids=["none", "twice"])
+def test_a_bench_without_one_delay_fails(tmp_path, text, message):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / timing.DRIVE).write_text(text)
+    with pytest.raises(TimingError, match=message):
+        timing.bench_delay(tmp_path)
 
 
 def test_the_committed_report_is_the_generated_one():
     assert (ROOT / timing.REPORT).read_text() == timing.report(timing.committed())
+
+
+@pytest.mark.parametrize("nominal, sample, delay", [
+    (0.5, 0.5, 0.75), (0.505, 0.5, 0.76), (0.45, 0.65, 0.75), (0.45, 0.655, 0.76),
+    (0.45, 0.68, 0.78), (0.58, 0.65, 0.83),
+], ids=["nominal_at", "nominal_past", "sample_at", "sample_past", "sample_decides", "nominal_decides"])
+def test_the_delay_after_extraction_covers_both_setups_with_their_margins(nominal, sample, delay):
+    assert timing.delay_after_extraction(nominal, sample) == pytest.approx(delay, abs=1e-9)
+
+
+def test_a_garbled_extracted_setup_cannot_set_the_delay():
+    with pytest.raises(TimingError):
+        timing.delay_after_extraction(0.5, math.nan)
+
+
+def fake_signoff(tmp_path, monkeypatch, names):
+    """signoff sim that leaves a good run in each named folder of the sweep."""
+    def run(command, cwd, capture_output, text):
+        out = command[command.index("--out") + 1]
+        for name in names:
+            folder = tmp_path / out / "spec" / timing.BENCH / name
+            folder.mkdir(parents=True)
+            bench = Bench()
+            bench.write(folder / "read.txt")
+            (folder / "run.log").write_text(f"stop_ns = {bench.end / 1000:.6e}\n")
+
+        class Result:
+            returncode = 0
+            stdout = stderr = ""
+        return Result()
+    monkeypatch.setattr(timing.subprocess, "run", run)
+
+
+def test_the_samples_come_back_in_sample_order(tmp_path, monkeypatch):
+    names = [f"ss_vdd_1.62_sample_{index}" for index in (10, 2, 1)]
+    fake_signoff(tmp_path, monkeypatch, names)
+    seen = []
+    original = timing.judge_run
+    monkeypatch.setattr(timing, "judge_run", lambda folder, code: seen.append(folder.name) or original(folder, code))
+    found = timing.read_runs("ss", 1.62, {"sae_delay": 0.75}, "out", Bench().code, root=tmp_path, schematic=False,
+                             samples=3)
+    assert [correct for correct, _ in found] == [16, 16, 16]
+    assert seen == [names[2], names[1], names[0]]
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_a_missing_or_extra_sample_fails(tmp_path, monkeypatch, count):
+    fake_signoff(tmp_path, monkeypatch, [f"ss_sample_{index}" for index in range(1, count + 1)])
+    with pytest.raises(TimingError, match="expected 3 runs"):
+        timing.read_runs("ss", 1.62, {"sae_delay": 0.75}, "out", Bench().code, root=tmp_path, schematic=False,
+                         samples=3)

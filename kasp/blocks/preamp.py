@@ -1,9 +1,8 @@
-from dataclasses import dataclass
-
 import klayout.db as kdb
 
 from kasp import draw, tech
 from kasp.draw import rect
+from kasp.place import copy_into, place, tracks, via3
 from kasp.primitives import pair as pair_layout
 from kasp.primitives.guard import guard, ring_width
 from kasp.primitives.mirror import mirror
@@ -22,53 +21,6 @@ SUPPLY_WIDTH = 1000
 BRIDGE_WIDTH = 500
 # from a primitive's outline into its ring's met1, past the implant that the outline holds
 BRIDGE_REACH = 500
-
-
-@dataclass
-class Placed:
-    """A primitive placed in the block, with its pins in block coordinates."""
-    cell: kdb.Cell
-    dx: int
-    dy: int
-
-    @property
-    def box(self):
-        return self.cell.bbox().moved(self.dx, self.dy)
-
-    def pin(self, name):
-        return draw.pin_boxes(self.cell)[name][1].moved(self.dx, self.dy)
-
-    def shapes(self, layer):
-        """Drawn shapes of a layer, unmerged, in block coordinates."""
-        index = self.cell.layout().layer(*tech.LAYERS[layer])
-        return kdb.Region(self.cell.begin_shapes_rec(index)).moved(self.dx, self.dy)
-
-    def covers(self, layer, x, y):
-        return not (self.shapes(layer) & kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
-
-
-def via3(cell, x, y, count=1):
-    """Via3 cuts in a row along x, centred on a point, with their met3 and met4 pads."""
-    rule = tech.rule
-    size = rule("via3_size")
-    pitch = size + rule("via3_space")
-    span = count * pitch - rule("via3_space")
-    left = tech.snap(x - span // 2, up=False)
-    for index in range(count):
-        rect(cell, "via3", left + index * pitch, y - size // 2, left + index * pitch + size, y + size // 2)
-    for metal, grow in (("met3", tech.snap(max(rule("met3_via3_end"), rule("met3_via2_enclosure")))),
-                        ("met4", tech.snap(rule("met4_via3_enclosure")))):
-        rect(cell, metal, left - grow, y - size // 2 - grow, left + span + grow, y + size // 2 + grow)
-
-
-def tracks(placed, layer, left, right):
-    """Horizontal shapes of a layer that span a stretch of x, by centre y."""
-    found = {}
-    for polygon in placed.shapes(layer).each():
-        box = polygon.bbox()
-        if box.left <= left and box.right >= right:
-            found[box.center().y] = box
-    return found
 
 
 def primitives(sizing=ANSWER):
@@ -112,16 +64,9 @@ def preamp(sizing=ANSWER, kit=tech.KIT):
     places, inner = floorplan(cells)
     placed = {}
     for name, cell in cells.items():
-        copy = layout.create_cell(cell.name)
-        copy.copy_tree(cell)
-        dx, dy = places[name]
-        top.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans(dx, dy)))
-        placed[name] = Placed(copy, dx, dy)
+        placed[name] = place(top, copy_into(layout, cell), *places[name])
     width, height = inner.width() / 1000, inner.height() / 1000
-    ring_cell = guard(width, height, "p", kit)
-    ring = layout.create_cell(ring_cell.name)
-    ring.copy_tree(ring_cell)
-    top.insert(kdb.CellInstArray(ring.cell_index(), kdb.Trans(inner.left, inner.bottom)))
+    place(top, copy_into(layout, guard(width, height, "p", kit)), inner.left, inner.bottom)
     outer = inner.enlarged(ring_width(), ring_width())
 
     pair, loads, bias = placed["pair"], placed["loads"], placed["bias"]

@@ -167,7 +167,7 @@ With the halved load the differential gain reads 0.805 of nominal (4.545 V/V), s
 
 ## ROM column
 
-The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. It exists as a schematic (`kasp/schematics/romcol.py`, written by `make netlists` to `build/netlist/romcol.spice`) and is signed off on that schematic until its layout lands. Its own cells, the cell array of each bit, the sense latch and the wordline driver, are laid out and signed off after extraction. The design constants that the schematic and the layout share are in `kasp/blocks/romcol.py`.
+The column is a 16-word by 8-bit NOR ROM programmed by drain contacts, read through eight copies of the preamplifier. `make netlists` writes its schematic (`kasp/schematics/romcol.py`) to `build/netlist/romcol.spice`, and `make gds` writes its layout (`kasp/blocks/column.py`) to `build/gds/romcol.gds`. The column and its own cells, the cell array of each bit, the sense latch and the wordline driver, are signed off after extraction. The design constants that the schematic and the layout share are in `kasp/blocks/romcol.py`.
 
 Each word is a row of 16 cells on its wordline, one for each bit on the data bitline and one on the bit's reference bitline. A cell is one nfet_01v8 of 1.2 um by 0.5 um with its gate on the row and its source on VSS. A drain contact to the bitline stores 0 and a missing contact stores 1. The cells of each bit form one `rom_array`, whose layout generator and twin both read the code, and the column's schematic places the eight twins (`array0` to `array7`). The device without a contact keeps its drain as a floating net of its own (`open<word>` inside the array), as the layout extracts it. Every reference cell is contacted, and the reference load is half the data load, so the reference settles halfway between a 0 and a 1. Both loads of a bit come from one `res_array_w2850_l2300_u2_d1_ratio2`: A is two units of 2.85 um by 2.3 um in series (810 Ohm at tt), and B is two such strings in parallel, in the order BACCAB (B and C the two strings) with one centroid.
 
@@ -185,7 +185,7 @@ The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0
 
 A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, and a stored 1 leaves it at VDD. The swing is 0.139 V at ss, 125 C and 1.62 V, and it grows to 0.280 V at ff and 1.98 V, where the cell is strongest. The product of cell current and load keeps the swing within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1). Within that product, the wide cell on a low load halves the bitline's time constant against the first design (0.6 um on 1.6 kOhm).
 
-SAE must rise at least 0.500 ns after WL, the worst setup over the corners and supplies, and the read bench raises it 0.75 ns after WL at every corner. The setup, WL hold and SAE widths at every corner and supply, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
+SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 V, and 0.775 ns in the worst of 8 mismatch samples there, against 0.500 ns on the schematic. The read bench raises SAE 0.98 ns after WL at every corner, the extracted setup and a margin of 0.25 ns. The setup, WL hold and SAE widths at every corner and supply on the schematic, the search after extraction, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
 
 ### Cell array
 
@@ -232,7 +232,41 @@ The offset referred back through the preamplifier's gain of about 4 at ss and 1.
 
 The driver's hand delay is the method of the schematic's driver term: two stages, each a half swing of its node at the mean current of its switching device between VDD and VDD / 2 across it, plus a quarter of its input edge (`tests/cases/driver_hand.sp`: the inner node 33.5 fF and 37.5 fF, OUT 89.8 fF and 133.2 fF with IN low and high).
 
-The column will be signed off on its extracted netlist with the like fingers merged (`python -m kasp.merge`, design review F7), so that its runs fit the CI budget. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
+### Column layout
+
+`romcol` (`kasp/blocks/column.py`) places the signed-off cells as eight bit slices side by side and routes them. A slice is 50.19 um wide, the preamplifier's 46.19 um and a channel of 4 um to the next slice, and holds from the top down:
+
+| part | cell | placed |
+|---|---|---|
+| loads | `res_array_w2850_l2300_u2_d1_ratio2` | mirrored top to bottom, so that its A and B tracks face the array |
+| cells | `rom_array_b<bit>` | as drawn, on the slice's centre line |
+| sense | `preamp` | as signed off, its input pair on the slice's centre line |
+| latch | `sense_latch` | mirrored left to right, so that its INN faces the preamplifier's OUTN |
+
+The 16 wordline drivers stand at the left end in one column beside the arrays, each OUT level with its row line. Below them stand the bias sink and the eight-output pfet mirror, both turned upright. One p+ ring surrounds the whole column. The column is 431.44 um by 165.92 um (71,585 um2), so the stretch row's 20,000 um2 is missed, as KASP architecture (section "Column layout") expects of eight preamplifiers of about 2,500 um2 and their slices.
+
+| net | route |
+|---|---|
+| row lines | met3 from each driver's OUT across the eight arrays, joining their row lines |
+| bitline and reference | mirror images about the slice's centre line: met2 down from the array, out under it to the channels either side of the preamplifier and down to INP and INN; met4 up from the array onto the loads' A2 and B2 tracks, both risers of the same length |
+| OUTN and OUTP | met4 down from the preamplifier's drain straps, across and down into the latch's INN and INP, as mirror images; OUTN's crossing runs on past its corner by the 1.4 um that its strap starts below OUTP's, so that both carry the same met4 |
+| bias | the sink's output over the pfet mirror in met4 to its diode; each output down its own met3 track to a bus of eight between the preamplifiers and the latches, along it to its slice, then up the slice's left channel in met2 to IBIAS |
+| SAE | one met3 line from the left edge through every latch |
+| VDD | a met4 bus along the top, a met4 riser down each slice's centre line to the loads' heads and the preamplifier, a met4 spine at the left end to the drivers' and the pfet mirror's n+ rings, and a met1 and met3 bus under the latches |
+| VSS | met1 from every p+ ring to the next up its slice and to the outer ring, and between neighbouring preamplifiers |
+
+| port | layer | place |
+|---|---|---|
+| WL0 to WL15 | met3 | left edge, at each driver's input |
+| SAE | met3 | left edge |
+| IBIAS | met4 | left edge |
+| Q0 to Q7 | met4 | bottom edge, in bit order from the left |
+| VDD | met4 | the top bus, over the spine |
+| VSS | met1 | the outer ring's bottom side |
+
+The placed cells keep no labels of their own, because Magic joins nets that share a label's name, so every net of the column is named by its ports alone. A new code changes the diffusion contacts of the arrays and nothing else, in both views. `tests/test_romcol_layout.py` holds the ports, the order of each slice, the mirror images of the bitline and the reference, the equal met4 of OUTN and OUTP and a second code against the layout, `tests/test_rom_array.py` holds a second code against the column's schematic, and `make checks` runs the ring check on the column.
+
+`signoff run signoff/romcol.toml` holds the column to DRC and to LVS of the whole flattened layout with device sizes, with no cell of its own left as a black box. The column is simulated on Magic's netlist with the like fingers of each device merged (`python -m kasp.merge`, design review F7). `make merged` runs `signoff extract -D merged= signoff/romcol.toml romcol`, which leaves the configuration's own netlist out so that Magic's is written, and merges its 2228 MOSFET fingers into 557 instances in `build/merged/romcol.spice`, keeping its 112 resistors and 1829 capacitors. Sign-off takes that file as the column's extracted netlist and holds it to the schematic and to at least half of Magic's capacitance. One read at tt and 1.8 V takes 31.9 s for the whole `signoff sim` call pinned to 2 cores, 21.9 s of it in ngspice, against 145.0 s on Magic's netlist as written, which read the same 1.2748 ns. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
 
 ### Benches and figures
 
@@ -241,24 +275,23 @@ The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 a
 | bench | prints | how |
 |---|---|---|
 | `dc` | `tail_ua`, `tail_margin_mv` and `pair_margin_mv` (both input devices) of each preamplifier, with the bitline and reference levels | .op with word 0 (0x00), word 1 (0xFF) and word 2 (0x55) selected in turn; vds - vdsat is read on copies of the tail and input devices held at the node voltages of their match (`column_probe.inc`) |
-| `read` | `read_time_ns`, `words_correct`, and for bit 1 reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.75 ns cycle each, every wordline falling as the next rises; SAE rises 0.75 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
+| `read` | `read_time_ns`, `words_correct`, and for bit 1 reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.98 ns cycle each, every wordline falling as the next rises; SAE rises 0.98 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
 
 `read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
 
-The figures below come from `signoff run signoff/romcol.toml` on the schematic with the cell arrays placed as twins and the sense latch at the sizes of its layout, run on 2026-12-25 (its time on 2 cores is in doc/budget.rst).
+The figures below come from `signoff run signoff/romcol.toml` on the extracted column on 2026-12-25, which ended SIGNOFF PASS, and the schematic's from `signoff sim signoff/romcol.toml read dc --schematic` on the same tree (the read at 0.98 ns; the dc bench does not depend on the delay).
 
-| row | limit | worst on the schematic | where |
-|---|---|---|---|
-| read time | at most 10 ns | 1.079 ns (0.975 ns at tt and 1.8 V), with SAE 0.75 ns after WL | ss, 1.62 V |
-| words correct | 16 | 16 | every corner and supply |
-| words correct, 8 mismatch samples | 16 in every sample | 16 | tt, 1.8 V |
-| tail current (own) | 198 to 242 uA | 209.8 uA (highest 220.8 uA at ff and 1.98 V) | tt, 1.62 V |
-| pair vds - vdsat (own) | at least 50 mV | 91.3 mV | ss, 1.98 V |
-| tail vds - vdsat (own) | at least 50 mV | 338.5 mV | ss, 1.62 V |
+| row | limit | worst after extraction | where | worst on the schematic |
+|---|---|---|---|---|
+| read time | at most 10 ns | 1.426 ns (1.275 ns at tt and 1.8 V), with SAE 0.98 ns after WL | ss, 1.62 V | 1.306 ns, ss, 1.62 V |
+| words correct | 16 | 16 | every corner and supply | 16 |
+| words correct, 8 mismatch samples | 16 in every sample | 16 | tt, 1.8 V | 16 |
+| tail current (own) | 198 to 242 uA | 207.8 uA (highest 219.9 uA) | ff, 1.62 V | 209.8 uA at tt, 1.62 V (highest 220.8 uA) |
+| pair vds - vdsat (own) | at least 50 mV | 87.3 mV | ss, 1.98 V | 91.3 mV, ss, 1.98 V |
+| tail vds - vdsat (own) | at least 50 mV | 337.7 mV | ss, 1.62 V | 338.5 mV, ss, 1.62 V |
+| area (stretch) | at most 20,000 um2 | 71,585 um2, missed | the column's outline | |
 
-Until the layout lands, the three own rows are stretch rows, and a goal holds the worst schematic figure of each to the row's limits, because an extracted item can only stand open and the pending list takes no new rows. They become plain rows with the layout.
-
-The read time is the SAE delay and the latch, whose own bench gives 0.17 to 0.37 ns on the schematic. The bitline of a 0 read after a 1 crosses its reference 0.119 to 0.176 ns after the middle of the row's edge, 0.146 ns at tt and 1.8 V. At the crossing corners every word reads correctly at the same delay, the worst read time is 1.076 ns and the pair margin 97.6 mV (doc/crossings.rst).
+The read time is the SAE delay and the latch, whose own bench gives 0.23 to 0.52 ns after extraction. After extraction the bitline of a 0 read after a 1 crosses its reference 0.153 to 0.220 ns after the middle of the row's edge, 0.185 ns at tt and 1.8 V (0.119 to 0.176 ns and 0.146 ns on the schematic). How the extracted column's setup was searched and why it is longer than the schematic's is in doc/romcol.rst. The crossing study ran on the schematic at the former delay of 0.75 ns, where every word read correctly, the worst read time was 1.076 ns and the pair margin 97.6 mV (doc/crossings.rst), and its runs on the layout are listed in `signoff/pending`.
 
 ### Hand calculations
 
@@ -274,7 +307,7 @@ The read time is the SAE delay and the latch, whose own bench gives 0.17 to 0.37
 | crossing of a 0 after a 1 | 0.146 ns | 0.149 ns, two nodes (74.1 fF and 79.6 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
 | preamplifier, crossing to outputs crossing | 0.168 ns | 0.153 ns, the output pole and the input pair's Cgs / gm | 25 % |
 | least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.391 ns, the sum of the three above | 20 % |
-| read time | 0.975 ns | the 0.75 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 0.85 to 1.35 ns |
+| read time | 1.204 ns | the 0.98 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 1.08 to 1.58 ns |
 
 The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.095 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 13 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
 
@@ -284,7 +317,7 @@ The planted fault `tests/faults/starved_tails.patch` puts the diode of the pfet 
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml` and also signs off the cell arrays, the sense latch and the wordline driver after extraction, with rows of their own. `make signoff` runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
+The project's sign-off is the machine's `signoff` command, which this project needs and does not provide. Only a run whose last line is SIGNOFF PASS is signed off. `signoff/primitives.toml` includes the locked `signoff/primitives.limits.toml`, and `signoff/preamp.toml` the locked `signoff/preamp.limits.toml`. `signoff/romcol.toml` includes the locked `signoff/romcol.limits.toml`, signs off the column on its merged extracted netlist, and also signs off the cell arrays, the sense latch and the wordline driver after extraction, with rows of their own. `make signoff` writes the merged netlist (`make merged`) and runs the three, the primitives first. `signoff/pending` lists every row, cell and fault that is not met or not built yet, and a run whose failures are all on that list ends with SIGNOFF OPEN.
 
 `make checks` reads every res_high_po body of the primitives from the GDS and fails on any width or length more than 1 % from the schematic's (`kasp.checks.bodies`). The same target runs the guard-ring check on every cell that has a ring. In a block it wants every transistor gate and resistor body inside a closed, contacted tap loop that holds no device of another primitive, and one more such loop around the whole block (`kasp.checks.ring`). In a cell with nfets and pfets, such as the sense latch and the wordline driver, it wants every nfet gate inside a p+ loop and every pfet gate inside an n+ loop and an n-well. `.ci/run` runs it before sign-off.
 
@@ -312,7 +345,8 @@ On a fresh machine:
 |---|---|
 | `kasp/tech.py`, `kasp/draw.py` | layers and design rules of the kit; rectangles, cuts, vias and pins |
 | `kasp/primitives/` | layout generators |
-| `kasp/blocks/` | block layouts placed from the primitives, the ROM cell array (`rom_array.py`), the sense latch (`latch.py`) and the wordline driver (`driver.py`) with the devices and tracks they share (`logic.py`), and the ROM column's design constants and sizes (`romcol.py`) |
+| `kasp/blocks/` | block layouts placed from signed-off cells (`preamp.py`, and the ROM column in `column.py`), the ROM cell array (`rom_array.py`), the sense latch (`latch.py`) and the wordline driver (`driver.py`) with the devices and tracks they share (`logic.py`), and the ROM column's design constants and sizes (`romcol.py`) |
+| `kasp/place.py` | a cell placed in a block with its pins in block coordinates, and the via and track helpers that the blocks share |
 | `kasp/schematics/` | Hdl21 generators, run in `.venv-hdl21` |
 | `kasp/cells.py` | the cells that are built and signed off |
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
@@ -320,7 +354,7 @@ On a fresh machine:
 | `kasp/romcode.py`, `kasp/readout.py` | the reader of the column's code, and the readout that compares the read bench's Q with it |
 | `kasp/flip.py` | reads the trials of the latch's offset search back from its log and prints where the decision flips (the `latch_offset` bench's post script) |
 | `kasp/latch_inputs.py` | writes `benches/latch_inputs.inc`, the preamplifier's extracted output common mode at every corner and supply (`python -m kasp.latch_inputs`) |
-| `kasp/timing.py` | the column's sense-enable searches (`python -m kasp.timing`, outside CI) |
+| `kasp/timing.py` | the column's sense-enable searches on the schematic and the setup search on the extracted column (`python -m kasp.timing`, `--extracted`, outside CI) |
 | `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests, and finds the file that a post script reads |
 | `kasp/merge.py` | merges the like fingers of an extracted netlist (`python -m kasp.merge IN OUT`) |
 | `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
@@ -333,5 +367,5 @@ On a fresh machine:
 | `tests/cases/preamp_*` | the configuration and decks of the preamplifier's hand-calculation tests |
 | `blocks/romcol/code.hex` | the column's code, word 0 first |
 | `tests/cases/code_second.hex` | a second code, built for the tests and for the array signed off at the least pitch |
-| `blocks/romcol/timing.toml`, `timing.json`, `crossings.toml` | the configuration of the sense-enable searches and their answer (generated by `python -m kasp.timing`), and the configuration of the column's crossing runs |
+| `blocks/romcol/timing.toml`, `timing.json`, `timing_extracted.json`, `crossings.toml` | the configuration of the sense-enable searches and their answers on the schematic and on the extracted column (generated by `python -m kasp.timing` and `python -m kasp.timing --extracted`), and the configuration of the column's crossing runs |
 | `tests/cases/romcol_*`, `tests/cases/latch_*`, `tests/cases/driver_hand.sp`, `tests/cases/flip_sample.txt` | the configurations and decks of the column's hand-calculation tests, of the latch and driver truth tests and of their hand calculations after extraction; the ngspice output of one offset search (its trial lines and the lines around them) and of one op run of the preamplifier, read back by the tests |
