@@ -48,11 +48,11 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - a rebuild, then the gain row, LVS or the ring check
      - under 1
      - 12.9 s
-   * - romcol read on the schematic, 17 cycles of 1.75 ns (3 x 3)
+   * - romcol read on the merged extracted column, 17 cycles of 1.98 ns (3 x 3)
      - 9
-     - 26.7 s of wall time for one read at tt and 1.8 V, alone on 2 cores (640 MB), of which 6.6 s is the setup and operating point of 677 kit instances (2308 devices when each m is counted), 9.8 ms an instance, and about 1.2 s each cycle
+     - 31.9 s of wall time for one read at tt and 1.8 V, alone on 2 cores, 21.9 s of it in ngspice, with 557 MOSFET instances (2228 fingers), 112 resistors and 1829 capacitors; 145.0 s on Magic's netlist with one instance a finger. On the schematic, before the layout, a read of 1.75 ns cycles took 26.7 s (677 kit instances)
      - 2.3 to 5.6
-     - 191 s for the spec check of ``signoff run signoff/romcol.toml``, these three rows together (26 runs), and 192.1 s for the whole run
+     - 346 s for the spec check of ``signoff run signoff/romcol.toml`` in the clean-clone run at 6b23fc6 below, the rows of the column, the latch and the driver together
    * - romcol read with mismatch (8 samples at tt)
      - 8
      - same
@@ -60,29 +60,29 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - in the row above
    * - romcol DC bench (3 x 3, three words a run)
      - 9
-     - about 11 s
+     - about 13 s on the merged extracted column
      - under 0.4
      - in the row above
    * - romcol sense latch and wordline driver after extraction: ``latch`` (3 x 3), ``latch_offset`` (40 samples at tt, 14 transients of 2.3 ns each in one run) and ``driver`` (3 x 3, with the eight extracted arrays)
      - 58
      - under 1 s for a latch or driver run; one offset sample about 4.5 s of CPU
      - under 2 (the plan's row for the latch and driver cells)
-     - in the romcol row above: its spec check took 283 s in the clean-clone run at 3fb41e3, against 158 s at 49b4dd4, of which the 40 offset samples alone take about 94 s on 2 cores (``signoff sim signoff/romcol.toml latch_offset --corner tt -j 2``)
+     - in the romcol read row above; the column's spec check took 283 s in the clean-clone run at 3fb41e3, before the column was laid out, against 158 s at 49b4dd4, of which the 40 offset samples alone take about 94 s on 2 cores (``signoff sim signoff/romcol.toml latch_offset --corner tt -j 2``)
    * - romcol_models checks
      - about 100
-     - about 10 s (estimate), the setup of 677 instances and about three cycles of 1.75 ns
+     - about 12 s (estimate), the setup of the merged column and about three cycles of 1.98 ns
      - 4 to 10
      - not built yet, about 8.5 minutes on 2 cores at the same count
    * - DRC, LVS and extraction of all designs
      -
      -
      - 10
-     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column's nine cell arrays took 5 s of DRC, 4 s of LVS and 4 s of extraction in the clean-clone run at 49b4dd4, and with the sense latch and the wordline driver 22 s, 5 s and 5 s at 3fb41e3; the column itself has no layout yet
+     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column's nine cell arrays took 5 s of DRC, 4 s of LVS and 4 s of extraction in the clean-clone run at 49b4dd4, and with the sense latch and the wordline driver 22 s, 5 s and 5 s at 3fb41e3; with the column's layout 26 s, 15 s and 14 s in the run at 6b23fc6, and ``make merged`` (the column's extraction again and the merge) about 10 s
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - about 6.5 (venvs from an empty cache, 727 tests in 237.7 s in the run at 3fb41e3, netlists, layouts and the layout checks); the latch's tests run its 40 offset samples, the driver and its hand deck after extraction and the latch inputs' op runs again (about 2 minutes)
+     - about 8 (venvs from an empty cache, 762 tests in 289.7 s in the run at 6b23fc6, netlists, layouts and the layout checks); the latch's tests run its 40 offset samples, the driver and its hand deck after extraction and the latch inputs' op runs again (about 2 minutes), and the column's tests extract and merge it and read it once at ss and 1.62 V (about 1 minute)
 
 The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the primitives and the extracted preamplifier ending SIGNOFF PASS and the column's schematic SIGNOFF OPEN, its extracted items pending.
 The last run on a clean clone before the hand-in, after the machine was restarted and with one test more, took 1097 s on 2 cores with the same results: 522 tests in 137.3 s, the spec check of the primitives 20 s, of the preamplifier 257 s and of the column 381 s.
@@ -91,6 +91,8 @@ With the SAE delay set from the characterised setup, the clean-clone run of 2026
 With the cell arrays signed off and the merge tested, the clean-clone run of 2026-12-25 at commit 49b4dd4 took 563 s on 2 cores with the same results: 629 tests in 117.0 s, the spec check of the primitives 16 s, of the preamplifier 204 s and of the column 158 s.
 With the sense latch and the wordline driver signed off after extraction, the clean-clone run of 2026-12-25 at commit 3fb41e3 took 837 s on 2 cores (``taskset -c 0,1``, empty HOME, while the column's crossing runs used two other cores for its first 9 minutes), with the primitives and the preamplifier ending SIGNOFF PASS and the column SIGNOFF OPEN on its pending rows alone: 727 tests in 237.7 s, the spec check of the primitives 16 s, of the preamplifier 232 s and of the column 283 s.
 The column's runs are the largest part, and they will grow when the column is extracted.
+With the column laid out and signed off on its merged extracted netlist, and the SAE delay raised to 0.98 ns, the clean-clone run of 2026-12-25 at commit 6b23fc6 took 1010 s on 2 cores (``taskset -c 0,1``, empty HOME, 965 MB at most), with the primitives, the preamplifier and the column all ending SIGNOFF PASS: 762 tests in 289.7 s, the spec check of the primitives 18 s, of the preamplifier 230 s and of the column 346 s, and the preamplifier's three faults 36 s.
+That is 16.8 minutes against the design budget of 45.
 With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
 The crossing runs of the column (doc/crossings.rst) and ``python -m kasp.timing`` run outside CI.
 A run of the column's schematic first spends its time in setup, which grows faster than the count of kit devices, because ngspice gives every instance of a kit subcircuit its own copies of the model's bins and looks models up by name.
@@ -127,3 +129,4 @@ Each time is the median of seven runs of the deck that ``signoff sim`` wrote, ru
 The merged preamplifier gives the gain (5.64431), bandwidth (422.5368 MHz) and supply current (239.166 uA) of Magic's netlist to the printed digits.
 No two cells of an array share a row line, so an array has no like fingers and the merge leaves it as it is.
 The merge pays where a device has many fingers, as in the preamplifier, whose 160 fingers become 6 instances, so the column's eight preamplifiers drop from about 1300 instances to about 50.
+On the laid-out column one read at tt and 1.8 V, ``signoff sim signoff/romcol.toml read --corner tt --at vdd=1.8 --samples 0`` pinned to two cores with no other job on them, took 31.9 s on the merged netlist (557 MOSFET instances) and 145.0 s on Magic's (2228 MOSFET fingers, through ``-D merged=`` naming a copy of it), each one call timed once, and both read 1.2748 ns.
