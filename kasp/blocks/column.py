@@ -180,9 +180,9 @@ def _rows(top, drivers, slices, outline):
         rect(top, "met3", outline.left, y - half, entry.right, y + half)
         draw.pin(top, "met3", f"WL{word}", kdb.Box(outline.left, y - half, outline.left + logic.TRACK_WIDTH, y + half))
         out = driver.pin("OUT")
+        line = slices[0]["array"].pin(f"R{word}")
         ends = [out.right] + [edge for part in slices for edge in (part["array"].box.left, part["array"].box.right)]
         for left, right in zip(ends[::2], ends[1::2]):
-            line = slices[0]["array"].pin(f"R{word}")
             rect(top, "met3", left, line.bottom, right, line.top)
 
 
@@ -213,6 +213,7 @@ def _bitlines(top, slices):
             _stack(top, x, land, "met2", "met4")
             rect(top, "met4", x - logic.TRACK_WIDTH // 2, land, x + logic.TRACK_WIDTH // 2,
                  rise + logic.TRACK_WIDTH // 2)
+
             # the load's track encloses the via3, so only the met4 pad is drawn and the met3 stays the load's
             y = track.center().y
             cut = tech.rule("via3_size") // 2
@@ -230,8 +231,7 @@ def _outputs(top, slices, jog_y):
         outn, outp = pre.pin("OUTN"), pre.pin("OUTP")
         extra = outp.bottom - outn.bottom
         for out, entry, sign in ((outn, latch.pin("INN"), -1), (outp, latch.pin("INP"), 1)):
-            x, target = out.center().x, entry.center().y
-            inner_x = entry.center().x
+            x, inner_x = out.center().x, entry.center().x
             _wire(top, "met4", [(x, out.bottom + half), (x, jog_y), (inner_x, jog_y), (inner_x, entry.top - half)],
                   logic.TRACK_WIDTH)
             if sign < 0 and extra:
@@ -240,9 +240,9 @@ def _outputs(top, slices, jog_y):
 
 def _bias(top, sink, source, slices, bias_y, outline):
     """IBIAS in met4 from the left edge, over the sink's dummy gate track, to
-    its input; the sink's output over the
-    source mirror in met4 to its input; each output down its own track to the
-    bus and along it to its slice, then up the channel to IBIAS."""
+    its input; the sink's output over the source mirror in met4 to its input;
+    each output down its own track to the bus and along it to its slice, then
+    up the channel to IBIAS."""
     half = LINE // 2
     entry = sink.pin("IN")
     y = tech.snap(sink.box.center().y)
