@@ -264,7 +264,7 @@ The 16 wordline drivers stand at the left end in one column beside the arrays, e
 | VDD | met4 | the top bus, over the spine |
 | VSS | met1 | the outer ring's bottom side |
 
-The placed cells keep no labels of their own, because Magic joins nets that share a label's name, so every net of the column is named by its ports alone. A new code changes the diffusion contacts of the arrays and nothing else, in both views. `tests/test_romcol_layout.py` holds the ports, the order of each slice, the mirror images of the bitline and the reference, the equal met4 of OUTN and OUTP and a second code against the layout, `tests/test_rom_array.py` holds a second code against the column's schematic, and `make checks` runs the ring check on the column.
+The placed cells keep no labels of their own, because Magic joins nets that share a label's name, so every net of the column is named by its ports alone. A new code changes the diffusion contacts of the arrays and nothing else, in both views. `tests/test_romcol_layout.py` holds the ports, the order of each slice, the mirror images of the bitline and the reference, the equal met4 of OUTN and OUTP and a second code against the layout, `tests/test_rom_array.py` holds a second code against the column's schematic, and `make checks` runs the ring check on the column. Outside CI, a copy of the project with `tests/cases/code_second.hex` as its code was built on 2026-12-25, and its column passed the LVS match of `signoff extract` and read all 16 words of that code at tt and 1.8 V on its merged extracted netlist (`signoff sim signoff/romcol.toml read --corner tt --at vdd=1.8 --samples 0`).
 
 `signoff run signoff/romcol.toml` holds the column to DRC and to LVS of the whole flattened layout with device sizes, with no cell of its own left as a black box. The column is simulated on Magic's netlist with the like fingers of each device merged (`python -m kasp.merge`, design review F7). `make merged` runs `signoff extract -D merged= signoff/romcol.toml romcol`, which leaves the configuration's own netlist out so that Magic's is written, and merges its 2228 MOSFET fingers into 557 instances in `build/merged/romcol.spice`, keeping its 112 resistors and 1829 capacitors. Sign-off takes that file as the column's extracted netlist and holds it to the schematic and to at least half of Magic's capacitance. One read at tt and 1.8 V takes 31.9 s for the whole `signoff sim` call pinned to 2 cores, 21.9 s of it in ngspice, against 145.0 s on Magic's netlist as written, which read the same 1.2748 ns. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
 
