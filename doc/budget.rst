@@ -50,7 +50,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 12.9 s
    * - romcol read on the merged extracted column, 17 cycles of 1.98 ns (3 x 3)
      - 9
-     - 31.9 s of wall time for one read at tt and 1.8 V, alone on 2 cores, 21.9 s of it in ngspice, with 557 MOSFET instances (2228 fingers), 112 resistors and 1829 capacitors; 145.0 s on Magic's netlist with one instance a finger. On the schematic, before the layout, a read of 1.75 ns cycles took 26.7 s (677 kit instances)
+     - 33.8 s of wall time for one read at tt and 1.8 V on 2 cores, 21.7 s of it in ngspice, with 557 MOSFET instances (2228 fingers), 112 resistors and 1829 capacitors; 168.1 s on Magic's netlist with one instance a finger. On the schematic, before the layout, a read of 1.75 ns cycles took 26.7 s (677 kit instances)
      - 2.3 to 5.6
      - 346 s for the spec check of ``signoff run signoff/romcol.toml`` in the clean-clone run at 6b23fc6 below, the rows of the column, the latch and the driver together
    * - romcol read with mismatch (8 samples at tt)
@@ -129,4 +129,4 @@ Each time is the median of seven runs of the deck that ``signoff sim`` wrote, ru
 The merged preamplifier gives the gain (5.64431), bandwidth (422.5368 MHz) and supply current (239.166 uA) of Magic's netlist to the printed digits.
 No two cells of an array share a row line, so an array has no like fingers and the merge leaves it as it is.
 The merge pays where a device has many fingers, as in the preamplifier, whose 160 fingers become 6 instances, so the column's eight preamplifiers drop from about 1300 instances to about 50.
-On the laid-out column one read at tt and 1.8 V, ``signoff sim signoff/romcol.toml read --corner tt --at vdd=1.8 --samples 0`` pinned to two cores with no other job on them, took 31.9 s on the merged netlist (557 MOSFET instances) and 145.0 s on Magic's (2228 MOSFET fingers, through ``-D merged=`` naming a copy of it), each one call timed once, and both read 1.2748 ns.
+On the laid-out column one read at tt and 1.8 V, ``signoff sim signoff/romcol.toml read --corner tt --at vdd=1.8 --samples 0``, took 33.8 s on the merged netlist (557 MOSFET instances, 21.7 s in ngspice) and 168.1 s on Magic's (2228 MOSFET fingers, 156.2 s in ngspice, through ``-D merged=`` naming a copy of it), each one call timed once, the two at the same time on two cores each with no other job, and both read 1.2753 ns.

@@ -101,7 +101,7 @@ The status column says whether the fix is built.
      - high
      - WL-to-SAE setup, WL hold after SAE and the least SAE high and low widths are searched at each corner and supply on the schematic by ``python -m kasp.timing`` (doc/romcol.rst).
        The worst setup is 0.500 ns at ss and 1.62 V, which with a margin of 0.25 ns gave a fixed delay of 0.75 ns.
-       On the extracted column the setup at ss and 1.62 V is 0.725 ns without mismatch and 0.775 ns in the worst of 8 samples, so the read bench now raises SAE 0.98 ns after WL at every corner.
+       On the extracted column the setup at ss and 1.62 V is 0.725 ns without mismatch and 0.800 ns in the worst of 8 samples, so the read bench now raises SAE 0.98 ns after WL at every corner.
        The constraints will be given in the Liberty, the Verilog timing checks and the datasheet, with SAE to Q as the delay arc.
      - ``tests/test_timing.py`` for the search, and ``test_the_least_setup_at_tt_follows_the_hand_estimate`` in ``tests/test_romcol_sim.py``.
        The Liberty constraints wait for the column's views, listed in ``signoff/pending`` as ``kasp:miss:romcol_sae_timing``.

@@ -387,6 +387,7 @@ A block is a placement of signed-off cells and the wiring between them.
 
 The slices stand at the preamplifier's width plus ``CHANNEL`` (4 um), which holds the reference of one slice and the bias and bitline risers of the next.
 The first slice starts ``LATCH_CLEARANCE`` (5.5 um) right of the VDD spine, because its mirrored latch reaches 4.11 um left of its preamplifier.
+VDD is a met4 bus along the top with a riser down each slice, and VSS a met4 bus over the outer ring's bottom side with a riser up each slice to the preamplifier's ring, so that the supply currents of the slices (up to about 0.73 mA each while a word is read at tt, the tail's 220 uA and two cells of about 257 uA) do not run through the rings' met1 of 0.41 um.
 Every rectangle of the routing lies on the 5 nm grid, a via stack that passes through met3 carries a met3 pad of the layer's least area, and the labels of the placed cells are removed, so that Magic does not join two nets that share a label.
 
 Layout checks

@@ -153,14 +153,14 @@ The read time with the fixed delay is what a controller with one delay gets, on 
      - 1.30 ns
      - 0.881 ns
      - 1.079 ns
-     - 1.369 ns
-     - 1.426 ns
+     - 1.368 ns
+     - 1.427 ns
    * - ff, -40 C, 1.98 V
      - 0.51 ns
      - 0.517 ns
      - 0.915 ns
      - not searched
-     - 1.193 ns
+     - 1.194 ns
 
 At tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.168 ns) in about equal parts.
 At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.176 ns and 0.213 ns for the same three, and at ff and 1.98 V 0.078 ns, 0.119 ns and 0.135 ns.
@@ -240,7 +240,7 @@ The figures below are bit 1 reading 0 after 1 in the read bench, on the extracte
      - 0.169
      - 0.220
      - 0.384
-     - 1.426
+     - 1.427
    * - ff, 1.98 V, schematic
      - 0.078
      - 0.119
@@ -250,7 +250,7 @@ The figures below are bit 1 reading 0 after 1 in the read bench, on the extracte
      - 0.095
      - 0.153
      - 0.266
-     - 1.193
+     - 1.194
 
 The preamplifier's term nearly doubles.
 Magic's netlist gives each output of a preamplifier in the column 49.7 fF of wiring, of which 42.0 fF is the preamplifier's own layout (24.6 fF of it to the tail, under the output straps) and 7.7 fF the column's run down to the latch.
@@ -258,7 +258,7 @@ The schematic has none of it, and the sense latch's input adds only a few femtof
 The bitline carries 54.1 fF of wiring, 28.1 fF of it the preamplifier's input, and the row 48.1 fF.
 These shares were read from the netlist and were not separated by simulation.
 
-``python -m kasp.timing --extracted -j 6`` searched the setup again at ss and 1.62 V on the merged netlist on 2026-12-25, without mismatch and in the sign-off's 8 mismatch samples (seeds 1 to 8, those of ``words_correct_mismatch``), with the range and steps of the schematic's setup search, and wrote ``blocks/romcol/timing_extracted.json`` (72 runs in 390 s on 6 cores).
+``python -m kasp.timing --extracted -j 6`` searched the setup again at ss and 1.62 V on the merged netlist on 2026-12-25, without mismatch and in the sign-off's 8 mismatch samples (seeds 1 to 8, those of ``words_correct_mismatch``), with the range and steps of the schematic's setup search, and wrote ``blocks/romcol/timing_extracted.json`` (72 runs in 426 s on 6 cores).
 A trial with mismatch passes only when every sample reads every word, so its edge is the worst sample's.
 
 .. list-table::
@@ -266,17 +266,19 @@ A trial with mismatch passes only when every sample reads every word, so its edg
 
    * - search
      - least setup
-     - words read correctly in the 8 samples at 0.70, 0.75 and 0.775 ns
+     - words read correctly in the 8 samples at 0.70, 0.75, 0.775 and 0.80 ns
    * - without mismatch
      - 0.725 ns (0.700 ns fails)
      - no samples
    * - 8 mismatch samples
-     - 0.775 ns (0.750 ns fails)
-     - 1 to 5 at 0.70 ns, 14 to 16 at 0.75 ns (samples 3, 6 and 8 fail), 16 at 0.775 ns
+     - 0.800 ns (0.775 ns fails)
+     - 0 to 4 at 0.70 ns, 10 to 16 at 0.75 ns (samples 1, 2, 4, 6 and 7 fail), 15 to 16 at 0.775 ns (samples 1 and 6 fail), 16 at 0.80 ns
 
-The fixed delay must cover the setup without mismatch with the schematic's margin of 0.25 ns and the worst sample's with 0.1 ns, that is 0.98 ns and 0.88 ns, rounded up to 10 ps (``kasp.timing.delay_after_extraction``).
-The delay of 0.75 ns that the schematic set is therefore short after extraction, and three of the eight samples misread words at ss and 1.62 V with it, so ``benches/read_drive.inc`` now sets 0.98 ns.
-The read time row's limit is unchanged, and the worst read time after extraction is 1.426 ns at ss and 1.62 V.
+The fixed delay must cover the setup without mismatch with the schematic's margin of 0.25 ns and the worst sample's with 0.1 ns, that is 0.98 ns and 0.90 ns, rounded up to 10 ps (``kasp.timing.delay_after_extraction``).
+The delay of 0.75 ns that the schematic set is therefore short after extraction, and five of the eight samples misread words at ss and 1.62 V with it, so ``benches/read_drive.inc`` now sets 0.98 ns.
+The same search on the column before its ground bus was added found 0.725 ns without mismatch and 0.775 ns for the worst sample, with three samples failing at 0.75 ns.
+The samples' results moved far more than the wiring did (0.01 fF on OUTP), which fits draws that follow the order of the devices in Magic's netlist, so that the same seeds draw differently after a change of layout; this was not checked further.
+The read time row's limit is unchanged, and the worst read time after extraction is 1.427 ns at ss and 1.62 V.
 The sum of the three terms at ss and 1.62 V, 0.773 ns, stands 48 ps above the searched setup, which ``test_the_extracted_setup_follows_the_read_benchs_terms`` in ``tests/test_romcol_sim.py`` holds within 20 %.
 The schematic's hold and SAE width searches were not repeated after extraction, and the setup at tt and ff was not searched on the extracted column.
 

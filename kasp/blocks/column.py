@@ -9,7 +9,7 @@ from kasp.blocks.latch import sense_latch
 from kasp.blocks.preamp import preamp
 from kasp.blocks.rom_array import rom_array
 from kasp.blocks.romcol import BIAS_SINK, BIAS_SOURCE, BITS, LOAD, ROW_PITCH, WORDS
-from kasp.draw import rect
+from kasp.draw import DrawError, rect
 from kasp.params import nm
 from kasp.place import copy_into, place, via3
 from kasp.primitives.guard import guard_around, ring_width
@@ -39,6 +39,10 @@ LATCH_CLEARANCE = 5500
 # n-wells of the drivers and of the pfet mirror, kept apart
 WELL_GAP = 1500
 SPINE_STUBS = 5
+# between the ground bus and the latches' VDD bus, where each Q turns down into met3
+Q_GAP = 1200
+GROUND_STEP = 8000
+GROUND_CLEARANCE = 1000
 # met3 of a via stack that passes through it, at the layer's least area
 LANDING_PAD = (700, 400)
 BUS_METAL3 = 1200
@@ -126,7 +130,8 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
     # rows of the slices from the bottom up; the latch is mirrored so that its INN faces OUTN
     latch_box = copies["latch"].bbox()
     latch_vdd = draw.pin_boxes(copies["latch"])["VDD"][1]
-    bus_bottom = GAP
+    ground_top = SUPPLY_WIDTH - width
+    bus_bottom = ground_top + Q_GAP
     latch_y = bus_bottom + SUPPLY_WIDTH - latch_vdd.top
     latch_top = latch_y + latch_box.top
     jog_y = latch_top + GAP
@@ -165,8 +170,8 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
     _bias(top, sink, source, slices, bias_y, outline)
     _supply(top, drivers, source, slices, spine, bus_bottom, supply_bottom)
     _grounds(top, drivers, sink, slices, inner)
-    _latch_row(top, slices, outline)
-    draw.pin(top, "met1", "VSS", kdb.Box(inner.left, inner.bottom - width, inner.right, inner.bottom))
+    _latch_row(top, slices, outline, ground_top)
+    _ground_bus(top, slices, inner, ground_top, pitch)
     _strip_labels(layout, top)
     return top
 
@@ -278,8 +283,8 @@ def _supply(top, drivers, source, slices, spine, bus_bottom, supply_bottom):
     to the latch row's bus, and stubs from the spine to the n+ rings of the
     drivers and of the source mirror."""
     half = SUPPLY_WIDTH // 2
-    rect(top, "met4", spine - half, supply_bottom, slices[-1]["loads"].box.right, supply_bottom + SUPPLY_WIDTH)
-    draw.pin(top, "met4", "VDD", kdb.Box(spine - half, supply_bottom, spine + half, supply_bottom + SUPPLY_WIDTH))
+    bus = rect(top, "met4", spine - half, supply_bottom, slices[-1]["loads"].box.right, supply_bottom + SUPPLY_WIDTH)
+    draw.pin(top, "met4", "VDD", bus)
     rect(top, "met4", spine - half, bus_bottom, spine + half, supply_bottom + SUPPLY_WIDTH)
     for part in slices:
         loads, pre = part["loads"], part["preamp"]
@@ -321,18 +326,51 @@ def _spread(box, count):
     return [tech.snap(box.left + (2 * index + 1) * box.width() // (2 * count)) for index in range(count)]
 
 
-def _latch_row(top, slices, outline):
-    """The latches' VDD bus under the row, SAE along it from the left edge,
-    and Q down to the bottom edge."""
+def _latch_row(top, slices, outline, ground_top):
+    """SAE along the latch row from the left edge, and Q down to the bottom
+    edge, in met4 over the latches' VDD bus and in met3 under the ground bus."""
     half = logic.TRACK_WIDTH // 2
     latches = [part["latch"] for part in slices]
     sae = latches[0].pin("SAE").center().y
     rect(top, "met3", outline.left, sae - half, latches[-1].box.right, sae + half)
     draw.pin(top, "met3", "SAE", kdb.Box(outline.left, sae - half, outline.left + logic.TRACK_WIDTH, sae + half))
+    turn = ground_top + Q_GAP // 2
     for bit, latch in enumerate(latches):
         q = latch.pin("Q")
-        rect(top, "met4", q.left, outline.bottom, q.right, q.top)
-        draw.pin(top, "met4", f"Q{bit}", kdb.Box(q.left, outline.bottom, q.right, outline.bottom + q.width()))
+        x = q.center().x
+        rect(top, "met4", q.left, turn - half, q.right, q.top)
+        via3(top, x, turn)
+        rect(top, "met3", q.left, outline.bottom, q.right, turn + half)
+        draw.pin(top, "met3", f"Q{bit}", kdb.Box(q.left, outline.bottom, q.right, outline.bottom + q.width()))
+
+
+def _ground_bus(top, slices, inner, ground_top, pitch):
+    """VSS: a met4 bus over the outer ring's bottom side, joined to it along
+    its length, and from it a met4 riser a slice up to the preamplifier's
+    ring, between the slice's OUTP and the next latch's Q."""
+    width = ring_width()
+    side = -width // 2
+    bus = rect(top, "met4", inner.left, -width, inner.right, ground_top)
+    draw.pin(top, "met4", "VSS", bus)
+    outputs = [part["latch"].pin("Q").center().x for part in slices]
+    for x in range(inner.left + GROUND_STEP, inner.right - GROUND_STEP, GROUND_STEP):
+        if all(abs(x - q) > GROUND_CLEARANCE for q in outputs):
+            _stack(top, x, side, "met1", "met4")
+
+    half = RISER_WIDTH // 2
+    for part in slices:
+        pre = part["preamp"]
+        outp = pre.pin("OUTP").center().x
+        middle = part["array"].box.center().x
+        next_q = part["latch"].pin("Q").center().x - middle
+        next_q = middle + pitch + next_q
+        x = tech.snap((outp + next_q) // 2)
+        if min(x - outp, next_q - x) < half + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE:
+            raise DrawError(f"no room for the ground riser between OUTP at {outp} and the next Q at {next_q} nm")
+        ring = pre.box.bottom + tech.rule("implant_diff_enclosure") + width // 2
+        rect(top, "met4", x - half, -width, x + half, ring + half)
+        for offset in (-half // 2, half // 2):
+            _stack(top, tech.snap(x + offset), ring, "met1", "met4")
 
 
 def _grounds(top, drivers, sink, slices, inner):

@@ -185,7 +185,7 @@ The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0
 
 A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, and a stored 1 leaves it at VDD. The swing is 0.139 V at ss, 125 C and 1.62 V, and it grows to 0.280 V at ff and 1.98 V, where the cell is strongest. The product of cell current and load keeps the swing within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1). Within that product, the wide cell on a low load halves the bitline's time constant against the first design (0.6 um on 1.6 kOhm).
 
-SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 V, and 0.775 ns in the worst of 8 mismatch samples there, against 0.500 ns on the schematic. The read bench raises SAE 0.98 ns after WL at every corner, the extracted setup and a margin of 0.25 ns. The setup, WL hold and SAE widths at every corner and supply on the schematic, the search after extraction, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
+SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 V, and 0.800 ns in the worst of 8 mismatch samples there, against 0.500 ns on the schematic. The read bench raises SAE 0.98 ns after WL at every corner, the extracted setup and a margin of 0.25 ns. The setup, WL hold and SAE widths at every corner and supply on the schematic, the search after extraction, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
 
 ### Cell array
 
@@ -243,7 +243,7 @@ The driver's hand delay is the method of the schematic's driver term: two stages
 | sense | `preamp` | as signed off, its input pair on the slice's centre line |
 | latch | `sense_latch` | mirrored left to right, so that its INN faces the preamplifier's OUTN |
 
-The 16 wordline drivers stand at the left end in one column beside the arrays, each OUT level with its row line. Below them stand the bias sink and the eight-output pfet mirror, both turned upright. One p+ ring surrounds the whole column. The column is 431.44 um by 165.92 um (71,585 um2), so the stretch row's 20,000 um2 is missed, as KASP architecture (section "Column layout") expects of eight preamplifiers of about 2,500 um2 and their slices.
+The 16 wordline drivers stand at the left end in one column beside the arrays, each OUT level with its row line. Below them stand the bias sink and the eight-output pfet mirror, both turned upright. One p+ ring surrounds the whole column. The column is 431.44 um by 167.71 um (72,357 um2), so the stretch row's 20,000 um2 is missed, as KASP architecture (section "Column layout") expects of eight preamplifiers of about 2,500 um2 and their slices.
 
 | net | route |
 |---|---|
@@ -253,20 +253,21 @@ The 16 wordline drivers stand at the left end in one column beside the arrays, e
 | bias | the sink's output over the pfet mirror in met4 to its diode; each output down its own met3 track to a bus of eight between the preamplifiers and the latches, along it to its slice, then up the slice's left channel in met2 to IBIAS |
 | SAE | one met3 line from the left edge through every latch |
 | VDD | a met4 bus along the top, a met4 riser down each slice's centre line to the loads' heads and the preamplifier, a met4 spine at the left end to the drivers' and the pfet mirror's n+ rings, and a met1 and met3 bus under the latches |
-| VSS | met1 from every p+ ring to the next up its slice and to the outer ring, and between neighbouring preamplifiers |
+| VSS | a met4 bus over the outer ring's bottom side, joined to it every 8 um, with a met4 riser a slice up between the slice's OUTP and the next latch's Q to the preamplifier's ring; met1 from every p+ ring to the next up its slice and to the outer ring, and between neighbouring preamplifiers |
+| Q | met4 down from each latch over the latches' VDD bus, then met3 under the ground bus to the bottom edge |
 
 | port | layer | place |
 |---|---|---|
 | WL0 to WL15 | met3 | left edge, at each driver's input |
 | SAE | met3 | left edge |
 | IBIAS | met4 | left edge |
-| Q0 to Q7 | met4 | bottom edge, in bit order from the left |
-| VDD | met4 | the top bus, over the spine |
-| VSS | met1 | the outer ring's bottom side |
+| Q0 to Q7 | met3 | bottom edge, in bit order from the left |
+| VDD | met4 | the bus along the top |
+| VSS | met4 | the bus along the bottom |
 
 The placed cells keep no labels of their own, because Magic joins nets that share a label's name, so every net of the column is named by its ports alone. A new code changes the diffusion contacts of the arrays and nothing else, in both views. `tests/test_romcol_layout.py` holds the ports, the order of each slice, the mirror images of the bitline and the reference, the equal met4 of OUTN and OUTP and a second code against the layout, `tests/test_rom_array.py` holds a second code against the column's schematic, and `make checks` runs the ring check on the column. Outside CI, a copy of the project with `tests/cases/code_second.hex` as its code was built on 2026-12-25, and its column passed the LVS match of `signoff extract` and read all 16 words of that code at tt and 1.8 V on its merged extracted netlist (`signoff sim signoff/romcol.toml read --corner tt --at vdd=1.8 --samples 0`).
 
-`signoff run signoff/romcol.toml` holds the column to DRC and to LVS of the whole flattened layout with device sizes, with no cell of its own left as a black box. The column is simulated on Magic's netlist with the like fingers of each device merged (`python -m kasp.merge`, design review F7). `make merged` runs `signoff extract -D merged= signoff/romcol.toml romcol`, which leaves the configuration's own netlist out so that Magic's is written, and merges its 2228 MOSFET fingers into 557 instances in `build/merged/romcol.spice`, keeping its 112 resistors and 1829 capacitors. Sign-off takes that file as the column's extracted netlist and holds it to the schematic and to at least half of Magic's capacitance. One read at tt and 1.8 V takes 31.9 s for the whole `signoff sim` call pinned to 2 cores, 21.9 s of it in ngspice, against 145.0 s on Magic's netlist as written, which read the same 1.2748 ns. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
+`signoff run signoff/romcol.toml` holds the column to DRC and to LVS of the whole flattened layout with device sizes, with no cell of its own left as a black box. The column is simulated on Magic's netlist with the like fingers of each device merged (`python -m kasp.merge`, design review F7). `make merged` runs `signoff extract -D merged= signoff/romcol.toml romcol`, which leaves the configuration's own netlist out so that Magic's is written, and merges its 2228 MOSFET fingers into 557 instances in `build/merged/romcol.spice`, keeping its 112 resistors and 1829 capacitors. Sign-off takes that file as the column's extracted netlist and holds it to the schematic and to at least half of Magic's capacitance. One read at tt and 1.8 V takes 33.8 s for the whole `signoff sim` call pinned to 2 cores, 21.7 s of it in ngspice, against 168.1 s (156.2 s in ngspice) on Magic's netlist as written, which reads the same 1.2753 ns. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
 
 ### Benches and figures
 
@@ -283,13 +284,13 @@ The figures below come from `signoff run signoff/romcol.toml` on the extracted c
 
 | row | limit | worst after extraction | where | worst on the schematic |
 |---|---|---|---|---|
-| read time | at most 10 ns | 1.426 ns (1.275 ns at tt and 1.8 V), with SAE 0.98 ns after WL | ss, 1.62 V | 1.306 ns, ss, 1.62 V |
+| read time | at most 10 ns | 1.427 ns (1.275 ns at tt and 1.8 V), with SAE 0.98 ns after WL | ss, 1.62 V | 1.306 ns, ss, 1.62 V |
 | words correct | 16 | 16 | every corner and supply | 16 |
 | words correct, 8 mismatch samples | 16 in every sample | 16 | tt, 1.8 V | 16 |
 | tail current (own) | 198 to 242 uA | 207.8 uA (highest 219.9 uA) | ff, 1.62 V | 209.8 uA at tt, 1.62 V (highest 220.8 uA) |
 | pair vds - vdsat (own) | at least 50 mV | 87.3 mV | ss, 1.98 V | 91.3 mV, ss, 1.98 V |
 | tail vds - vdsat (own) | at least 50 mV | 337.7 mV | ss, 1.62 V | 338.5 mV, ss, 1.62 V |
-| area (stretch) | at most 20,000 um2 | 71,585 um2, missed | the column's outline | |
+| area (stretch) | at most 20,000 um2 | 72,357 um2, missed | the column's outline | |
 
 The read time is the SAE delay and the latch, whose own bench gives 0.23 to 0.52 ns after extraction. After extraction the bitline of a 0 read after a 1 crosses its reference 0.153 to 0.220 ns after the middle of the row's edge, 0.185 ns at tt and 1.8 V (0.119 to 0.176 ns and 0.146 ns on the schematic). How the extracted column's setup was searched and why it is longer than the schematic's is in doc/romcol.rst. The crossing study ran on the schematic at the former delay of 0.75 ns, where every word read correctly, the worst read time was 1.076 ns and the pair margin 97.6 mV (doc/crossings.rst), and its runs on the layout are listed in `signoff/pending`.
 
