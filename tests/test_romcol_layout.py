@@ -141,3 +141,13 @@ def test_a_new_code_changes_only_the_contacts_of_the_arrays(column):
 def test_an_unknown_kit_is_refused():
     with pytest.raises(tech.KitError, match="nokit"):
         romcol(kit="nokit")
+
+
+def test_each_preamplifier_reaches_the_ground_bus_in_met4(column, wiring):
+    metal, bus = draw.pin_boxes(column)["VSS"]
+    assert metal == "met4" and bus.width() > 0.95 * column.bbox().width()
+    for _, pre in instances(column, "preamp"):
+        ring = pre.bottom + 330
+        crossing = own(column, "met4") & kdb.Region(kdb.Box(pre.left, ring - 1, pre.right, ring + 1))
+        names = {wiring.name_at("met4", polygon.bbox().center()) for polygon in crossing.each()}
+        assert "VSS" in names, pre
