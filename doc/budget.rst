@@ -52,7 +52,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - 9
      - 33.8 s of wall time for one read at tt and 1.8 V on 2 cores, 21.7 s of it in ngspice, with 557 MOSFET instances (2228 fingers), 112 resistors and 1829 capacitors; 168.1 s on Magic's netlist with one instance a finger. On the schematic, before the layout, a read of 1.75 ns cycles took 26.7 s (677 kit instances)
      - 2.3 to 5.6
-     - 346 s for the spec check of ``signoff run signoff/romcol.toml`` in the clean-clone run at 6b23fc6 below, the rows of the column, the latch and the driver together
+     - 384 s for the spec check of ``signoff run signoff/romcol.toml`` in the clean-clone run at fb5ac3a below (346 s at 6b23fc6), the rows of the column, the latch and the driver together
    * - romcol read with mismatch (8 samples at tt)
      - 8
      - same
@@ -77,12 +77,12 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      -
      -
      - 10
-     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column's nine cell arrays took 5 s of DRC, 4 s of LVS and 4 s of extraction in the clean-clone run at 49b4dd4, and with the sense latch and the wordline driver 22 s, 5 s and 5 s at 3fb41e3; with the column's layout 26 s, 15 s and 14 s in the run at 6b23fc6, and ``make merged`` (the column's extraction again and the merge) about 10 s
+     - 37.5 s for the primitives and 7.1 s for the preamplifier; the column's nine cell arrays took 5 s of DRC, 4 s of LVS and 4 s of extraction in the clean-clone run at 49b4dd4, and with the sense latch and the wordline driver 22 s, 5 s and 5 s at 3fb41e3; with the column's layout 25 s, 15 s and 13 s in the run at fb5ac3a, and ``make merged`` (the column's extraction again and the merge) about 10 s
    * - venvs, pytest, sizing regression, builds
      -
      -
      - 8
-     - about 8 (venvs from an empty cache, 762 tests in 289.7 s in the run at 6b23fc6, netlists, layouts and the layout checks); the latch's tests run its 40 offset samples, the driver and its hand deck after extraction and the latch inputs' op runs again (about 2 minutes), and the column's tests extract and merge it and read it once at ss and 1.62 V (about 1 minute)
+     - about 8.5 (venvs from an empty cache, 763 tests in 323.8 s in the run at fb5ac3a, netlists, layouts and the layout checks); the latch's tests run its 40 offset samples, the driver and its hand deck after extraction and the latch inputs' op runs again (about 2 minutes), and the column's tests extract and merge it and read it once at ss and 1.62 V (about 1 minute)
 
 The whole ``.ci/run`` on a clean clone took 750 s of wall time on 2 cores (``taskset -c 0,1``, empty HOME), with the primitives and the extracted preamplifier ending SIGNOFF PASS and the column's schematic SIGNOFF OPEN, its extracted items pending.
 The last run on a clean clone before the hand-in, after the machine was restarted and with one test more, took 1097 s on 2 cores with the same results: 522 tests in 137.3 s, the spec check of the primitives 20 s, of the preamplifier 257 s and of the column 381 s.
@@ -93,6 +93,8 @@ With the sense latch and the wordline driver signed off after extraction, the cl
 The column's runs are the largest part, and they will grow when the column is extracted.
 With the column laid out and signed off on its merged extracted netlist, and the SAE delay raised to 0.98 ns, the clean-clone run of 2026-12-25 at commit 6b23fc6 took 1010 s on 2 cores (``taskset -c 0,1``, empty HOME, 965 MB at most), with the primitives, the preamplifier and the column all ending SIGNOFF PASS: 762 tests in 289.7 s, the spec check of the primitives 18 s, of the preamplifier 230 s and of the column 346 s, and the preamplifier's three faults 36 s.
 That is 16.8 minutes against the design budget of 45.
+With the column's ground bus and one test more, the clean-clone run at commit fb5ac3a, the same way and with no other job on the machine, took 1121 s (18.7 minutes) with the same results: 763 tests in 323.8 s, the spec check of the primitives 19 s, of the preamplifier 257 s and of the column 384 s, and the preamplifier's faults 38 s.
+Where the 111 s more than at 6b23fc6 went was not measured beyond these steps.
 With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
 The crossing runs of the column (doc/crossings.rst) and ``python -m kasp.timing`` run outside CI.
 A run of the column's schematic first spends its time in setup, which grows faster than the count of kit devices, because ngspice gives every instance of a kit subcircuit its own copies of the model's bins and looks models up by name.
