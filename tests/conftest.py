@@ -48,9 +48,11 @@ def faulted_copy(folder, fault):
     return folder
 
 
-def extract(config, cell, root=ROOT):
-    """The text of the extracted netlist that signoff extract writes for one cell of a configuration."""
-    result = subprocess.run(["signoff", "extract", config, cell], cwd=root, capture_output=True, text=True)
+def extract(config, cell, root=ROOT, defines=()):
+    """The text of the extracted netlist that signoff extract writes for one cell of a configuration,
+    with entries of its [vars] set as NAME=VALUE."""
+    options = [word for define in defines for word in ("-D", define)]
+    result = subprocess.run(["signoff", "extract", *options, config, cell], cwd=root, capture_output=True, text=True)
     netlist = root / "build" / "extracted" / f"{cell}.spice"
     assert result.returncode == 0 and netlist.exists(), result.stdout + result.stderr
     return netlist.read_text()

@@ -1,5 +1,4 @@
 import re
-import subprocess
 
 import pytest
 
@@ -7,7 +6,7 @@ from kasp import estimate, merge, runs
 from kasp.blocks.romcol import BITS, LOAD
 from kasp.romcode import CODE, read_code
 from kasp.timing import EXTRACTED_ANSWER, bench_delay, committed
-from conftest import ROOT, faulted_copy
+from conftest import ROOT, extract, faulted_copy
 
 CHECKS = "tests/cases/romcol_checks.toml"
 TEMP = 27.0
@@ -206,12 +205,10 @@ def test_starved_tails_fall_below_the_tail_current_row(starved):
 def extracted_read(built):
     """The read bench at ss and 1.62 V on the column's merged extracted
     netlist, written as make merged writes it."""
-    result = subprocess.run(["signoff", "extract", "-D", "merged=", "signoff/romcol.toml", "romcol"], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
+    extracted = extract("signoff/romcol.toml", "romcol", defines=["merged="])
     merged = ROOT / "build/merged/romcol.spice"
     merged.parent.mkdir(parents=True, exist_ok=True)
-    merged.write_text(merge.merge((ROOT / "build/extracted/romcol.spice").read_text(), "build/extracted/romcol.spice"))
+    merged.write_text(merge.merge(extracted, "build/extracted/romcol.spice"))
     logs = runs.simulate("signoff/romcol.toml", ["read"], "build/test/romcol/extracted", corner="ss", at="vdd=1.62",
                          samples=0, schematic=False)
     text = one_run(logs["read"])

@@ -361,9 +361,7 @@ def _ground_bus(top, slices, inner, ground_top, pitch):
     for part in slices:
         pre = part["preamp"]
         outp = pre.pin("OUTP").center().x
-        middle = part["array"].box.center().x
-        next_q = part["latch"].pin("Q").center().x - middle
-        next_q = middle + pitch + next_q
+        next_q = part["latch"].pin("Q").center().x + pitch
         x = tech.snap((outp + next_q) // 2)
         if min(x - outp, next_q - x) < half + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE:
             raise DrawError(f"no room for the ground riser between OUTP at {outp} and the next Q at {next_q} nm")
