@@ -32,8 +32,10 @@ size: setup
 	$(VENV)/bin/python -m kasp.sizing blocks/preamp/sizing.toml --json blocks/preamp/sizing.json \
 		--report doc/sizing_report.rst
 
+# the benches' words follow the code, as the netlists do
 netlists: setup
 	PYTHONPATH=$(CURDIR) $(HDL21_VENV)/bin/python -m kasp.build netlist build/netlist
+	$(VENV)/bin/python -m kasp.bench_words
 
 gds: setup
 	$(VENV)/bin/python -m kasp.build gds build/gds

@@ -4,11 +4,12 @@ xdut wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 sae
 .include column_drive.inc
 .include column_probe.inc
 .include column_idle.inc
+.include code_words.inc
 
-* words 0x00, 0xFF and 0x55: every bitline at a 0 and at a 1
+* each word of dc_words in turn, so that every bitline is seen at a 0 and at a 1
 .control
 set num_threads=1
-foreach word 0 1 2
+foreach word $dc_words
   alter vwl$word dc = supply
   op
   foreach bit 0 1 2 3 4 5 6 7

@@ -2,10 +2,10 @@ import re
 
 import pytest
 
-from kasp import estimate, merge, runs
+from kasp import bench_words, estimate, merge, runs
 from kasp.blocks.romcol import BITS, LOAD
 from kasp.romcode import CODE, read_code
-from kasp.timing import EXTRACTED_ANSWER, bench_delay, committed
+from kasp.timing import ANSWER, SCHEMATIC_ANSWER, bench_delay, committed
 from conftest import ROOT, extract, faulted_copy
 
 CHECKS = "tests/cases/romcol_checks.toml"
@@ -164,14 +164,17 @@ def test_the_least_setup_at_tt_follows_the_hand_estimate(hand, read):
     not to the setup. The search's step is 25 ps."""
     found = hand["tt"]
     estimate_ns = driver_ns(found) + crossing_ns(found, read) + preamp_ns(found)
-    case = next(case for case in committed()["cases"] if (case["corner"], case["vdd"]) == ("tt", 1.8))
+    case = next(case for case in committed(answer=SCHEMATIC_ANSWER)["cases"]
+                if (case["corner"], case["vdd"]) == ("tt", 1.8))
     assert not case["setup"]["bound"]
     assert case["setup"]["least"] == pytest.approx(estimate_ns, rel=0.2)
 
 
 def test_the_read_bench_senses_a_zero_below_its_reference(read):
+    """The hand deck models bit 1 reading word 2 after word 1, the read that the
+    bench measures for the product's code."""
     code = read_code(CODE)
-    assert (code[1] >> 1) & 1 == 1 and (code[2] >> 1) & 1 == 0
+    assert bench_words.zero_after_one(code) == (3, 2, 1)
     assert read["bitline_before"] > read["reference_before"]
     assert read["bitline_after"] < read["reference_after"] - 0.05
 
@@ -197,7 +200,7 @@ def starved(built, tmp_path_factory):
 def test_starved_tails_fall_below_the_tail_current_row(starved):
     """Design review C2: with no bias every tail reads far below 198 uA, so the
     row fails before any read is simulated."""
-    assert len(starved) == 3 * BITS
+    assert len(starved) == len(bench_words.dc_words(read_code(CODE))) * BITS
     assert max(starved) < 198 / 10
 
 
@@ -220,7 +223,6 @@ def test_the_extracted_setup_follows_the_read_benchs_terms(extracted_read):
     """The setup searched on the extracted column at ss and 1.62 V against the
     driver, the crossing and the preamplifier that the read bench prints on
     the same netlist, in series up to the outputs' crossing."""
-    extracted = committed(answer=EXTRACTED_ANSWER)
-    assert (extracted["corner"], extracted["vdd"]) == ("ss", 1.62)
+    case = next(case for case in committed(answer=ANSWER)["cases"] if (case["corner"], case["vdd"]) == ("ss", 1.62))
     estimate_ns = sum(extracted_read.values())
-    assert extracted["nominal"]["least"] == pytest.approx(estimate_ns, rel=0.2)
+    assert case["setup"]["least"] == pytest.approx(estimate_ns, rel=0.2)
