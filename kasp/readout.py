@@ -166,6 +166,26 @@ def judge(columns, code):
     return correct, worst, unsettled, lines
 
 
+def sae_to_q(columns):
+    """Worst time in seconds from SAE rising through half of VDD to the last Q
+    bit that changes in the same cycle, over the judged cycles (None without
+    any Q edge). A Q edge in a cycle before its SAE has risen fails."""
+    times, supply = columns["time"], columns["v(vdd)"]
+    senses = crossings(times, columns["v(sae)"], supply, rising_only=True)
+    edges = [crossings(times, columns[name], supply) for name in OUTPUTS]
+    worst = None
+    for cycle in cycles(columns)[1:]:
+        moved = sorted(time for found in edges for time in found if cycle.start < time <= cycle.end)
+        if not moved:
+            continue
+        sense = next((time for time in senses if cycle.start < time <= cycle.end), None)
+        if sense is None or moved[0] < sense:
+            raise ReadoutError(f"Q changes at {moved[0] * 1e9:.3f} ns in the cycle of word {cycle.word} "
+                               "before SAE rises")
+        worst = moved[-1] - sense if worst is None else max(worst, moved[-1] - sense)
+    return worst
+
+
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     try:
@@ -175,7 +195,8 @@ def main(argv=None):
         if waveforms is None:
             raise ReadoutError("no waveform file given and SIGNOFF_DIR is not set")
         code = read_code(args[1] if len(args) > 1 else CODE)
-        correct, worst, unsettled, lines = judge(read_waveforms(waveforms), code)
+        columns = read_waveforms(waveforms)
+        correct, worst, unsettled, lines = judge(columns, code)
 
         for line in lines:
             print(line)
@@ -185,6 +206,7 @@ def main(argv=None):
         if worst is None:
             raise ReadoutError("no Q bit crosses half of VDD in any judged cycle")
         print(f"read_time_ns = {worst * 1e9:.6f}")
+        print(f"sae_to_q_ns = {sae_to_q(columns) * 1e9:.6f}")
     except (ReadoutError, CodeError) as error:
         sys.stdout.flush()
         print(f"readout: {error}", file=sys.stderr)

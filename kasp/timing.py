@@ -16,29 +16,33 @@ ROOT = runs.ROOT
 CONFIG = "blocks/romcol/timing.toml"
 BENCH = "sweep"
 ANSWER = "blocks/romcol/timing.json"
+SCHEMATIC_ANSWER = "blocks/romcol/timing_schematic.json"
 REPORT = "doc/timing_report.rst"
 DRIVE = "benches/read_drive.inc"
 CASES = [(corner, vdd) for corner in ("tt", "ss", "ff") for vdd in (1.62, 1.8, 1.98)]
 
-# the wordline must stay up this long for the readout to see it at 90 % of VDD
-SHORTEST_WORDLINE_NS = 0.3
+# a wordline of the bench's 100 ps edges must stay up this long, 20 ps above its top, for the
+# readout to see it at 90 % of VDD and know which word is selected
+SHORTEST_WORDLINE_NS = 0.12
 
-# the setup is searched with the cycle at sae_delay + 1 ns, as the bench gives it; the extracted
-# column's slower preamplifier and bitline wiring and the samples' mismatch are not searched, so
-# the fixed delay carries this margin over the worst setup found
+# the fixed delay carries this margin over the worst setup without mismatch, for the mismatch of
+# the other corners and for the crossings, which are not searched
 MARGIN_NS = 0.25
 
-# after extraction the setup is searched again at the slowest case, without mismatch and in the
-# sign-off's samples; the worst sample keeps this margin, the nominal setup the margin above
+# the setup is searched again in the sign-off's samples at the slowest case; the worst sample
+# keeps this margin
 SAMPLE_MARGIN_NS = 0.1
-EXTRACTED_CASE = ("ss", 1.62)
-EXTRACTED_SAMPLES = 8
-EXTRACTED_ANSWER = "blocks/romcol/timing_extracted.json"
+SAMPLE_CASE = ("ss", 1.62)
+SAMPLES = 8
+
+# SAE edge of the width searches, short enough that a pulse of 20 ps still reaches the supply;
+# the other searches keep the bench's 100 ps
+WIDTH_EDGE_NS = 0.02
 
 # SAE runs from 50 % of WL to 50 % of SAE, on the pins; every value is in ns
 SETUP = dict(low=0.2, high=1.8, steps=6)
-SAE_HIGH = dict(low=0.1, high=1.0, steps=5)
-SAE_LOW = dict(low=0.1, high=1.0, steps=5)
+SAE_HIGH = dict(low=WIDTH_EDGE_NS, high=1.0, steps=6)
+SAE_LOW = dict(low=WIDTH_EDGE_NS, high=1.0, steps=6)
 HOLD_STEPS = 6
 HOLD_HIGH = 1.0
 
@@ -52,6 +56,7 @@ class Trial:
     value: float
     passed: bool
     read_time_ns: float | None
+    sae_to_q_ns: float | None = None
 
 
 @dataclass
@@ -63,8 +68,8 @@ class Edge:
     resolution: float
     trials: list = field(default_factory=list)
 
-    def read_time_ns(self):
-        return next(trial.read_time_ns for trial in self.trials if trial.value == self.least and trial.passed)
+    def passing_trial(self):
+        return next(trial for trial in self.trials if trial.value == self.least and trial.passed)
 
 
 def least_passing(trial, low, high, steps):
@@ -107,9 +112,10 @@ def fixed_delay(setup_ns, margin_ns=MARGIN_NS):
 
 
 def judge_run(folder, code):
-    """Words read correctly and the worst read time in ns (None when no Q
-    moved) of one run of the sweep bench. A run that stops before the end of its
-    transient, or whose waveforms or log cannot be read, fails."""
+    """Words read correctly, the worst read time and the worst SAE to Q in ns
+    (None when no Q moved) of one run of the sweep bench. A run that stops
+    before the end of its transient, or whose waveforms or log cannot be read,
+    fails, and so does a run that reads every word with a Q edge before SAE."""
     folder = Path(folder)
     log = folder / "run.log"
     if not log.is_file():
@@ -123,12 +129,14 @@ def judge_run(folder, code):
         correct, worst_time, _, _ = readout.judge(columns, code)
     except (runs.RunError, readout.ReadoutError) as error:
         raise TimingError(str(error)) from None
-    return correct, None if worst_time is None else worst_time * 1e9
-
-
-def read_once(corner, vdd, values, out, code, root=ROOT):
-    """One read of every word of the schematic at a corner and supply, with deck parameters in ns."""
-    return read_runs(corner, vdd, values, out, code, root)[0]
+    try:
+        sense = readout.sae_to_q(columns)
+    except readout.ReadoutError as error:
+        # a trial that misreads may move Q in a cycle before SAE, and only a good read needs the figure
+        if correct == WORDS:
+            raise TimingError(f"{folder}: {error}") from None
+        sense = None
+    return (correct, None if worst_time is None else worst_time * 1e9, None if sense is None else sense * 1e9)
 
 
 def read_runs(corner, vdd, values, out, code, root=ROOT, schematic=True, samples=0, cores=1):
@@ -158,131 +166,159 @@ def read_runs(corner, vdd, values, out, code, root=ROOT, schematic=True, samples
 
 def searches(delay_ns):
     """Each search at the fixed delay: its deck parameters for a value, and its range."""
+    width_edge = {"sae_edge": WIDTH_EDGE_NS}
     return {
         "hold": (lambda value: {"sae_delay": delay_ns, "hold": value},
                  dict(low=SHORTEST_WORDLINE_NS - delay_ns, high=HOLD_HIGH, steps=HOLD_STEPS)),
-        "sae_high": (lambda value: {"sae_delay": delay_ns, "sae_high": value}, SAE_HIGH),
-        "sae_low": (lambda value: {"sae_delay": delay_ns, "sae_low": value}, SAE_LOW),
+        "sae_high": (lambda value: {"sae_delay": delay_ns, "sae_high": value, **width_edge}, SAE_HIGH),
+        "sae_low": (lambda value: {"sae_delay": delay_ns, "sae_low": value, **width_edge}, SAE_LOW),
     }
 
 
-def search(corner, vdd, name, parameters, limits, out, code, root=ROOT):
+def search(corner, vdd, name, parameters, limits, out, code, root=ROOT, schematic=True):
     count = iter(range(2 + limits["steps"]))
 
     def trial(value):
-        correct, read_time = read_once(corner, vdd, parameters(value), Path(out) / f"{corner}_{vdd}" / name
-                                       / str(next(count)), code, root)
-        return Trial(value, correct == WORDS, read_time)
+        folder = Path(out) / f"{corner}_{vdd}" / name / str(next(count))
+        correct, read_time, sense = read_runs(corner, vdd, parameters(value), folder, code, root, schematic)[0]
+        return Trial(value, correct == WORDS, read_time, sense)
 
     return least_passing(trial, **limits)
 
 
-def characterise(out, code, cores, root=ROOT, setup_only=False):
-    """Setup at every case, the fixed delay from the worst, then hold, SAE widths and
-    the read time at that delay. With setup_only, the hold and the widths are left out."""
+def sampled_search(out, code, root=ROOT, schematic=True, samples=SAMPLES, cores=1):
+    """The setup at the slowest case in the sign-off's samples; a trial passes
+    only when every sample reads every word, so its edge is the worst sample's.
+    Returns the edge and the words that each sample read at each trial."""
+    corner, vdd = SAMPLE_CASE
+    count = iter(range(2 + SETUP["steps"]))
+    words = []
+
+    def trial(value):
+        found = read_runs(corner, vdd, {"sae_delay": value}, Path(out) / "samples" / str(next(count)), code, root,
+                          schematic, samples=samples, cores=cores)
+        words.append({"value": value, "words": [correct for correct, _, _ in found]})
+        times = [read_time for _, read_time, _ in found]
+        senses = [sense for _, _, sense in found]
+        return Trial(value, all(correct == WORDS for correct, _, _ in found), None if None in times else max(times),
+                     None if None in senses else max(senses))
+
+    return least_passing(trial, **SETUP), words
+
+
+def characterise(out, code, cores, root=ROOT, schematic=False, setup_only=False):
+    """Setup at every case without mismatch and at the slowest case in the
+    samples, then hold, SAE widths and one read at the fixed delay. On the
+    extracted column the delay follows from the setups; on the schematic the
+    searches run at the read bench's delay, so that both netlists are compared
+    at one delay. With setup_only, the hold and the widths are left out."""
     with ThreadPoolExecutor(cores) as pool:
+        sampled = pool.submit(sampled_search, out, code, root, schematic, SAMPLES, max(1, cores // 2))
         pending = {case: pool.submit(search, *case, "setup", lambda value: {"sae_delay": value}, SETUP, out,
-                                     code, root) for case in CASES}
+                                     code, root, schematic) for case in CASES}
         setup = {case: job.result() for case, job in pending.items()}
+        sample_edge, sample_words = sampled.result()
         worst_case, worst_setup = worst(setup)
-        if worst_setup.bound:
-            raise TimingError(f"every setup passes at the bottom of its search, {SETUP['low']} ns; lower it")
-        delay = fixed_delay(worst_setup.least)
+        for name, edge in (("every", worst_setup), ("the samples'", sample_edge)):
+            if edge.bound:
+                raise TimingError(f"{name} setup passes at the bottom of its search, {SETUP['low']} ns; lower it")
+        delay = bench_delay(root) if schematic else delay_after_extraction(worst_setup.least, sample_edge.least)
 
         chosen = {} if setup_only else searches(delay)
-        jobs = {(case, name): pool.submit(search, *case, name, parameters, limits, out, code, root)
+        jobs = {(case, name): pool.submit(search, *case, name, parameters, limits, out, code, root, schematic)
                 for case in CASES for name, (parameters, limits) in chosen.items()}
-        reads = {case: pool.submit(read_once, *case, {"sae_delay": delay}, Path(out) / f"{case[0]}_{case[1]}"
-                                   / "fixed", code, root) for case in CASES}
+        reads = {case: pool.submit(read_runs, *case, {"sae_delay": delay}, Path(out) / f"{case[0]}_{case[1]}"
+                                   / "fixed", code, root, schematic) for case in CASES}
         found = {key: job.result() for key, job in jobs.items()}
-        fixed = {case: job.result() for case, job in reads.items()}
+        fixed = {case: job.result()[0] for case, job in reads.items()}
 
     table = []
     for case in CASES:
-        correct, read_time = fixed[case]
+        correct, read_time, sense = fixed[case]
         if correct != WORDS:
             raise TimingError(f"{case[0]} {case[1]} V reads {correct} words right at the fixed delay")
-        row = {"corner": case[0], "vdd": case[1], "read_time_ns": read_time, "setup": asdict(setup[case]),
-               "setup_read_time_ns": setup[case].read_time_ns()}
+        least = setup[case].passing_trial()
+        row = {"corner": case[0], "vdd": case[1], "read_time_ns": read_time, "sae_to_q_ns": sense,
+               "setup": asdict(setup[case]), "setup_read_time_ns": least.read_time_ns,
+               "setup_sae_to_q_ns": least.sae_to_q_ns}
         row.update({name: asdict(found[case, name]) for name in chosen})
         table.append(row)
-    return {"sae_delay_ns": delay, "margin_ns": MARGIN_NS, "worst_setup": [*worst_case, worst_setup.least],
+    return {"netlist": "schematic" if schematic else "extracted", "sae_delay_ns": delay, "margin_ns": MARGIN_NS,
+            "sample_margin_ns": SAMPLE_MARGIN_NS, "width_edge_ns": WIDTH_EDGE_NS,
+            "shortest_wordline_ns": SHORTEST_WORDLINE_NS, "worst_setup": [*worst_case, worst_setup.least],
+            "samples": {"corner": SAMPLE_CASE[0], "vdd": SAMPLE_CASE[1], "count": SAMPLES,
+                        "setup": asdict(sample_edge), "words": sample_words},
             "cases": table}
 
 
 def delay_after_extraction(nominal_ns, worst_sample_ns):
-    """The least fixed delay that covers the extracted setup without mismatch
-    with the schematic's margin and the worst sample's with its own."""
+    """The least fixed delay that covers the worst setup without mismatch with
+    its margin and the worst sample's with its own."""
     return max(fixed_delay(nominal_ns), fixed_delay(worst_sample_ns, SAMPLE_MARGIN_NS))
 
 
-def extracted_setup(out, code, cores, root=ROOT, samples=EXTRACTED_SAMPLES):
-    """Setup searches on the extracted column at its slowest case, without
-    mismatch and over the samples; a trial of the latter passes only when every
-    sample reads every word, so its edge is the worst sample's."""
-    corner, vdd = EXTRACTED_CASE
-    counts = {"nominal": iter(range(2 + SETUP["steps"])), "mismatch": iter(range(2 + SETUP["steps"]))}
-    passes = []
-
-    def nominal(value):
-        correct, read_time = read_runs(corner, vdd, {"sae_delay": value}, Path(out) / "nominal"
-                                       / str(next(counts["nominal"])), code, root, schematic=False)[0]
-        return Trial(value, correct == WORDS, read_time)
-
-    def sampled(value):
-        found = read_runs(corner, vdd, {"sae_delay": value}, Path(out) / "mismatch" / str(next(counts["mismatch"])),
-                          code, root, schematic=False, samples=samples, cores=max(1, cores - 1))
-        passes.append({"value": value, "words": [correct for correct, _ in found]})
-        times = [read_time for _, read_time in found]
-        return Trial(value, all(correct == WORDS for correct, _ in found),
-                     None if None in times else max(times))
-
-    with ThreadPoolExecutor(2) as pool:
-        jobs = {name: pool.submit(least_passing, trial, **SETUP)
-                for name, trial in (("nominal", nominal), ("mismatch", sampled))}
-        edges = {name: job.result() for name, job in jobs.items()}
-    for name, edge in edges.items():
-        if edge.bound:
-            raise TimingError(f"the {name} setup passes at the bottom of its search, {SETUP['low']} ns; lower it")
-    return {"corner": corner, "vdd": vdd, "samples": samples, "nominal": asdict(edges["nominal"]),
-            "mismatch": asdict(edges["mismatch"]), "sample_words": passes,
-            "delay_needed_ns": delay_after_extraction(edges["nominal"].least, edges["mismatch"].least)}
+def margin_used(result):
+    """The share of the margin over the setup without mismatch at the sampled
+    case that the worst sample takes."""
+    samples = result["samples"]
+    case = next(row for row in result["cases"] if (row["corner"], row["vdd"]) == (samples["corner"], samples["vdd"]))
+    return (samples["setup"]["least"] - case["setup"]["least"]) / result["margin_ns"]
 
 
-def report(result):
-    """The table of the column's document."""
-    def figure(edge):
-        if edge is None:
-            return "not searched"
-        value = f"{edge['least']:.3f}"
-        return f"at most {value}" if edge["bound"] else value
+def figure(edge):
+    if edge is None:
+        return "not searched"
+    value = f"{edge['least']:.3f}"
+    return f"at most {value}" if edge["bound"] else value
 
-    lines = [f".. generated by python -m kasp.timing from {ANSWER}; do not edit",
+
+def report(extracted, schematic):
+    """The column document's timing table, each figure of the extracted column
+    with the schematic's beside it in parentheses."""
+    if extracted["sae_delay_ns"] != schematic["sae_delay_ns"]:
+        raise TimingError(f"the extracted answer's delay, {extracted['sae_delay_ns']} ns, is not the schematic's, "
+                          f"{schematic['sae_delay_ns']} ns")
+    rows = {(row["corner"], row["vdd"]): row for row in schematic["cases"]}
+    delay = extracted["sae_delay_ns"]
+    lines = [f".. generated by python -m kasp.timing from {ANSWER} and {SCHEMATIC_ANSWER}; do not edit",
              "",
              ".. list-table::",
              "   :header-rows: 1",
              "",
              "   * - corner, supply",
              "     - least setup (ns)",
-             "     - setup + SAE to Q (ns)",
+             "     - SAE to Q at the least setup (ns)",
              "     - least WL hold (ns)",
              "     - least SAE high (ns)",
              "     - least SAE low (ns)",
-             f"     - read time at {result['sae_delay_ns']:.2f} ns (ns)"]
-    for row in result["cases"]:
-        lines += [f"   * - {row['corner']}, {row['vdd']:.2f} V",
-                  f"     - {figure(row['setup'])}",
-                  f"     - {row['setup_read_time_ns']:.3f}",
-                  f"     - {figure(row.get('hold'))}",
-                  f"     - {figure(row.get('sae_high'))}",
-                  f"     - {figure(row.get('sae_low'))}",
-                  f"     - {row['read_time_ns']:.3f}"]
+             f"     - read time at {delay:.2f} ns (ns)",
+             f"     - SAE to Q at {delay:.2f} ns (ns)"]
+    for row in extracted["cases"]:
+        other = rows.get((row["corner"], row["vdd"]))
+        if other is None:
+            raise TimingError(f"the schematic's answer has no case {row['corner']}, {row['vdd']} V")
+        pairs = [(figure(row["setup"]), figure(other["setup"])),
+                 (f"{row['setup_sae_to_q_ns']:.3f}", f"{other['setup_sae_to_q_ns']:.3f}"),
+                 (figure(row.get("hold")), figure(other.get("hold"))),
+                 (figure(row.get("sae_high")), figure(other.get("sae_high"))),
+                 (figure(row.get("sae_low")), figure(other.get("sae_low"))),
+                 (f"{row['read_time_ns']:.3f}", f"{other['read_time_ns']:.3f}"),
+                 (f"{row['sae_to_q_ns']:.3f}", f"{other['sae_to_q_ns']:.3f}")]
+        lines.append(f"   * - {row['corner']}, {row['vdd']:.2f} V")
+        lines += [f"     - {mine} ({theirs})" for mine, theirs in pairs]
+
+    for name, result in (("extracted column", extracted), ("schematic", schematic)):
+        samples = result["samples"]
+        case = f"{samples['corner']} and {samples['vdd']:.2f} V"
+        lines += ["", f"On the {name}, the least setup in the {samples['count']} mismatch samples at {case} is "
+                      f"{figure(samples['setup'])} ns, which takes {100 * margin_used(result):.0f} % of the "
+                      f"{result['margin_ns']:.2f} ns margin over the setup without mismatch there."]
     return "\n".join(lines) + "\n"
 
 
 def committed(root=ROOT, answer=ANSWER):
-    """The committed answer of the searches, on the schematic or, with
-    EXTRACTED_ANSWER, of the extracted search."""
+    """The committed answer of the searches on the extracted column or, with
+    SCHEMATIC_ANSWER, on the schematic."""
     return json.loads((Path(root) / answer).read_text())
 
 
@@ -298,35 +334,32 @@ def bench_delay(root=ROOT):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kasp.timing")
     parser.add_argument("--out", default="build/timing")
-    parser.add_argument("--json", default=ANSWER)
     parser.add_argument("--report", default=REPORT)
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--setup-only", action="store_true", help="leave out the hold and the SAE widths")
-    parser.add_argument("--extracted", action="store_true",
-                        help=f"search the setup of the extracted column at {EXTRACTED_CASE[0]}, {EXTRACTED_CASE[1]} V "
-                             f"alone, without mismatch and in {EXTRACTED_SAMPLES} samples, into {EXTRACTED_ANSWER}")
+    parser.add_argument("--schematic", action="store_true",
+                        help=f"search the schematic at the read bench's delay, into {SCHEMATIC_ANSWER}")
     args = parser.parse_args(argv)
-    if args.extracted:
-        try:
-            result = extracted_setup(args.out, read_code(), args.cores)
-        except TimingError as error:
-            print(f"timing: {error}", file=sys.stderr)
-            return 1
-        Path(EXTRACTED_ANSWER).write_text(json.dumps({"generated_by": "python -m kasp.timing --extracted",
-                                                      **result}, indent=1) + "\n")
-        print(f"setup_nominal_ns = {result['nominal']['least']}")
-        print(f"setup_worst_sample_ns = {result['mismatch']['least']}")
-        print(f"delay_needed_ns = {result['delay_needed_ns']}")
-        return 0
+    answer = SCHEMATIC_ANSWER if args.schematic else ANSWER
     try:
-        result = characterise(args.out, read_code(), args.cores, setup_only=args.setup_only)
+        result = characterise(args.out, read_code(), args.cores, schematic=args.schematic,
+                              setup_only=args.setup_only)
     except TimingError as error:
         print(f"timing: {error}", file=sys.stderr)
         return 1
-    result = {"generated_by": "python -m kasp.timing", **result}
-    Path(args.json).write_text(json.dumps(result, indent=1) + "\n")
-    Path(args.report).write_text(report(result))
+    generator = "python -m kasp.timing" + (" --schematic" if args.schematic else "")
+    Path(answer).write_text(json.dumps({"generated_by": generator, **result}, indent=1) + "\n")
     print(f"sae_delay_ns = {result['sae_delay_ns']}")
+    print(f"worst_setup_ns = {result['worst_setup'][2]}")
+    print(f"worst_sample_setup_ns = {result['samples']['setup']['least']}")
+    other = Path(ANSWER if args.schematic else SCHEMATIC_ANSWER)
+    if other.exists() and not args.setup_only:
+        try:
+            pair = (result, committed(answer=other)) if not args.schematic else (committed(answer=other), result)
+            Path(args.report).write_text(report(*pair))
+        except (TimingError, KeyError) as error:
+            print(f"timing: no report: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -10,6 +10,7 @@ STEP = 100
 PERIOD = 12000
 LEAD = 1000
 EDGE = 200
+SENSE = 1000
 ORDER = (15, *range(16))
 VDD = 1.8
 
@@ -35,7 +36,7 @@ class Bench:
         for cycle, word in enumerate(order):
             start = self.start(cycle)
             self.pulse(f"v(wl{word})", start, start + PERIOD - 3 * EDGE + overlap)
-            self.pulse("v(sae)", start + 6000, start + 8000)
+            self.pulse("v(sae)", start + SENSE, start + SENSE + 600)
             for bit in range(romcode.BITS):
                 value = (self.code[word] >> bit) & 1
                 if value != held[bit]:
@@ -114,7 +115,8 @@ def waveforms(tmp_path):
 def test_a_correct_read_gives_sixteen_words_and_the_edge_delay(capsys, waveforms):
     code, out, err = run(capsys, Bench().write(waveforms))
     assert code == 0, err
-    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(2.0, abs=1e-6)}
+    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(2.0, abs=1e-6),
+                            "sae_to_q_ns": pytest.approx(1.0, abs=1e-6)}
     assert "word 3 code aa read aa 2.000 ns" in out.splitlines()
 
 
@@ -124,6 +126,27 @@ def test_the_worst_read_time_is_picked_in_either_order(capsys, waveforms, slow, 
     code, out, err = run(capsys, Bench(slow=slow).write(waveforms))
     assert code == 0, err
     assert figures(out)["read_time_ns"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow, worst", [({(4, 0): 4500, (9, 4): 3000}, 3.5), ({(4, 0): 3000, (9, 4): 4500}, 3.5)])
+def test_the_worst_sae_to_q_is_picked_in_either_order(capsys, waveforms, slow, worst):
+    code, out, err = run(capsys, Bench(slow=slow).write(waveforms))
+    assert code == 0, err
+    assert figures(out)["sae_to_q_ns"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_sae_to_q_runs_from_sae_rising_not_falling(capsys, waveforms):
+    """The latch's edge is SAE rising; measured from SAE falling, the same
+    read would give 0.4 ns."""
+    code, out, err = run(capsys, Bench(delay=SENSE + 1000).write(waveforms))
+    assert code == 0, err
+    assert figures(out)["sae_to_q_ns"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_a_q_edge_before_sae_rises_fails(capsys, waveforms):
+    code, out, err = run(capsys, Bench(slow={(6, 1): SENSE - 400}).write(waveforms))
+    assert code == 1
+    assert "word 5" in err and "before SAE rises" in err
 
 
 @pytest.mark.parametrize("slow", [{(4, 0): 4500, (4, 7): 2500}, {(4, 0): 2500, (4, 7): 4500}])
@@ -154,7 +177,8 @@ def test_a_word_whose_bits_already_hold_has_no_read_time(capsys, tmp_path, wavef
     code, out, err = run(capsys, Bench(code=tuple(repeated)).write(waveforms), code_file)
     assert code == 0, err
     assert "word 1 code 00 read 00 no Q edge" in out.splitlines()
-    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(2.0, abs=1e-6)}
+    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(2.0, abs=1e-6),
+                            "sae_to_q_ns": pytest.approx(1.0, abs=1e-6)}
 
 
 def test_one_wrong_bit_gives_fifteen(capsys, waveforms):
@@ -188,7 +212,8 @@ def test_hand_computed_read_time(capsys, waveforms):
     # word 6 raises Q[2] through 0.81 V between 0.30 V at 3.0 ns and 1.50 V at 3.1 ns
     hand = 3.0 + 0.1 * (0.81 - 0.30) / (1.50 - 0.30)
     assert hand == pytest.approx(3.0425)
-    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(hand, abs=1e-6)}
+    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(hand, abs=1e-6),
+                            "sae_to_q_ns": pytest.approx(hand - SENSE / 1000, abs=1e-6)}
 
 
 @pytest.mark.parametrize("level, crossing", [(0.9 / 0.99, 9.999), (0.882 / 0.99, 10.001)])
@@ -241,7 +266,8 @@ def test_columns_are_found_in_any_order_and_case(capsys, waveforms):
     shuffled = dict(sorted(columns.items(), key=lambda item: item[0][::-1]))
     code, out, err = run(capsys, Bench().write(waveforms, shuffled, [name.upper() for name in shuffled]))
     assert code == 0, err
-    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(3.0, abs=1e-6)}
+    assert figures(out) == {"words_correct": 16, "read_time_ns": pytest.approx(3.0, abs=1e-6),
+                            "sae_to_q_ns": pytest.approx(2.0, abs=1e-6)}
 
 
 def test_a_wordline_falling_as_the_next_rises_is_one_hot(capsys, waveforms):
@@ -381,7 +407,7 @@ def test_the_module_reads_read_txt_in_the_signoff_folder(tmp_path):
     result = subprocess.run([sys.executable, "-m", "kasp.readout"], cwd=ROOT, capture_output=True, text=True,
                             env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"words_correct": 16, "read_time_ns": 2.0}
+    assert figures(result.stdout) == {"words_correct": 16, "read_time_ns": 2.0, "sae_to_q_ns": 1.0}
 
 
 def test_no_folder_and_no_file_fails(tmp_path):

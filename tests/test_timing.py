@@ -1,11 +1,13 @@
 import math
+import re
 
 import pytest
 
 from kasp import timing
+from kasp.blocks.romcol import WORDS
 from kasp.timing import Edge, Trial, TimingError, fixed_delay, judge_run, least_passing, worst
 from conftest import ROOT
-from test_readout import Bench
+from test_readout import SENSE, Bench
 
 
 def threshold(at, seen=None):
@@ -25,7 +27,7 @@ def test_the_search_finds_a_threshold_within_its_step_in_steps_plus_two_trials()
     assert edge.resolution == pytest.approx(0.025)
     assert 0.73 <= edge.least < 0.73 + edge.resolution
     assert not edge.bound
-    assert edge.read_time_ns() == pytest.approx(1.0 + edge.least)
+    assert edge.passing_trial().read_time_ns == pytest.approx(1.0 + edge.least)
 
 
 @pytest.mark.parametrize("at", [0.2 + 0.025 * 4 - 1e-9, 0.2 + 0.025 * 4 + 1e-9])
@@ -90,6 +92,21 @@ def test_the_hold_search_starts_where_the_wordline_is_just_long_enough():
     assert parameters(-0.2) == {"sae_delay": 0.9, "hold": -0.2}
 
 
+def test_the_shortest_wordline_reaches_the_supply_in_the_bench():
+    """A wordline shorter than its own edge never reaches VDD, and the readout
+    needs it at 90 % to know the word."""
+    edge = float(re.search(r"\bedge=(\d+)p\b", (ROOT / timing.DRIVE).read_text())[1]) / 1000
+    assert edge < timing.SHORTEST_WORDLINE_NS <= edge + 0.05
+
+
+@pytest.mark.parametrize("name", ["sae_high", "sae_low"])
+def test_the_width_searches_reach_below_the_bench_edge_with_a_short_sae_edge(name):
+    parameters, limits = timing.searches(0.98)[name]
+    assert parameters(0.05) == {"sae_delay": 0.98, name: 0.05, "sae_edge": timing.WIDTH_EDGE_NS}
+    assert limits["low"] == timing.WIDTH_EDGE_NS < 0.1
+    assert "sae_edge" not in timing.searches(0.98)["hold"][0](0.1)
+
+
 @pytest.fixture
 def run_folder(tmp_path):
     """A sweep run as signoff leaves it: its log and its waveforms."""
@@ -100,7 +117,24 @@ def run_folder(tmp_path):
 
 
 def test_a_whole_run_reads_every_word(run_folder):
-    assert judge_run(run_folder, Bench().code) == (16, pytest.approx(2.0, abs=1e-6))
+    assert judge_run(run_folder, Bench().code) == (16, pytest.approx(2.0, abs=1e-6), pytest.approx(1.0, abs=1e-6))
+
+
+def test_a_good_read_with_q_before_sae_fails(tmp_path):
+    bench = Bench(slow={(6, 1): SENSE - 400})
+    bench.write(tmp_path / "read.txt")
+    (tmp_path / "run.log").write_text(f"stop_ns = {bench.end / 1000:.6e}\n")
+    with pytest.raises(TimingError, match="before SAE rises"):
+        judge_run(tmp_path, bench.code)
+
+
+def test_a_misread_with_q_before_sae_fails_the_trial_without_a_figure(tmp_path):
+    bench = Bench(slow={(6, 1): SENSE - 400})
+    bench.write(tmp_path / "read.txt")
+    (tmp_path / "run.log").write_text(f"stop_ns = {bench.end / 1000:.6e}\n")
+    code = list(bench.code)
+    code[9] ^= 0x10
+    assert judge_run(tmp_path, tuple(code))[::2] == (15, None)
 
 
 def test_a_run_whose_waveforms_stop_before_the_transient_fails(run_folder):
@@ -134,7 +168,7 @@ def test_a_broken_run_fails(run_folder, damage):
 
 def test_a_run_that_signoff_refuses_fails(tmp_path):
     with pytest.raises(TimingError, match="failed"):
-        timing.read_once("tt", 1.8, {"sae_delay": 0.73}, "out", Bench().code, root=tmp_path)
+        timing.read_runs("tt", 1.8, {"sae_delay": 0.73}, "out", Bench().code, root=tmp_path)
 
 
 def test_a_wrong_word_counts_against_the_run(run_folder):
@@ -143,42 +177,99 @@ def test_a_wrong_word_counts_against_the_run(run_folder):
     assert judge_run(run_folder, tuple(code))[0] == 15
 
 
-def test_the_report_marks_bounds_and_searches_left_out():
-    edge = dict(least=0.2, bound=True)
-    result = {"sae_delay_ns": 1.1, "cases": [{"corner": "ss", "vdd": 1.62, "setup": dict(least=0.85, bound=False),
-                                              "setup_read_time_ns": 1.2, "sae_low": edge,
-                                              "read_time_ns": 1.45}]}
-    row = timing.report(result).split("* - ss, 1.62 V")[1].splitlines()
-    assert [line.strip("- ").strip() for line in row[1:7]] == ["0.850", "1.200", "not searched", "not searched",
-                                                             "at most 0.200", "1.450"]
+def answer(delay=1.1, setup=0.85, sampled=0.9, hold=None, sae_low=None):
+    """A small answer of one case, ss at 1.62 V, as characterise writes it."""
+    row = {"corner": "ss", "vdd": 1.62, "setup": dict(least=setup, bound=False), "setup_read_time_ns": 1.2,
+           "setup_sae_to_q_ns": 0.35, "read_time_ns": 1.45, "sae_to_q_ns": delay and 1.45 - delay}
+    if hold:
+        row["hold"] = hold
+    if sae_low:
+        row["sae_low"] = sae_low
+    return {"sae_delay_ns": delay, "margin_ns": 0.25, "cases": [row],
+            "samples": {"corner": "ss", "vdd": 1.62, "count": 8, "setup": dict(least=sampled, bound=False)}}
 
 
-def test_the_committed_delay_follows_from_the_worst_committed_setup():
-    result = timing.committed()
-    setups = [case["setup"]["least"] for case in result["cases"]]
-    assert len(result["cases"]) == len(timing.CASES)
-    assert result["worst_setup"][2] == max(setups)
-    assert result["sae_delay_ns"] == fixed_delay(max(setups), result["margin_ns"])
+def report_rows(text, case="ss, 1.62 V"):
+    return [line.strip("- ").strip() for line in text.split(f"* - {case}")[1].splitlines()[1:8]]
 
 
-def test_the_read_bench_senses_at_the_greater_committed_delay():
-    """The schematic's searches set one delay and the extracted column's another;
-    the bench takes the greater."""
-    extracted = timing.committed(answer=timing.EXTRACTED_ANSWER)
-    needed = max(timing.committed()["sae_delay_ns"], extracted["delay_needed_ns"])
-    assert timing.bench_delay() == pytest.approx(needed, abs=1e-9)
+def test_the_report_sets_the_schematic_beside_and_marks_bounds_and_searches_left_out():
+    text = timing.report(answer(sae_low=dict(least=0.02, bound=True)),
+                         answer(setup=0.5, sampled=0.575, hold=dict(least=-0.86, bound=True)))
+    assert report_rows(text) == ["0.850 (0.500)", "0.350 (0.350)", "not searched (at most -0.860)",
+                                 "not searched (not searched)", "at most 0.020 (not searched)", "1.450 (1.450)",
+                                 "0.350 (0.350)"]
 
 
-def test_the_committed_extracted_delay_follows_from_its_setups():
-    extracted = timing.committed(answer=timing.EXTRACTED_ANSWER)
-    assert (extracted["corner"], extracted["vdd"]) == timing.EXTRACTED_CASE
-    assert extracted["samples"] == timing.EXTRACTED_SAMPLES
-    edges = [extracted[name] for name in ("nominal", "mismatch")]
-    assert not any(edge["bound"] for edge in edges)
-    assert extracted["delay_needed_ns"] == timing.delay_after_extraction(*(edge["least"] for edge in edges))
-    failing = [trial["value"] for trial in extracted["sample_words"] if min(trial["words"]) < 16]
-    assert len(extracted["sample_words"]) == len(edges[1]["trials"])
-    assert all(value < edges[1]["least"] for value in failing)
+@pytest.mark.parametrize("setup, sampled, share", [(0.725, 0.8, 30), (0.8, 0.725, -30), (0.5, 0.6, 40)])
+def test_the_report_gives_the_share_of_the_margin_that_the_samples_take(setup, sampled, share):
+    assert timing.margin_used(answer(setup=setup, sampled=sampled)) == pytest.approx(share / 100)
+    text = timing.report(answer(setup=setup, sampled=sampled), answer())
+    assert f"takes {share} % of the 0.25 ns margin" in text
+
+
+def test_a_report_of_answers_at_two_delays_fails():
+    with pytest.raises(TimingError, match="not the schematic's"):
+        timing.report(answer(delay=0.98), answer(delay=0.75))
+
+
+def test_a_report_missing_a_case_of_the_schematic_fails():
+    schematic = answer()
+    schematic["cases"][0]["corner"] = "tt"
+    with pytest.raises(TimingError, match="no case ss"):
+        timing.report(answer(), schematic)
+
+
+@pytest.fixture(scope="module")
+def answers():
+    return {name: timing.committed(answer=path) for name, path in
+            (("extracted", timing.ANSWER), ("schematic", timing.SCHEMATIC_ANSWER))}
+
+
+def test_the_committed_answers_hold_every_case_searched(answers):
+    for result in answers.values():
+        assert [(case["corner"], case["vdd"]) for case in result["cases"]] == timing.CASES
+        for case in result["cases"]:
+            assert not case["setup"]["bound"]
+            assert all(name in case for name in ("hold", "sae_high", "sae_low"))
+        assert (result["samples"]["corner"], result["samples"]["vdd"]) == timing.SAMPLE_CASE
+        assert result["samples"]["count"] == timing.SAMPLES
+        assert len(result["samples"]["words"]) == len(result["samples"]["setup"]["trials"])
+
+
+def test_the_committed_delay_follows_from_the_extracted_setups(answers):
+    extracted = answers["extracted"]
+    setups = [case["setup"]["least"] for case in extracted["cases"]]
+    assert extracted["worst_setup"][2] == max(setups)
+    assert extracted["sae_delay_ns"] == timing.delay_after_extraction(max(setups),
+                                                                      extracted["samples"]["setup"]["least"])
+
+
+def test_the_read_bench_senses_at_the_committed_delay(answers):
+    """The extracted column sets the delay, and the schematic is searched at it."""
+    assert timing.bench_delay() == pytest.approx(answers["extracted"]["sae_delay_ns"], abs=1e-9)
+    assert answers["schematic"]["sae_delay_ns"] == answers["extracted"]["sae_delay_ns"]
+
+
+def test_no_sample_misreads_at_or_above_the_sampled_setup(answers):
+    for result in answers.values():
+        samples = result["samples"]
+        failing = [trial["value"] for trial in samples["words"] if min(trial["words"]) < WORDS]
+        assert all(value < samples["setup"]["least"] for value in failing)
+
+
+def test_sae_to_q_is_the_read_time_less_the_delay_in_every_committed_read(answers):
+    """Two measures of one run: SAE rising to the last Q, and WL rising to the
+    last Q less the delay between the pins' 50 % points."""
+    for result in answers.values():
+        for case in result["cases"]:
+            assert case["sae_to_q_ns"] == pytest.approx(case["read_time_ns"] - result["sae_delay_ns"], abs=1e-3)
+            assert case["setup_sae_to_q_ns"] == pytest.approx(case["setup_read_time_ns"] - case["setup"]["least"],
+                                                              abs=1e-3)
+
+
+def test_the_committed_report_is_the_generated_one(answers):
+    assert (ROOT / timing.REPORT).read_text() == timing.report(answers["extracted"], answers["schematic"])
 
 
 @pytest.mark.parametrize("text, message", [("", "0 times"), (".param sae_delay=0.7n\n.param sae_delay=0.8n\n",
@@ -188,10 +279,6 @@ def test_a_bench_without_one_delay_fails(tmp_path, text, message):
     (tmp_path / timing.DRIVE).write_text(text)
     with pytest.raises(TimingError, match=message):
         timing.bench_delay(tmp_path)
-
-
-def test_the_committed_report_is_the_generated_one():
-    assert (ROOT / timing.REPORT).read_text() == timing.report(timing.committed())
 
 
 @pytest.mark.parametrize("nominal, sample, delay", [
@@ -233,7 +320,7 @@ def test_the_samples_come_back_in_sample_order(tmp_path, monkeypatch):
     monkeypatch.setattr(timing, "judge_run", lambda folder, code: seen.append(folder.name) or original(folder, code))
     found = timing.read_runs("ss", 1.62, {"sae_delay": 0.75}, "out", Bench().code, root=tmp_path, schematic=False,
                              samples=3)
-    assert [correct for correct, _ in found] == [16, 16, 16]
+    assert [correct for correct, _, _ in found] == [16, 16, 16]
     assert seen == [names[2], names[1], names[0]]
 
 
