@@ -58,7 +58,7 @@ The measured column is filled in as each design reaches sign-off, from a run pin
      - same
      - 2 to 5
      - in the row above
-   * - romcol DC bench (3 x 3, three words a run)
+   * - romcol DC bench (3 x 3, a run selecting in turn the words of ``code_words.inc``, two for the product's code)
      - 9
      - about 13 s on the merged extracted column
      - under 0.4
@@ -96,7 +96,8 @@ That is 16.8 minutes against the design budget of 45.
 With the column's ground bus and one test more, the clean-clone run at commit fb5ac3a, the same way and with no other job on the machine, took 1121 s (18.7 minutes) with the same results: 763 tests in 323.8 s, the spec check of the primitives 19 s, of the preamplifier 257 s and of the column 384 s, and the preamplifier's faults 38 s.
 Where the 111 s more than at 6b23fc6 went was not measured beyond these steps.
 With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
-The crossing runs of the column (doc/crossings.rst) and ``python -m kasp.timing`` run outside CI.
+The crossing runs of the column (doc/crossings.rst), ``python -m kasp.timing`` and ``blocks/romcol/other_code.sh`` run outside CI.
+On 2026-12-26 the timing searches on the merged extracted column took 2090 s for 331 runs on six cores, those on the schematic 1095 s for 313 runs on six cores, the crossing runs of the extracted column 2437 s for 180 runs on two cores, and the column built from the second code 107 s.
 A run of the column's schematic first spends its time in setup, which grows faster than the count of kit devices, because ngspice gives every instance of a kit subcircuit its own copies of the model's bins and looks models up by name.
 With one kit instance a finger the column held 2284 instances, a DC run took about 115 s of setup before about 1 s of analysis, and a read was stopped before its transient ended.
 The schematic twins now write the like fingers of a device as one instance with ``m`` (doc/kasp.rst), which left 653 instances, 512 of them cells (677 with the final loads), and a DC run takes 11 s.

@@ -3,7 +3,7 @@ Crossings
 
 The specification's corners pair each process with one temperature and with the passives that move the same way (ss with high resistors and capacitors at 125 C, ff with low ones at -40 C).
 The crossings below break those pairings, so that a design that meets the rows only where its weaknesses cancel is found.
-They are run outside CI, first on the preamplifier's schematic and then on its extracted layout, and on the ROM column's schematic.
+They are run outside CI on the schematic and on the extracted layout of the preamplifier and of the ROM column.
 
 .. list-table::
    :header-rows: 1
@@ -255,8 +255,11 @@ ROM column
 ----------
 
 ``blocks/romcol/crossings.toml`` includes ``signoff/romcol.toml``, and through it the locked limits, unchanged, and adds the six corners.
-The read bench raised SAE 0.75 ns after WL in these runs, the fixed delay on the schematic.
-It now raises SAE 0.98 ns after WL, the delay that the extracted column needs (doc/romcol.rst), and the crossing runs of the column's layout are not made yet.
+
+On the schematic
+~~~~~~~~~~~~~~~~
+
+The read bench raised SAE 0.75 ns after WL in these runs, the fixed delay on the schematic at the time, and the ``dc`` bench selected 0x00, 0xFF and 0x55.
 The figures below come from this command on the column's schematic with the sense latch at the sizes of its layout, run on 2026-12-25 pinned to two cores, which took 563 s for 18 dc runs, 18 reads and 8 mismatch samples of the read at each corner, at the corner's own supply.
 
 .. code-block:: sh
@@ -324,4 +327,89 @@ The worst read time, 1.076 ns at ``ss_passives_low`` and 1.62 V, is within 4 ps 
 The slowest bitline, 0.181 ns at ``slow_cold`` and 1.62 V, comes with the high loads, and there the preamplifier's outputs cross 0.496 ns after WL, 0.25 ns before SAE.
 Among the crossings the pair margin is least at ``tt_passives_high`` and 1.98 V (97.6 mV), where the high loads widen the swing, against 91.3 mV at the specification's ss corner.
 In the mismatch samples the read time moved by 0.8 ps in sigma at most.
+No crossing needed a mend, and no row was added.
+
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+The same configuration was run on the merged extracted column on 2026-12-26, with SAE 0.98 ns after WL and the ``dc`` bench's words taken from the code (0x00 and 0xFF).
+The read's 8 mismatch samples were run at every supply of every crossing, not only at the corner's own supply, which the ``--at`` sweep applies to the sampled row too.
+The command below, pinned to two cores (``taskset -c 6,7``) while the timing searches of doc/romcol.rst used the others, took 2437 s for 18 dc runs, 18 reads and 144 sampled reads.
+
+.. code-block:: sh
+
+   signoff sim blocks/romcol/crossings.toml dc read \
+       --corner slow_cold,fast_hot,ss_passives_low,ff_passives_high,tt_passives_low,tt_passives_high \
+       --at vdd=1.62,1.8,1.98 --out build/study/crossings_romcol_extracted
+
+Every word reads correctly at every crossing, supply and sample, and every row is met.
+Each figure is the worst of the three supplies, and the supply where it falls is given in parentheses.
+The setup terms are the read bench's driver, bitline crossing and preamplifier for bit 1 reading word 2 after word 1, up to the preamplifier's outputs crossing, against the 0.98 ns at which SAE rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read time (ns)
+     - bitline crossing (ns)
+     - setup terms (ns)
+     - tail current (uA)
+     - pair margin (mV)
+     - tail margin (mV)
+   * - limit
+     - at most 10
+     -
+     -
+     - 198 to 242
+     - at least 50
+     - at least 50
+   * - ``slow_cold``
+     - 1.410 (1.62)
+     - 0.229 (1.62)
+     - 0.741 (1.62)
+     - 204.8 to 216.4
+     - 170.9 (1.98)
+     - 361.8 (1.62)
+   * - ``fast_hot``
+     - 1.301 (1.62)
+     - 0.170 (1.62)
+     - 0.597 (1.62)
+     - 213.6 to 221.8
+     - 212.1 (1.98)
+     - 398.9 (1.62)
+   * - ``ss_passives_low``
+     - 1.422 (1.62)
+     - 0.175 (1.62)
+     - 0.648 (1.62)
+     - 211.2 to 220.0
+     - 282.5 (1.98)
+     - 358.3 (1.62)
+   * - ``ff_passives_high``
+     - 1.287 (1.62)
+     - 0.216 (1.62)
+     - 0.674 (1.62)
+     - 207.5 to 218.1
+     - 111.7 (1.98)
+     - 388.7 (1.62)
+   * - ``tt_passives_low``
+     - 1.342 (1.62)
+     - 0.174 (1.62)
+     - 0.603 (1.62)
+     - 209.4 to 218.8
+     - 294.9 (1.98)
+     - 394.1 (1.62)
+   * - ``tt_passives_high``
+     - 1.345 (1.62)
+     - 0.218 (1.62)
+     - 0.719 (1.62)
+     - 209.2 to 218.8
+     - 93.6 (1.98)
+     - 369.0 (1.62)
+
+The worst read time, 1.422 ns at ``ss_passives_low`` and 1.62 V, stays within 5 ps of the ss corner's 1.427 ns, because with one fixed delay the read time is that delay and the latch.
+The setup terms are largest at ``slow_cold`` and 1.62 V, 0.741 ns against 0.773 ns at the ss corner, so no crossing reads closer to SAE than the specification's corners do.
+The high loads slow the bitline most (0.229 ns at ``slow_cold``) and widen the swing, so the pair margin is least at ``tt_passives_high`` and 1.98 V, 93.6 mV against 87.3 mV at the ss corner.
+The lowest tail, 204.8 uA at ``slow_cold`` and 1.62 V, keeps 6.8 uA above its row.
+In the samples the read time moved by at most 2.2 ps in sigma (``ss_passives_low``, 1.62 V), and the slowest sample read in 1.432 ns.
 No crossing needed a mend, and no row was added.

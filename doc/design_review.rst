@@ -99,19 +99,19 @@ The status column says whether the fix is built.
      - No WL-to-SAE setup, WL hold or SAE pulse width is characterised.
        A controller that raises SAE 0.5 ns after WL meets every delay arc and still latches the old bit, because the bitline (3.7 kOhm and 250 fF) needs about 0.64 ns plus 0.2 ns of driver delay to cross the reference.
      - high
-     - WL-to-SAE setup, WL hold after SAE and the least SAE high and low widths are searched at each corner and supply on the schematic by ``python -m kasp.timing`` (doc/romcol.rst).
-       The worst setup is 0.500 ns at ss and 1.62 V, which with a margin of 0.25 ns gave a fixed delay of 0.75 ns.
-       On the extracted column the setup at ss and 1.62 V is 0.725 ns without mismatch and 0.800 ns in the worst of 8 samples, so the read bench now raises SAE 0.98 ns after WL at every corner.
+     - WL-to-SAE setup, WL hold after SAE, the least SAE high and low widths and SAE to Q are searched at each corner and supply on the merged extracted column, and on the schematic at the same delay, by ``python -m kasp.timing`` (doc/romcol.rst).
+       The worst setup is 0.725 ns at ss and 1.62 V without mismatch and 0.800 ns in the worst of the 8 sign-off samples there, so the read bench raises SAE 0.98 ns after WL at every corner.
+       On the schematic the worst setup is 0.500 ns, which first set a delay of 0.75 ns.
        The constraints will be given in the Liberty, the Verilog timing checks and the datasheet, with SAE to Q as the delay arc.
-     - ``tests/test_timing.py`` for the search, and ``test_the_least_setup_at_tt_follows_the_hand_estimate`` in ``tests/test_romcol_sim.py``.
+     - ``tests/test_timing.py`` for the search and the committed answers, and ``test_the_least_setup_at_tt_follows_the_hand_estimate`` and ``test_the_extracted_setup_follows_the_read_benchs_terms`` in ``tests/test_romcol_sim.py``.
        The Liberty constraints wait for the column's views, listed in ``signoff/pending`` as ``kasp:miss:romcol_sae_timing``.
-     - characterised on the schematic, the setup searched again after extraction
+     - characterised after extraction
    * - C2
      - The column DC bench prints the tail currents but holds them to no limit.
        Eight preamplifiers sharing 20 uA (2.5 uA each, 25 uA tails) still read correctly in about 5 ns with a gain near 1.2 V/V against the specification's 4 V/V, and an excess current would pass in the same way.
      - high
      - The column's ``dc`` bench prints the tail of every preamplifier, and an own row of the column holds each to 220 uA within 10 % at every corner and supply, so a starved or over-biased preamplifier fails a row before any read.
-     - The own row ``tail_current`` of ``signoff/romcol.toml`` holds each of the eight tails to 198 to 242 uA at every corner and supply, with 0x00, 0xFF and 0x55 selected in the ``dc`` bench (209.8 to 220.8 uA on the schematic).
+     - The own row ``tail_current`` of ``signoff/romcol.toml`` holds each of the eight tails to 198 to 242 uA at every corner and supply, with a word that stores 0 and one that stores 1 on each bit selected in the ``dc`` bench (209.8 to 220.8 uA on the schematic, 207.8 to 219.9 uA after extraction).
        ``test_each_tail_is_eleven_times_its_bias_current`` in ``tests/test_romcol_sim.py``, and ``test_starved_tails_fall_below_the_tail_current_row``, which plants a pfet bias mirror with its diode on VDD in a copy and reads every tail at 0.14 nA.
      - fixed on the schematic
    * - C3
@@ -183,7 +183,7 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - high
      - The cell is 1.2 um by 0.5 um and the data load 810 Ohm at tt (two units of 2.85 um by 2.3 um), so the swing is 0.139 V at ss and 1.62 V.
        The first design, a cell of 0.6 um by 0.5 um on 1.6 kOhm, swung 0.128 V with twice the bitline's time constant (doc/romcol.rst).
-       The ``dc`` bench prints both margins of every preamplifier with 0x00, 0xFF and 0x55 selected, and the own rows ``pair_saturation`` and ``tail_saturation`` hold them to 50 mV at every corner and supply.
+       The ``dc`` bench prints both margins of every preamplifier with a word that stores 0 and one that stores 1 on each bit selected (0x00 and 0xFF in the product's code), and the own rows ``pair_saturation`` and ``tail_saturation`` hold them to 50 mV at every corner and supply.
      - ``signoff run signoff/romcol.toml`` (worst pair margin 91.3 mV at ss and 1.98 V, tail margin 338.5 mV at ss and 1.62 V, on the schematic with the cell arrays placed as twins).
        ``test_the_swing_at_ss_and_the_lowest_supply_keeps_the_pair_saturated`` in ``tests/test_romcol_sim.py``.
      - fixed on the schematic
@@ -201,8 +201,8 @@ F6 was found by a mismatch probe of the op bench on the schematic, outside the r
      - One fixed WL-to-SAE delay must cover the setup at ss and 1.62 V, so an aim of 1.5 ns at tt cannot be met.
      - medium
      - The least setup is searched at every corner and supply, and the SAE delay is set from the worst.
-       A cell of twice the width on half the load cut the setup at ss and 1.62 V from 0.625 to 0.475 ns, and the read time at tt with one fixed delay is 0.975 ns, against 0.57 to 0.76 ns for OpenRAM's ROM of the same size and code.
-       The least setup plus SAE to Q at tt is 0.684 ns.
+       A cell of twice the width on half the load cut the setup at ss and 1.62 V from 0.625 to 0.475 ns, and the read time at tt with the fixed delay of 0.98 ns is 1.275 ns after extraction (1.204 ns on the schematic), against 0.57 to 0.76 ns for OpenRAM's ROM of the same size and code.
+       The least setup plus SAE to Q at tt is 0.998 ns after extraction (0.667 ns on the schematic).
      - doc/romcol.rst, from the run of ``python -m kasp.timing`` named there.
      - fixed on the schematic
    * - F4
@@ -265,7 +265,7 @@ F8 to F12 belong to the views of the column, which are not built yet.
      - merge built
    * - F8
      - Sign-off's arcs check holds SAE to Q to the Liberty within 5 % or 2 ps, and SAE to Q depends on how long WL has led SAE and on the word read before.
-       On the schematic at ss and 1.62 V it is 0.329 ns with WL 0.75 ns ahead and 0.381 ns at the least setup (``blocks/romcol/timing.json``).
+       On the schematic at ss and 1.62 V it was 0.329 ns with WL 0.75 ns ahead and 0.381 ns at the least setup, and on the extracted column it is 0.447 ns with WL 0.98 ns ahead and 0.643 ns at the least setup (``blocks/romcol/timing.json``).
      - high
      - The characteriser takes the WL lead and the history from the decks that the models configuration writes, read once with a stub Liberty, and characterises SAE to Q at exactly that condition, the slowest word and bit for each Q, which the datasheet states.
      - Later part (views): ``signoff run signoff/romcol_models.toml`` (arcs), and a pytest that compares one characterised delay with a hand-set ngspice deck at the same condition.
@@ -275,9 +275,10 @@ F8 to F12 belong to the views of the column, which are not built yet.
        The column reads with WL falling 0.43 ns before SAE and with SAE high for 0.1 ns at tt and ff, the bottoms of the searched ranges, so constraints published there fail for being too long.
      - high
      - The least setup found on the extracted netlist is published at each corner, the SAE width searches go below 0.1 ns until they fail, and the hold of WL until SAE has risen, longer than its edge on purpose, is listed under ``[models] differs`` with its reason.
-     - Later part (views): the extracted setup search in ``blocks/romcol/timing.json`` and ``signoff run signoff/romcol_models.toml`` (arcs).
+     - The searches of ``python -m kasp.timing`` on the merged extracted column in ``blocks/romcol/timing.json``: the least setup at each corner and supply, the SAE width searches down to 20 ps with SAE edges of 20 ps, where every one of them failed, so that each width is an edge, and the hold searched down to the shortest wordline that the readout sees (doc/romcol.rst).
+       Later part (views): ``signoff run signoff/romcol_models.toml`` (arcs), with the hold under ``[models] differs``.
        Until then the row ``kasp:miss:romcol_sae_timing`` stands.
-     - open
+     - searched after extraction; the Liberty is open
    * - F10
      - The column is biased, not static CMOS, and draws about 1.96 mA with no word selected, 4.0 mA with 0xFF and 6.1 mA with 0x00 at tt.
        One leakage figure cannot hold all three states, and the energy of the WL pin follows the length of its pulse rather than the charge it switches.

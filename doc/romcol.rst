@@ -33,8 +33,8 @@ Every figure runs between the 50 % points of the pins.
      - SAE rising
      - the last Q bit that changes
 
-``python -m kasp.timing`` searches each figure at tt, ss and ff and at 1.62, 1.8 and 1.98 V on the schematic.
-A trial is one run of ``benches/read_sweep.sp`` (word 15 and then words 0 to 15) through ``blocks/romcol/timing.toml``, which includes ``signoff/romcol.toml`` and adds the bench, with no mismatch.
+``python -m kasp.timing`` searches each figure at tt, ss and ff and at 1.62, 1.8 and 1.98 V on the merged extracted column, the netlist that the column is signed off on, and ``python -m kasp.timing --schematic`` makes the same searches on the schematic.
+A trial is one run of ``benches/read_sweep.sp`` (word 15 and then words 0 to 15) through ``blocks/romcol/timing.toml``, which includes ``signoff/romcol.toml`` and adds the bench, with no mismatch unless the search names samples.
 It passes when ``kasp.readout`` finds all 16 words correct, and fails on any wrong word or on a run that cannot be read.
 The search assumes that a trial passing at one value passes at every larger one.
 It tries the top of its range, where a failure ends the search with an error, and then the bottom, where a pass ends it with the bottom as a bound.
@@ -54,42 +54,54 @@ Otherwise it bisects a fixed number of times.
      - 0.025
      - cycle of setup + 1 ns
    * - WL hold
-     - 0.3 - delay to 1.0
+     - 0.12 - delay to 1.0
      - 6
-     - 0.027
+     - 0.029
      - the fixed delay
    * - SAE high
-     - 0.1 to 1.0
-     - 5
-     - 0.028
-     - the fixed delay
+     - 0.02 to 1.0
+     - 6
+     - 0.015
+     - the fixed delay, SAE edges of 20 ps
    * - SAE low
-     - 0.1 to 1.0
-     - 5
-     - 0.028
-     - the fixed delay
+     - 0.02 to 1.0
+     - 6
+     - 0.015
+     - the fixed delay, SAE edges of 20 ps
 
 The setup searches come first.
-The fixed delay is the worst setup plus a margin of 0.25 ns, rounded up to 10 ps.
-The margin covers what the searches leave out.
-These are the wiring of the bitline and of the preamplifier, which the schematic lacks, the mismatch of the cells, the preamplifier and the latch, and the crossing corners.
-In the mismatch samples of the crossing runs (doc/crossings.rst) the bitline crossing and the preamplifier's turn moved by under 5 ps in sigma, so most of the margin is held for the wiring.
-The hold and width searches and one read of every word then run at that delay.
-The shortest wordline that the hold search tries is 0.3 ns, because the readout must see WL above 90 % of VDD to know which word is selected.
+At ss and 1.62 V, the slowest case, the setup is also searched in the sign-off's 8 mismatch samples (seeds 1 to 8, those of ``words_correct_mismatch``).
+A trial there passes only when every sample reads every word, so its edge is the worst sample's.
+The fixed delay is the greater of the worst setup without mismatch plus a margin of 0.25 ns and the worst sample's setup plus 0.1 ns, rounded up to 10 ps (``kasp.timing.delay_after_extraction``).
+The margin covers the mismatch at the cases where it is not searched and the crossing corners (doc/crossings.rst).
+On the extracted column the worst setup is 0.725 ns and the worst sample's 0.800 ns, both at ss and 1.62 V, so the delay is 0.98 ns, which ``benches/read_drive.inc`` sets for the read bench at every corner.
+A word's cycle in the bench is that delay plus 1 ns, 1.98 ns.
+The hold and width searches and one read of every word then run at that delay on both netlists, so that the schematic's figures stand beside the extracted ones at one delay.
 
-The table below is ``doc/timing_report.rst``, written with ``blocks/romcol/timing.json`` by ``python -m kasp.timing -j 4`` on 2026-12-25 with the cell arrays placed as twins and the sense latch at the sizes of its layout (195 runs in 882 s on four cores).
-A figure given as "at most" passed at the bottom of its range.
+The width searches drive SAE with edges of 20 ps, against the bench's 100 ps, because a pulse shorter between its 50 % points than its own edge never reaches the supply.
+Every width search failed at 20 ps, so each width in the table is an edge and not the bottom of its range (design review F9).
+The hold search stops at a wordline high for 0.12 ns between its 50 % points, the shortest pulse of the bench's 100 ps edges that stays above 90 % of VDD for 20 ps, which the readout needs to know which word is selected.
+Where the column still reads with that wordline, the hold is given as "at most".
+It reads because once WL falls, both nodes of a bit recover to VDD, and the reference (405 Ohm) recovers about twice as fast as the bitline of a 0 (810 Ohm), so the bitline stays below its reference long after the row has fallen.
+That margin comes from a difference of time constants that mismatch moves, so the views will not publish a negative hold.
+The constraint for the Liberty is WL held until SAE has risen.
+
+The table below is ``doc/timing_report.rst``, generated from ``blocks/romcol/timing.json``, written by ``python -m kasp.timing -j 6`` on 2026-12-26 (331 runs in 2090 s on six cores), and ``blocks/romcol/timing_schematic.json``, written by ``python -m kasp.timing --schematic -j 6`` on the same day (313 runs in 1095 s on six cores).
+Each figure is the extracted column's, with the schematic's in parentheses.
 
 .. include:: timing_report.rst
 
-On the schematic the worst setup is 0.500 ns at ss and 1.62 V, which gives a fixed delay of 0.75 ns, and the searches above ran at that delay.
-The extracted column needs more (section "Column after extraction"), so ``benches/read_drive.inc`` sets 0.98 ns for the read bench at every corner, and a word's cycle in the bench is that delay plus 1 ns, 1.98 ns.
-With the latch's first sizes the worst setup was 0.475 ns and the delay 0.73 ns; the latch's input pair, enlarged for its layout, loads the preamplifier's outputs with 3.4 fF more (29.3 fF against 25.9 fF at tt), and the setup at ss and 1.62 V took one more step of the search.
+The extracted column's setup is 0.175 to 0.25 ns longer than the schematic's at every case, because the preamplifier's outputs carry about 50 fF of wiring (section "Column after extraction").
+Mismatch takes 0.075 ns of the margin at ss and 1.62 V, 30 % of it.
+On the schematic the same seeds take 0.025 ns, 0.525 ns against 0.500 ns, and a probe at review with seeds 1001 to 1008 found up to 0.588 ns there.
+At 0.775 ns two of the 8 samples each misread one bit of one word, bit 3 of word 15 and bit 0 of word 3, each a 0 read after a 1, and at 0.75 ns five samples misread one to six words, most of them in one bit.
+So a delay that is too short fails single bits in the weakest bit's preamplifier and latch, not whole words.
 
-The WL hold passed at the bottom of its range everywhere, with WL falling 0.45 ns before SAE.
-Once WL falls, both nodes of a bit recover to VDD, and the reference (405 Ohm) recovers about twice as fast as the bitline of a 0 (810 Ohm), so the bit still reads correctly for a while.
-That margin comes from a difference of time constants that mismatch and wiring will move, so the views will not publish a negative hold.
-The constraint for the Liberty is WL held until SAE has risen.
+SAE high runs from 0.08 ns at ff and 1.98 V to 0.20 ns at ss and 1.62 V.
+When SAE falls before the StrongARM latch has resolved far enough to set the SR latch, the SR latch keeps the previous word's bit.
+SAE low runs from 0.19 to 0.31 ns, the time that the reset pfets need to pull both of the StrongARM's outputs high before the next decision.
+SAE to Q at the least setup is 0.27 to 0.64 ns, against 0.21 to 0.45 ns at the fixed delay, because at its least setup the latch starts from a difference of a few millivolts.
+A controller that raised SAE at the least setup would therefore see Q later than at the fixed delay (design review G4).
 
 Hand estimate of the setup
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -131,8 +143,9 @@ Read time beside OpenRAM
 
 OpenRAM's ROM compiler (1.2.48), generated for 16 words of 8 bits with this code, gives its worst clk-to-dout with its decoder on the schematic and without wiring.
 The column's figures below exclude a decoder.
-The least setup plus SAE to Q is the fastest read at that corner alone, with SAE placed at its own least setup, on the schematic from the run named above and, at ss, on the extracted column from the search of section "Column after extraction".
-The read time with the fixed delay is what a controller with one delay gets, on the schematic at 0.75 ns from the run named above, and on the extracted column at 0.98 ns from ``signoff run signoff/romcol.toml`` on 2026-12-25.
+The least setup plus SAE to Q is the fastest read at that corner alone, with SAE placed at its own least setup.
+The read time with the fixed delay of 0.98 ns is what a controller with one delay gets.
+Both come from the runs of section "Sense-enable timing", on the schematic and on the merged extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -140,33 +153,31 @@ The read time with the fixed delay is what a controller with one delay gets, on 
    * - corner
      - OpenRAM
      - least setup + SAE to Q, schematic
-     - read time at 0.75 ns, schematic
      - least setup + SAE to Q, extracted
+     - read time at 0.98 ns, schematic
      - read time at 0.98 ns, extracted
    * - tt, 27 C, 1.8 V
      - 0.57 to 0.76 ns
      - 0.667 ns
-     - 0.975 ns
-     - not searched
+     - 0.998 ns
+     - 1.204 ns
      - 1.275 ns
    * - ss, 125 C, 1.62 V
      - 1.30 ns
      - 0.881 ns
-     - 1.079 ns
      - 1.368 ns
+     - 1.306 ns
      - 1.427 ns
    * - ff, -40 C, 1.98 V
      - 0.51 ns
      - 0.517 ns
-     - 0.915 ns
-     - not searched
+     - 0.770 ns
+     - 1.144 ns
      - 1.194 ns
 
-At tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.168 ns) in about equal parts.
-At ss and 1.62 V the read bench of ``signoff run signoff/romcol.toml`` prints 0.132 ns, 0.176 ns and 0.213 ns for the same three, and at ff and 1.98 V 0.078 ns, 0.119 ns and 0.135 ns.
-Their sum exceeds the least setup by up to 21 ps, the part of the preamplifier's swing that the latch still follows after SAE rises.
-SAE to Q is the latch: 0.27 ns at tt and 0.38 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.23 ns and 0.33 ns at the fixed delay, where the preamplifier's outputs have separated.
-With one delay the read time at tt is bound by the setup at ss and its margin, so it stands 0.3 ns above the fastest read at tt.
+On the schematic at tt the setup is the driver (0.099 ns), the bitline (0.146 ns) and the preamplifier (0.168 ns) in about equal parts, and after extraction the preamplifier's term nearly doubles (section "Column after extraction").
+SAE to Q is the latch: after extraction 0.40 ns at tt and 0.64 ns at ss and 1.62 V when SAE comes at the least setup and the latch starts from a few millivolts, and 0.30 ns and 0.45 ns at the fixed delay, where the preamplifier's outputs have separated (0.27, 0.38, 0.22 and 0.33 ns on the schematic).
+With one delay the read time at tt is bound by the setup at ss and its margin, so after extraction it stands 0.28 ns above the fastest read at tt.
 
 Designs tried
 ~~~~~~~~~~~~~
@@ -258,29 +269,47 @@ The schematic has none of it, and the sense latch's input adds only a few femtof
 The bitline carries 54.1 fF of wiring, 28.1 fF of it the preamplifier's input, and the row 48.1 fF.
 These shares were read from the netlist and were not separated by simulation.
 
-``python -m kasp.timing --extracted -j 6`` searched the setup again at ss and 1.62 V on the merged netlist on 2026-12-25, without mismatch and in the sign-off's 8 mismatch samples (seeds 1 to 8, those of ``words_correct_mismatch``), with the range and steps of the schematic's setup search, and wrote ``blocks/romcol/timing_extracted.json`` (72 runs in 426 s on 6 cores).
-A trial with mismatch passes only when every sample reads every word, so its edge is the worst sample's.
+The setup searches of section "Sense-enable timing" on the merged netlist repeat at ss and 1.62 V what the first search after extraction found on 2026-12-25 (0.725 ns without mismatch and 0.800 ns for the worst of the 8 samples), with the same words read in each sample at every trial.
+The delay of 0.75 ns that the schematic had set was therefore short after extraction, and five of the eight samples misread words at ss and 1.62 V with it, so the read bench now raises SAE at 0.98 ns.
+A search on the column before its ground bus was added found 0.725 ns without mismatch and 0.775 ns for the worst sample, with three samples failing at 0.75 ns.
+The samples' results moved far more than the wiring did (0.01 fF on OUTP), which fits draws that follow the order of the devices in Magic's netlist, so that the same seeds draw differently after a change of layout; this was not checked further.
+The sum of the three terms at ss and 1.62 V, 0.773 ns, stands 48 ps above the searched setup, which ``test_the_extracted_setup_follows_the_read_benchs_terms`` in ``tests/test_romcol_sim.py`` holds within 20 %.
+
+Another code
+------------
+
+A new code changes only the drain contacts of the cell arrays.
+``blocks/romcol/other_code.sh CODE`` copies the project's sources into ``build/other_code``, writes the code there, builds the netlists, the layouts and the benches' words from it, holds the copy to DRC and LVS with ``signoff run signoff/romcol.toml --only drc,lvs``, extracts and merges the column, and reads every word at tt, ss and ff at 1.8 V with the read bench on the merged netlist.
+The array of the tests' second code at the least pitch is named from its difference to the product's code, so the script gives the copy's configuration the name that the copy builds.
+It runs outside CI (design review F4).
+
+On 2026-12-26 the script ran with the second code, ``tests/cases/code_second.hex`` (0x3C, 0xC3, 0x96, 0x69, 0x0F, 0xF0, 0x5A, 0xA5, 0x11, 0xEE, 0x77, 0x88, 0x24, 0xDB, 0x42, 0xBD), in 107 s.
+DRC passed on all 12 cells and LVS on all 24 items, the whole flattened column among them, and every word read correctly on the extracted column at every corner.
+The read bench measured its terms on bit 0 reading word 0 (0x3C) after word 15 (0xBD).
 
 .. list-table::
    :header-rows: 1
 
-   * - search
-     - least setup
-     - words read correctly in the 8 samples at 0.70, 0.75, 0.775 and 0.80 ns
-   * - without mismatch
-     - 0.725 ns (0.700 ns fails)
-     - no samples
-   * - 8 mismatch samples
-     - 0.800 ns (0.775 ns fails)
-     - 0 to 4 at 0.70 ns, 10 to 16 at 0.75 ns (samples 1, 2, 4, 6 and 7 fail), 15 to 16 at 0.775 ns (samples 1 and 6 fail), 16 at 0.80 ns
-
-The fixed delay must cover the setup without mismatch with the schematic's margin of 0.25 ns and the worst sample's with 0.1 ns, that is 0.98 ns and 0.90 ns, rounded up to 10 ps (``kasp.timing.delay_after_extraction``).
-The delay of 0.75 ns that the schematic set is therefore short after extraction, and five of the eight samples misread words at ss and 1.62 V with it, so ``benches/read_drive.inc`` now sets 0.98 ns.
-The same search on the column before its ground bus was added found 0.725 ns without mismatch and 0.775 ns for the worst sample, with three samples failing at 0.75 ns.
-The samples' results moved far more than the wiring did (0.01 fF on OUTP), which fits draws that follow the order of the devices in Magic's netlist, so that the same seeds draw differently after a change of layout; this was not checked further.
-The read time row's limit is unchanged, and the worst read time after extraction is 1.427 ns at ss and 1.62 V.
-The sum of the three terms at ss and 1.62 V, 0.773 ns, stands 48 ps above the searched setup, which ``test_the_extracted_setup_follows_the_read_benchs_terms`` in ``tests/test_romcol_sim.py`` holds within 20 %.
-The schematic's hold and SAE width searches were not repeated after extraction, and the setup at tt and ff was not searched on the extracted column.
+   * - corner, 1.8 V
+     - words correct
+     - read time (ns)
+     - SAE to Q (ns)
+     - driver, bitline crossing, preamplifier (ns)
+   * - tt
+     - 16
+     - 1.275
+     - 0.295
+     - 0.123, 0.183, 0.320
+   * - ss
+     - 16
+     - 1.346
+     - 0.366
+     - 0.145, 0.210, 0.383
+   * - ff
+     - 16
+     - 1.230
+     - 0.250
+     - 0.106, 0.159, 0.268
 
 Sense latch after extraction
 ----------------------------

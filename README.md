@@ -185,7 +185,7 @@ The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0
 
 A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, and a stored 1 leaves it at VDD. The swing is 0.139 V at ss, 125 C and 1.62 V, and it grows to 0.280 V at ff and 1.98 V, where the cell is strongest. The product of cell current and load keeps the swing within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1). Within that product, the wide cell on a low load halves the bitline's time constant against the first design (0.6 um on 1.6 kOhm).
 
-SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 V, and 0.800 ns in the worst of 8 mismatch samples there, against 0.500 ns on the schematic. The read bench raises SAE 0.98 ns after WL at every corner, the extracted setup and a margin of 0.25 ns. The setup, WL hold and SAE widths at every corner and supply on the schematic, the search after extraction, the hand estimate of the setup, the read time beside OpenRAM's ROM and the designs tried are in doc/romcol.rst.
+SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 V, and 0.800 ns in the worst of 8 mismatch samples there, against 0.500 ns on the schematic. The read bench raises SAE 0.98 ns after WL at every corner, the extracted setup and a margin of 0.25 ns, of which the samples take 0.075 ns. The setup, WL hold, SAE widths and SAE to Q at every corner and supply on the extracted column beside the schematic's, the hand estimate of the setup, the read time beside OpenRAM's ROM, the designs tried and the column built from another code are in doc/romcol.rst.
 
 ### Cell array
 
@@ -265,7 +265,7 @@ The 16 wordline drivers stand at the left end in one column beside the arrays, e
 | VDD | met4 | the bus along the top |
 | VSS | met4 | the bus along the bottom |
 
-The placed cells keep no labels of their own, because Magic joins nets that share a label's name, so every net of the column is named by its ports alone. A new code changes the diffusion contacts of the arrays and nothing else, in both views. `tests/test_romcol_layout.py` holds the ports, the order of each slice, the mirror images of the bitline and the reference, the equal met4 of OUTN and OUTP and a second code against the layout, `tests/test_rom_array.py` holds a second code against the column's schematic, and `make checks` runs the ring check on the column. Outside CI, a copy of the project with `tests/cases/code_second.hex` as its code was built on 2026-12-25, and its column passed the LVS match of `signoff extract` and read all 16 words of that code at tt and 1.8 V on its merged extracted netlist (`signoff sim signoff/romcol.toml read --corner tt --at vdd=1.8 --samples 0`).
+The placed cells keep no labels of their own, because Magic joins nets that share a label's name, so every net of the column is named by its ports alone. A new code changes the diffusion contacts of the arrays and nothing else, in both views. `tests/test_romcol_layout.py` holds the ports, the order of each slice, the mirror images of the bitline and the reference, the equal met4 of OUTN and OUTP and a second code against the layout, `tests/test_rom_array.py` holds a second code against the column's schematic, and `make checks` runs the ring check on the column. Outside CI, `blocks/romcol/other_code.sh tests/cases/code_second.hex` built the column from the second code in a copy of the project on 2026-12-26; the copy passed DRC and LVS and read all 16 words of that code on its merged extracted netlist at tt, ss and ff at 1.8 V (doc/romcol.rst, section "Another code").
 
 `signoff run signoff/romcol.toml` holds the column to DRC and to LVS of the whole flattened layout with device sizes, with no cell of its own left as a black box. The column is simulated on Magic's netlist with the like fingers of each device merged (`python -m kasp.merge`, design review F7). `make merged` runs `signoff extract -D merged= signoff/romcol.toml romcol`, which leaves the configuration's own netlist out so that Magic's is written, and merges its 2228 MOSFET fingers into 557 instances in `build/merged/romcol.spice`, keeping its 112 resistors and 1829 capacitors. Sign-off takes that file as the column's extracted netlist and holds it to the schematic and to at least half of Magic's capacitance. One read at tt and 1.8 V takes 33.8 s for the whole `signoff sim` call pinned to 2 cores, 21.7 s of it in ngspice, against 168.1 s (156.2 s in ngspice) on Magic's netlist as written, which reads the same 1.2753 ns. The merged preamplifier gives the gain, bandwidth and supply current of Magic's netlist to the printed digits, and its operating point takes 0.15 s against 0.39 s (doc/budget.rst).
 
@@ -275,12 +275,14 @@ The benches are run by `signoff/romcol.toml` at tt, ss and ff and at 1.62, 1.8 a
 
 | bench | prints | how |
 |---|---|---|
-| `dc` | `tail_ua`, `tail_margin_mv` and `pair_margin_mv` (both input devices) of each preamplifier, with the bitline and reference levels | .op with word 0 (0x00), word 1 (0xFF) and word 2 (0x55) selected in turn; vds - vdsat is read on copies of the tail and input devices held at the node voltages of their match (`column_probe.inc`) |
-| `read` | `read_time_ns`, `words_correct`, and for bit 1 reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.98 ns cycle each, every wordline falling as the next rises; SAE rises 0.98 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
+| `dc` | `tail_ua`, `tail_margin_mv` and `pair_margin_mv` (both input devices) of each preamplifier, with the bitline and reference levels | .op with each word of `dc_words` selected in turn, so that every bit is seen storing 0 and storing 1 (words 0 and 1, 0x00 and 0xFF, of the product's code); vds - vdsat is read on copies of the tail and input devices held at the node voltages of their match (`column_probe.inc`) |
+| `read` | `read_time_ns`, `sae_to_q_ns`, `words_correct`, and for one bit reading 0 after 1 `driver_ns` (WL to the middle of the row), `cross_ns` (to the bitline crossing its reference), `preamp_ns` (to the preamplifier's outputs crossing) and both nodes before and after | .tran of word 15 and then words 0 to 15, one 1.98 ns cycle each, every wordline falling as the next rises; SAE rises 0.98 ns after each WL (`read_drive.inc`); `kasp.readout` reads the waveforms and compares Q with the code at the end of each cycle |
 
-`read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
+Both benches take their words from `benches/code_words.inc`, which `python -m kasp.bench_words` writes from the code through `kasp.romcode` (`make netlists` runs it, and a test holds the committed file to the code). For each bit the `dc` bench selects a word that stores 0 there and a word that stores 1, taking 0x00 and 0xFF where the code holds them and otherwise the word that shows the most states not yet seen. The `read` bench measures its terms on the 0 read after a 1 that follows the word with the most ones, the earliest in the read and the lowest bit on a tie. For the product's code that is bit 1 reading word 2 (0x55) after word 1 (0xFF), the read that the hand calculations below model. A bit that the code never stores as 1, or never as 0, can be judged in one state only, and both benches print which bits they judged so.
 
-The figures below come from `signoff run signoff/romcol.toml` on the extracted column on 2026-12-25, which ended SIGNOFF PASS, and the schematic's from `signoff sim signoff/romcol.toml read dc --schematic` on the same tree (the read at 0.98 ns; the dc bench does not depend on the delay).
+`read_time_ns` runs from 50 % of WL to 50 % of the last Q bit that changes in the cycle, worst over the 16 words, and `sae_to_q_ns` from 50 % of SAE rising to that edge. A Q edge before SAE rises in its cycle fails the readout. A word counts as correct only when all eight Q bits sit beyond 10 % or 90 % of VDD and equal the code at the end of its cycle, and the readout fails on a Q that never settles, on wordlines that are not one-hot and on a missing or garbled waveform file.
+
+The figures below come from `signoff run signoff/romcol.toml` on the extracted column on 2026-12-25, which ended SIGNOFF PASS, and the schematic's from `signoff sim signoff/romcol.toml read dc --schematic` on the same tree (the read at 0.98 ns; the dc bench does not depend on the delay). The same run on 2026-12-26, with the `dc` bench selecting words 0 and 1 from `code_words.inc` in place of words 0, 1 and 2, ended SIGNOFF PASS with every figure of the table unchanged to its printed digits, and its `read` bench gave SAE to Q of 0.214 ns (ff, 1.98 V) to 0.447 ns (ss, 1.62 V).
 
 | row | limit | worst after extraction | where | worst on the schematic |
 |---|---|---|---|---|
@@ -292,7 +294,7 @@ The figures below come from `signoff run signoff/romcol.toml` on the extracted c
 | tail vds - vdsat (own) | at least 50 mV | 337.7 mV | ss, 1.62 V | 338.5 mV, ss, 1.62 V |
 | area (stretch) | at most 20,000 um2 | 72,357 um2, missed | the column's outline | |
 
-The read time is the SAE delay and the latch, whose own bench gives 0.23 to 0.52 ns after extraction. After extraction the bitline of a 0 read after a 1 crosses its reference 0.153 to 0.220 ns after the middle of the row's edge, 0.185 ns at tt and 1.8 V (0.119 to 0.176 ns and 0.146 ns on the schematic). How the extracted column's setup was searched and why it is longer than the schematic's is in doc/romcol.rst. The crossing study ran on the schematic at the former delay of 0.75 ns, where every word read correctly, the worst read time was 1.076 ns and the pair margin 97.6 mV (doc/crossings.rst), and its runs on the layout are listed in `signoff/pending`.
+The read time is the SAE delay and the latch, whose own bench gives 0.23 to 0.52 ns after extraction. After extraction the bitline of a 0 read after a 1 crosses its reference 0.153 to 0.220 ns after the middle of the row's edge, 0.185 ns at tt and 1.8 V (0.119 to 0.176 ns and 0.146 ns on the schematic). How the extracted column's setup was searched and why it is longer than the schematic's is in doc/romcol.rst. The crossing study ran on the extracted column at every crossing and supply with 8 mismatch samples each, where every word read correctly, the worst read time was 1.422 ns and the least pair margin 93.6 mV (doc/crossings.rst).
 
 ### Hand calculations
 
@@ -353,9 +355,10 @@ On a fresh machine:
 | `kasp/checks/` | the project's layout checks: the guard ring and the resistor bodies, run on every cell by `make checks` |
 | `kasp/estimate.py` | hand calculations of a drain or a gate capacitance, a load resistance at any corner, a MIM capacitance, the Pelgrom offset of a resistor-loaded pair and of the StrongARM latch, the two-node crossing of a bitline and its reference, and a metal line's resistance and capacitance from Magic's tech file (the row strap) |
 | `kasp/romcode.py`, `kasp/readout.py` | the reader of the column's code, and the readout that compares the read bench's Q with it |
+| `kasp/bench_words.py` | writes `benches/code_words.inc`, the words that the column's `dc` and `read` benches select, from the code (`python -m kasp.bench_words`, run by `make netlists`) |
 | `kasp/flip.py` | reads the trials of the latch's offset search back from its log and prints where the decision flips (the `latch_offset` bench's post script) |
 | `kasp/latch_inputs.py` | writes `benches/latch_inputs.inc`, the preamplifier's extracted output common mode at every corner and supply (`python -m kasp.latch_inputs`) |
-| `kasp/timing.py` | the column's sense-enable searches on the schematic and the setup search on the extracted column (`python -m kasp.timing`, `--extracted`, outside CI) |
+| `kasp/timing.py` | the column's sense-enable searches on the merged extracted column and, at the same delay, on the schematic (`python -m kasp.timing`, `--schematic`, outside CI) |
 | `kasp/runs.py` | runs benches with `signoff sim` and reads every value that a run printed, for the tests, and finds the file that a post script reads |
 | `kasp/merge.py` | merges the like fingers of an extracted netlist (`python -m kasp.merge IN OUT`) |
 | `kasp/sizing/` | the preamplifier's sizing: `characterise.py` (ngspice width sweeps), `solve.py` (fixed power and fixed bandwidth), `check.py` (ngspice .ac and .noise of a solution), `design.py` (reads the answer for the schematic) |
@@ -367,6 +370,7 @@ On a fresh machine:
 | `tests/cases/sizing/` | the characterisation tables that `make size` wrote, from which the tests solve again |
 | `tests/cases/preamp_*` | the configuration and decks of the preamplifier's hand-calculation tests |
 | `blocks/romcol/code.hex` | the column's code, word 0 first |
-| `tests/cases/code_second.hex` | a second code, built for the tests and for the array signed off at the least pitch |
-| `blocks/romcol/timing.toml`, `timing.json`, `timing_extracted.json`, `crossings.toml` | the configuration of the sense-enable searches and their answers on the schematic and on the extracted column (generated by `python -m kasp.timing` and `python -m kasp.timing --extracted`), and the configuration of the column's crossing runs |
+| `tests/cases/code_second.hex`, `code_bit3_zero.hex` | a second code, built for the tests and for the array signed off at the least pitch, and the product's code with bit 3 never storing 1, for the benches' words |
+| `blocks/romcol/timing.toml`, `timing.json`, `timing_schematic.json`, `crossings.toml` | the configuration of the sense-enable searches and their answers on the extracted column and on the schematic (generated by `python -m kasp.timing` and `python -m kasp.timing --schematic`), and the configuration of the column's crossing runs |
+| `blocks/romcol/other_code.sh` | builds the column from another code in a copy of the project, holds it to DRC and LVS and reads every word after extraction at tt, ss and ff (outside CI) |
 | `tests/cases/romcol_*`, `tests/cases/latch_*`, `tests/cases/driver_hand.sp`, `tests/cases/flip_sample.txt` | the configurations and decks of the column's hand-calculation tests, of the latch and driver truth tests and of their hand calculations after extraction; the ngspice output of one offset search (its trial lines and the lines around them) and of one op run of the preamplifier, read back by the tests |
