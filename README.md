@@ -309,7 +309,7 @@ The read time is the SAE delay and the latch, whose own bench gives 0.23 to 0.52
 | wordline driver | 0.099 ns | 0.095 ns, two stages of constant current (doc/romcol.rst) | 25 % |
 | crossing of a 0 after a 1 | 0.146 ns | 0.149 ns, two nodes (74.1 fF and 79.6 fF to ground, 124.1 fF between them, with the pair balanced) with the cell current stepped on at the middle of the row's edge | 10 % |
 | preamplifier, crossing to outputs crossing | 0.168 ns | 0.153 ns, the output pole and the input pair's Cgs / gm | 25 % |
-| least setup | 0.400 ns (`blocks/romcol/timing.json`) | 0.391 ns, the sum of the three above | 20 % |
+| least setup | 0.400 ns (`blocks/romcol/timing_schematic.json`) | 0.391 ns, the sum of the three above | 20 % |
 | read time | 1.204 ns | the 0.98 ns from WL to SAE and the sense latch's 0.2 to 0.45 ns in its own bench | 1.08 to 1.58 ns |
 
 The coupling between the bitline and its reference follows the state of the preamplifier's pair. The admittance of the two nodes, measured in the column at 100 MHz, gives 58.3 fF with 0xFF selected, 132.0 fF with 0x55 selected and 124.1 fF with no word selected, where both nodes sit at VDD and the pair is balanced (design review F2). The nodes cross as the pair passes balance, so the two-node model takes that state. With 0xFF it gives 0.095 ns, with 0x55 0.157 ns and with the mean of the two 0.126 ns. The mean was the model of the first design (0.254 ns against 0.270 ns). With the doubled cell it falls 13 % short, outside the 10 % that its test allows, so the test stays in and the case is listed in `signoff/pending` as `kasp:miss:romcol_crossing_mean_states`.
