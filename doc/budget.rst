@@ -95,6 +95,8 @@ With the column laid out and signed off on its merged extracted netlist, and the
 That is 16.8 minutes against the design budget of 45.
 With the column's ground bus and one test more, the clean-clone run at commit fb5ac3a, the same way and with no other job on the machine, took 1121 s (18.7 minutes) with the same results: 763 tests in 323.8 s, the spec check of the primitives 19 s, of the preamplifier 257 s and of the column 384 s, and the preamplifier's faults 38 s.
 Where the 111 s more than at 6b23fc6 went was not measured beyond these steps.
+With the column's benches taking their words from the code and the read bench printing SAE to Q, the clean-clone run of 2026-12-26 at commit eb4f1a6, the same way, took 1232 s (20.5 minutes), with all three ending SIGNOFF PASS: 805 tests in 324.3 s, the spec check of the primitives 20 s, of the preamplifier 296 s and of the column 447 s.
+The spec checks of the preamplifier and the column took 39 s and 63 s longer than at fb5ac3a, although the column's ``dc`` bench now makes two operating points a run instead of three; where the time went was not measured.
 With the SAE delay set from the characterised setup (doc/romcol.rst), a word's cycle fell from 5 ns to 1.73 ns, and one read at tt and 1.8 V from 43.7 s to 26.7 s on 2 cores.
 The crossing runs of the column (doc/crossings.rst), ``python -m kasp.timing`` and ``blocks/romcol/other_code.sh`` run outside CI.
 On 2026-12-26 the timing searches on the merged extracted column took 2090 s for 331 runs on six cores, those on the schematic 1095 s for 313 runs on six cores, the crossing runs of the extracted column 2437 s for 180 runs on two cores, and the column built from the second code 107 s.
