@@ -357,7 +357,7 @@ def main(argv=None):
         try:
             pair = (result, committed(answer=other)) if not args.schematic else (committed(answer=other), result)
             Path(args.report).write_text(report(*pair))
-        except (TimingError, KeyError) as error:
+        except TimingError as error:
             print(f"timing: no report: {error}", file=sys.stderr)
             return 1
     return 0

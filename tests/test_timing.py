@@ -1,5 +1,4 @@
 import math
-import re
 
 import pytest
 
@@ -8,6 +7,7 @@ from kasp.blocks.romcol import WORDS
 from kasp.timing import Edge, Trial, TimingError, fixed_delay, judge_run, least_passing, worst
 from conftest import ROOT
 from test_readout import SENSE, Bench
+from test_romcol_sim import WORDLINE_EDGE_NS
 
 
 def threshold(at, seen=None):
@@ -95,8 +95,7 @@ def test_the_hold_search_starts_where_the_wordline_is_just_long_enough():
 def test_the_shortest_wordline_reaches_the_supply_in_the_bench():
     """A wordline shorter than its own edge never reaches VDD, and the readout
     needs it at 90 % to know the word."""
-    edge = float(re.search(r"\bedge=(\d+)p\b", (ROOT / timing.DRIVE).read_text())[1]) / 1000
-    assert edge < timing.SHORTEST_WORDLINE_NS <= edge + 0.05
+    assert WORDLINE_EDGE_NS < timing.SHORTEST_WORDLINE_NS <= WORDLINE_EDGE_NS + 0.05
 
 
 @pytest.mark.parametrize("name", ["sae_high", "sae_low"])
