@@ -275,7 +275,8 @@ Another code adds ``_c`` and the bit's 16 stored values in hex (word 0 in the lo
 
 ``make gds netlists`` builds the eight arrays of the product's code, ``rom_array_b0`` to ``rom_array_b7`` (6.07 um by 63.54 um, 385.7 um2), and ``rom_array_b5_c96a9_p1340``, bit 5 of the second code ``tests/cases/code_second.hex`` at the least pitch (143.5 um2).
 Each passes the kit's KLayout deck, Magic's full rules, LVS with device sizes and extraction in ``signoff run signoff/romcol.toml``, and the ring check of ``make checks``.
-The planted fault ``flipped_bit_contact`` leaves out the drain contacts of word 0 on bit 0 in the layout alone, and LVS fails.
+The planted fault ``flipped_bit_contact`` flips the drain contact of word 0 on bit 0 in the layout alone.
+It leaves the contact out where the code stores 0 and draws it where the code stores 1, so every code that the generator can build carries the fault, and LVS fails.
 
 The capacitance of a row line and of the reference bitline of ``rom_array_b0`` after extraction is compared in ``tests/test_rom_array.py`` with a hand calculation from the model card.
 The bench is ``tests/cases/rom_array_cap.sp`` at tt on Magic's netlist, with row 0 at 1.8 V and its drains and sources at ground (both channels inverted), and the reference at 1.7 V with every row low.

@@ -14,7 +14,8 @@ from kasp.checks import ring
 from kasp.romcode import CODE, read_code
 from conftest import ROOT, extract, run_hdl21
 
-SECOND = ROOT / "tests" / "cases" / "code_second.hex"
+CASES = ROOT / "tests" / "cases"
+SECOND = CASES / "code_second.hex"
 
 
 def generate(*args, cwd=ROOT, env=None):
@@ -77,16 +78,77 @@ def test_the_second_code_differs_from_the_product_in_every_bit():
         assert rom_array.stored(bit, SECOND) != rom_array.stored(bit, CODE)
 
 
-def test_the_planted_fault_leaves_out_one_contact_of_bit_zero(tmp_path):
-    shutil.copytree(ROOT / "kasp", tmp_path / "kasp", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "blocks", tmp_path / "blocks")
+@pytest.fixture(scope="module")
+def flipped(tmp_path_factory):
+    """A copy of the generator with the planted fault flipped_bit_contact applied."""
+    folder = tmp_path_factory.mktemp("flipped_bit_contact")
+    shutil.copytree(ROOT / "kasp", folder / "kasp", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "blocks", folder / "blocks")
     patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/faults/flipped_bit_contact.patch")],
-                           cwd=tmp_path, capture_output=True, text=True)
+                           cwd=folder, capture_output=True, text=True)
     assert patch.returncode == 0, patch.stdout + patch.stderr
-    result = generate(0, "--out", tmp_path, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    return folder
+
+
+def bit_zero(code, root, out):
+    """The cell of bit 0 of a code as the generator under root draws it."""
+    result = generate(0, "--code", code, "--out", out, cwd=root, env=dict(os.environ, PYTHONPATH=str(root)))
     assert result.returncode == 0, result.stderr
-    cell = read_gds(tmp_path / "rom_array_b0.gds", "rom_array_b0")
-    assert contacted_cells(cell, "BL") == zeros(0, CODE) - 1
+    name = result.stdout.split()[-1]
+    return read_gds(out / f"{name}.gds", name)
+
+
+def word_zero_drain(cell, net):
+    """The drain of word 0 in the column of a bitline: its diffusion island above the gate."""
+    x = labelled(cell, "met2", net).bbox().center().x
+    y = rom_array.row_y(0)
+    island = region(cell, "diff").interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1)))
+    assert island.count() == 1
+    box = island.bbox()
+    return island & kdb.Region(kdb.Box(box.left, y + round(CELL_LENGTH * 1000) // 2, box.right, box.top))
+
+
+def layer_changes(one, other):
+    """Each layer on which two cells differ, with the shapes of one that the other has not and back."""
+    changes = {}
+    infos = {info.to_s(): info for cell in (one, other) for info in cell.layout().layer_infos()}
+    for name, info in infos.items():
+        shapes = [kdb.Region(cell.begin_shapes_rec(cell.layout().layer(info))).merged() for cell in (one, other)]
+        difference = shapes[0] ^ shapes[1]
+        if not difference.is_empty():
+            changes[name] = difference
+    return changes
+
+
+def cuts(cell, net=None):
+    contacts = kdb.Region(cell.begin_shapes_rec(draw.layer(cell, "licon")))
+    if net is not None:
+        contacts = contacts.inside(word_zero_drain(cell, net))
+    return contacts.count()
+
+
+FLIP_CASES = {"product": (CODE, -1), "second": (SECOND, -1), "third": (CASES / "code_third.hex", 1),
+              "all_ones": (CASES / "code_all_ones.hex", 1), "all_zeros": (CASES / "code_all_zeros.hex", -1)}
+
+
+@pytest.mark.parametrize("case", FLIP_CASES)
+def test_the_planted_fault_flips_the_drain_contact_of_word_zero_alone(flipped, tmp_path, case):
+    code, sense = FLIP_CASES[case]
+    assert sense == (1 if rom_array.stored(0, code)[0] else -1)
+    clean = bit_zero(code, ROOT, tmp_path / "clean")
+    faulty = bit_zero(code, flipped, tmp_path / "faulty")
+    assert clean.name == faulty.name
+
+    # licon alone changes, by one drain's cuts, inside word 0's bitline drain
+    changes = layer_changes(clean, faulty)
+    licon = kdb.LayerInfo(*tech.LAYERS["licon"]).to_s()
+    assert list(changes) == [licon]
+    assert (changes[licon] - word_zero_drain(clean, "BL")).is_empty()
+    drain_cuts = cuts(clean, "REF")
+    assert drain_cuts > 0
+    assert cuts(faulty) - cuts(clean) == sense * drain_cuts
+    assert cuts(faulty, "BL") == (drain_cuts if sense > 0 else 0)
+    assert contacted_cells(faulty, "BL") == zeros(0, code) + sense
 
 
 def test_ports_are_labelled_on_their_metals():

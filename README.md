@@ -189,7 +189,7 @@ SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 
 
 ### Cell array
 
-`rom_array` draws one bit's 16 data and 16 reference cells in two columns at a row pitch of 4.0 um, the data drain contacted where the word stores 0, inside one p+ ring (doc/kasp.rst). Each word's gate is poly across both columns, contacted at the centre line up to a met3 row line that runs from edge to edge, and the data bitline and the reference are mirror images in met2. `make gds netlists` builds `rom_array_b0` to `rom_array_b7` (385.7 um2 each) and one array of a second code at the least pitch of 1.34 um, and `signoff run signoff/romcol.toml` holds all nine to DRC, LVS with device sizes and extraction. The planted fault `flipped_bit_contact` leaves out one drain contact of a stored 0 in the layout alone, and LVS catches it. `tests/test_rom_array.py` reads every built array back and counts the drains that reach the bitline, for the product's code and for the second code, and compares the extracted row and reference capacitance with a hand calculation (row 0: 11.64 fF against 12.22 fF, reference: 24.73 fF against 24.73 fF, at tt).
+`rom_array` draws one bit's 16 data and 16 reference cells in two columns at a row pitch of 4.0 um, the data drain contacted where the word stores 0, inside one p+ ring (doc/kasp.rst). Each word's gate is poly across both columns, contacted at the centre line up to a met3 row line that runs from edge to edge, and the data bitline and the reference are mirror images in met2. `make gds netlists` builds `rom_array_b0` to `rom_array_b7` (385.7 um2 each) and one array of a second code at the least pitch of 1.34 um, and `signoff run signoff/romcol.toml` holds all nine to DRC, LVS with device sizes and extraction. The planted fault `flipped_bit_contact` flips the drain contact of word 0 on bit 0 in the layout alone (left out where the code stores 0, drawn where it stores 1), and LVS catches it. `tests/test_rom_array.py` reads every built array back and counts the drains that reach the bitline, for the product's code and for the second code, and compares the extracted row and reference capacitance with a hand calculation (row 0: 11.64 fF against 12.22 fF, reference: 24.73 fF against 24.73 fF, at tt).
 
 | port | layer | function |
 |---|---|---|
