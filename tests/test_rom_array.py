@@ -11,6 +11,7 @@ from kasp import cells, draw, estimate, runs, tech
 from kasp.blocks import rom_array
 from kasp.blocks.romcol import BITS, CELL_LENGTH, CELL_WIDTH, WORDS
 from kasp.checks import ring
+from kasp.params import nm
 from kasp.romcode import CODE, read_code
 from conftest import ROOT, extract, run_hdl21
 
@@ -105,7 +106,7 @@ def word_zero_drain(cell, net):
     island = region(cell, "diff").interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1)))
     assert island.count() == 1
     box = island.bbox()
-    return island & kdb.Region(kdb.Box(box.left, y + round(CELL_LENGTH * 1000) // 2, box.right, box.top))
+    return island & kdb.Region(kdb.Box(box.left, y + nm(CELL_LENGTH, "length") // 2, box.right, box.top))
 
 
 def layer_changes(one, other):
@@ -121,7 +122,7 @@ def layer_changes(one, other):
 
 
 def cuts(cell, net=None):
-    contacts = kdb.Region(cell.begin_shapes_rec(draw.layer(cell, "licon")))
+    contacts = region(cell, "licon")
     if net is not None:
         contacts = contacts.inside(word_zero_drain(cell, net))
     return contacts.count()
