@@ -74,7 +74,8 @@ Every device therefore has its centroid at the middle of the row.
 With ``rows`` above 1 the units sit on a grid of that many rows, each with its dummies at both ends.
 The grid is point-symmetric about its centre, the reference takes the central places, and every centroid coincides in x and y.
 The gates and the reference drains join on a met2 strap at the left end, the output buses on one at the right end, and each row's source bus reaches the ring at both ends.
-The preamplifier's tail, ``mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6``, is drawn this way in six rows of four units (43.9 um by 23.5 um), so that it is as wide as the input pair.
+The preamplifier's tail takes the row count that the sizing chose for the smallest block (``tail_rows`` of the answer).
+The product's tail, ``mirror_nfet_w1000_l3000_f4_n11_o1_d2_r6``, is six rows of four units (43.9 um by 23.5 um), a little wider than the input pair.
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +388,11 @@ A block is a placement of signed-off cells and the wiring between them.
      - the process kit, which must be sky130A
 
 The slices stand at the preamplifier's width plus ``CHANNEL`` (4 um), which holds the reference of one slice and the bias and bitline risers of the next.
+A narrower preamplifier widens the pitch where needed, so that the ground riser keeps 1 um of met4 clearance to OUTP and to the next slice's Q.
 The first slice starts ``LATCH_CLEARANCE`` (5.5 um) right of the VDD spine, because its mirrored latch reaches 4.11 um left of its preamplifier.
 VDD is a met4 bus along the top with a riser down each slice, and VSS a met4 bus over the outer ring's bottom side with a riser up each slice to the preamplifier's ring, so that the supply currents of the slices (up to about 0.73 mA each while a word is read at tt, the tail's 220 uA and two cells of about 257 uA) do not run through the rings' met1 of 0.41 um.
+The ground riser stands midway between OUTP and the next slice's Q, and it is moved left where its via stacks would miss the preamplifier's ring or come within met2 spacing of the next slice's bias riser.
+Where no place meets all four bounds, the layout is refused.
 Every rectangle of the routing lies on the 5 nm grid, a via stack that passes through met3 carries a met3 pad of the layer's least area, and the labels of the placed cells are removed, so that Magic does not join two nets that share a label.
 
 Layout checks

@@ -110,6 +110,50 @@ After the first solution the sweep is run again at the solved half-tail current,
 A stage biased exactly as an earlier one reuses its sweep.
 The committed tables of the first sweeps and the retarget reproduce ``sizing.json`` exactly, and a short characterisation of three widths at tt must match the committed table within 0.5 %, so a stale table fails the tests.
 
+Requested mode
+--------------
+
+Both modes are solved for every request, and the request's ``mode`` picks the answer.
+Where the requested mode has no solution, the sizing stops with that mode's binding target, and its message gives the other mode's result on a second line, solved or infeasible with its reason.
+Where only the other mode has none, its entry in ``sizing.json`` holds the reason and the report prints it.
+A missing or stale table, a failed simulation or a garbled request stops the run whichever mode it belongs to.
+
+Drawing the answer
+------------------
+
+Every final solution is drawn before it is kept.
+The tail mirror's reference stays four um wide at L = 3 um (12 um2, design review F6), in two fingers for an even ratio and four for an odd one, so that its units share a centroid with the output's.
+The units sit on a grid that is point-symmetric about its centre, so every row count that divides the unit count keeps both centroids at the centre, and a single row is a mirrored order with the same property.
+The sizing draws the preamplifier at each such row count, takes the smallest block whose ROM column also draws, and writes that count as ``tail_rows``.
+One row always divides the unit count, so every ratio up to the mirror's 1:16 can be drawn.
+A ratio beyond 1:16, a load body shorter than the kit's least, or any other size that a generator refuses stops the requested mode with ``cannot be drawn`` and the generator's reason.
+The generators refuse only what they check, and DRC and LVS are left to sign-off on the built layouts.
+
+Besides the product's request, the tests hold three requests in ``tests/cases/`` to their answers, each from its own committed tables (written by ``python -m kasp.sizing REQUEST --tables FOLDER``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - request
+     - asks for
+     - answer
+   * - ``sizing_request_a.toml``
+     - fixed power at 160 uA, swing 0.56 V, gain 4.6, 250 MHz
+     - 52 fingers, two units of 6.39 um (3500 Ohm), a 1:8 tail in three rows, bound by noise at ss_1.62
+   * - ``sizing_request_b.toml``
+     - fixed bandwidth at 420 MHz, swing 0.59 V, gain 4.8
+     - none: the supply target of 240 uA is missed, because the bandwidth needs a tail of 220.9 uA, 240 uA on the mirror's grid
+   * - ``sizing_request_c.toml``
+     - fixed bandwidth at 340 MHz, swing 0.59 V, gain 4.8
+     - 40 fingers, two units of 5.2 um (2950 Ohm), a 1:10 tail in one column of eleven units, bound by noise at ss_1.62
+
+Requests A and C were built with ``make netlists gds`` and run through ``signoff run signoff/preamp.toml`` in copies of the project on 2026-12-26, outside CI.
+Both preamplifiers passed DRC, LVS and extraction, with areas of 2353.5 um2 (A) and 3152.7 um2 (C) against the stretch row's 2500 um2.
+A's column first failed LVS, because the ground riser of seven slices stood on the next slice's bias riser, and the riser's placement was mended (``kasp.blocks.column``).
+After that both columns passed DRC and LVS (``signoff run signoff/romcol.toml --only drc,lvs``).
+On the extracted block at ss and 1.62 V, A's gain was 5.167 against the predicted 5.204 and its bandwidth 255.0 MHz against 254.1 MHz, and C's gain 5.017 against 5.059 and its bandwidth 352.8 MHz against 352.0 MHz.
+Neither meets every row of the specification, because their targets leave no margin for the crossings: the gain was 3.94 (A) and 3.84 (C) at ss with low passives and 1.62 V, and A's bandwidth 255 MHz against the row's 300 MHz.
+
 Check
 -----
 

@@ -79,8 +79,11 @@ def test_centroids_coincide_exactly(drawn):
     assert len(set(centres.values())) == 1, centres
 
 
-ROWS = [p for p in SIZES if p.get("rows", 1) > 1] + [dict(device="pfet_01v8", finger_width=0.5, length=0.5,
-                                                          fingers=2, ratio=4, outputs=2, dummies=1, rows=3)]
+# the tails that the sizing drew for two other requests: 1:8 in three rows, and 1:10 in one column of eleven
+ROWS = [p for p in SIZES if p.get("rows", 1) > 1] + [
+    dict(device="pfet_01v8", finger_width=0.5, length=0.5, fingers=2, ratio=4, outputs=2, dummies=1, rows=3),
+    dict(device="nfet_01v8", finger_width=2.0, length=3.0, fingers=2, ratio=8, outputs=1, dummies=2, rows=3),
+    dict(device="nfet_01v8", finger_width=2.0, length=3.0, fingers=2, ratio=10, outputs=1, dummies=2, rows=11)]
 
 
 @pytest.mark.parametrize("params", ROWS, ids=size_id)

@@ -6,7 +6,7 @@ import pytest
 from kasp.primitives import mirror as tail_layout, pair as pair_layout, resistors as load_layout
 from kasp.sizing import SizingError
 from kasp.sizing.design import (ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_DUMMIES, TAIL_LENGTH,
-                               TAIL_ROWS, read_design)
+                               read_design)
 from conftest import ROOT
 from test_ports import subcircuit_ports
 
@@ -93,7 +93,7 @@ def test_the_subcells_are_the_sized_primitives(netlist):
     pair = pair_layout.cell_name(design.finger_width, design.length, design.fingers, PAIR_DUMMIES, PAIR_ROWS)
     load = load_layout.cell_name(design.load_width, design.load_length, design.load_units, LOAD_DUMMIES)
     tail = tail_layout.cell_name("nfet_01v8", design.tail_finger_width, TAIL_LENGTH, design.tail_fingers, design.ratio,
-                                 1, TAIL_DUMMIES, TAIL_ROWS)
+                                 1, TAIL_DUMMIES, design.tail_rows)
     assert found[pair] == ["OUTN", "OUTP", "INP", "INN", "tail", "VSS"]
     assert found[load] == ["VDD", "OUTN", "VDD", "OUTP", "VSS"]
     assert found[tail] == ["IBIAS", "tail", "VSS"]

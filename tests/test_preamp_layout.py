@@ -8,7 +8,7 @@ from kasp import draw, tech
 from kasp.blocks.preamp import floorplan, preamp, primitives, ring_size
 from kasp.checks import ring
 from kasp.primitives.guard import cell_name as ring_name
-from kasp.sizing.design import ANSWER
+from kasp.sizing.design import ANSWER, read_design
 from conftest import ROOT, run_hdl21
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
@@ -43,12 +43,12 @@ def test_every_port_and_the_tail_are_labelled_on_metal_in_the_top_cell(block):
 
 def test_the_block_is_a_placement_of_the_schematic_primitives(block):
     children = sorted(block.layout().cell(inst.cell_index).name for inst in block.each_inst())
-    expected = sorted([cell.name for cell in primitives().values()] + [ring_name(*ring_size())])
+    expected = sorted([cell.name for cell in primitives(read_design()).values()] + [ring_name(*ring_size())])
     assert children == expected
 
 
 def test_the_outer_ring_encloses_every_primitive(block):
-    _, inner = floorplan(primitives())
+    _, inner = floorplan(primitives(read_design()))
     for inst in block.each_inst():
         box = inst.bbox()
         if not block.layout().cell(inst.cell_index).name.startswith("guard_p_"):

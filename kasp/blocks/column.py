@@ -123,7 +123,11 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
     pre_pins = draw.pin_boxes(pre_cell)
     pre_box = pre_cell.bbox()
     centre = (pre_pins["INP"][1].left + pre_pins["INN"][1].right) // 2
-    pitch = pre_box.width() + CHANNEL
+
+    # a narrow preamplifier brings the next slice's Q up to its OUTP, where the ground riser runs
+    q = -draw.pin_boxes(copies["latch"])["Q"][1].center().x
+    riser = RISER_WIDTH // 2 + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE + tech.GRID
+    pitch = max(pre_box.width() + CHANNEL, pre_pins["OUTP"][1].center().x - centre - q + 2 * riser)
     first_left = spine + SUPPLY_WIDTH // 2 + LATCH_CLEARANCE
     middles = [first_left + (centre - pre_box.left) + bit * pitch for bit in range(BITS)]
 
@@ -347,7 +351,9 @@ def _latch_row(top, slices, outline, ground_top):
 def _ground_bus(top, slices, inner, ground_top, pitch):
     """VSS: a met4 bus over the outer ring's bottom side, joined to it along
     its length, and from it a met4 riser a slice up to the preamplifier's
-    ring, between the slice's OUTP and the next latch's Q."""
+    ring, between the slice's OUTP and the next latch's Q. The riser sits
+    midway between the two, moved left where it would miss the ring or
+    reach the next slice's bias riser."""
     width = ring_width()
     side = -width // 2
     bus = rect(top, "met4", inner.left, -width, inner.right, ground_top)
@@ -362,9 +368,15 @@ def _ground_bus(top, slices, inner, ground_top, pitch):
         pre = part["preamp"]
         outp = pre.pin("OUTP").center().x
         next_q = part["latch"].pin("Q").center().x + pitch
-        x = tech.snap((outp + next_q) // 2)
-        if min(x - outp, next_q - x) < half + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE:
-            raise DrawError(f"no room for the ground riser between OUTP at {outp} and the next Q at {next_q} nm")
+        next_bias = pre.box.left + pitch - BIAS_STEP
+        clearance = half + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE
+        ring_edge = pre.box.right - tech.rule("implant_diff_enclosure") - logic.VIA1_PAD[0] // 2 - half // 2
+        bias_edge = next_bias - LINE // 2 - tech.rule("met2_space") - logic.VIA2_PAD[0] // 2 - half // 2
+        x = min(tech.snap((outp + next_q) // 2), tech.snap(ring_edge, up=False), tech.snap(bias_edge, up=False))
+        if min(x - outp, next_q - x) < clearance:
+            raise DrawError(f"no room for the ground riser between OUTP at {outp} and the next Q at {next_q} nm "
+                            f"on the ring, which ends at {ring_edge} nm, and short of the next bias riser at "
+                            f"{next_bias} nm")
         ring = pre.box.bottom + tech.rule("implant_diff_enclosure") + width // 2
         rect(top, "met4", x - half, -width, x + half, ring + half)
         for offset in (-half // 2, half // 2):

@@ -8,8 +8,7 @@ from kasp.primitives.guard import guard, ring_width
 from kasp.primitives.mirror import mirror
 from kasp.primitives.pair import cc_pair
 from kasp.primitives.resistors import res_array
-from kasp.sizing.design import (ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_DUMMIES, TAIL_LENGTH,
-                                TAIL_ROWS, read_design)
+from kasp.sizing.design import ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_DUMMIES, TAIL_LENGTH, sized
 
 # spacing between the rings of the primitives, and from them to the outer ring
 RING_SPACE = 600
@@ -23,13 +22,12 @@ BRIDGE_WIDTH = 500
 BRIDGE_REACH = 500
 
 
-def primitives(sizing=ANSWER):
-    sizes = read_design(sizing)
+def primitives(sizes):
     return {
         "pair": cc_pair(sizes.finger_width, sizes.length, sizes.fingers, PAIR_DUMMIES, PAIR_ROWS),
         "loads": res_array(sizes.load_width, sizes.load_length, sizes.load_units, LOAD_DUMMIES),
         "bias": mirror("nfet_01v8", sizes.tail_finger_width, TAIL_LENGTH, sizes.tail_fingers, sizes.ratio,
-                       outputs=1, dummies=TAIL_DUMMIES, rows=TAIL_ROWS),
+                       outputs=1, dummies=TAIL_DUMMIES, rows=sizes.tail_rows),
     }
 
 
@@ -52,13 +50,13 @@ def floorplan(cells):
 
 def ring_size(sizing=ANSWER):
     """Inner width and height of the block's outer ring, in um."""
-    _, inner = floorplan(primitives(sizing))
+    _, inner = floorplan(primitives(sized(sizing)))
     return inner.width() / 1000, inner.height() / 1000
 
 
 def preamp(sizing=ANSWER, kit=tech.KIT):
     tech.kit_root(kit)
-    cells = primitives(sizing)
+    cells = primitives(sized(sizing))
     layout = draw.new_layout()
     top = layout.create_cell("preamp")
     places, inner = floorplan(cells)

@@ -6,15 +6,14 @@ from kasp.schematics.guard import guard
 from kasp.schematics.mirror import mirror
 from kasp.schematics.pair import cc_pair
 from kasp.schematics.resistors import res_array
-from kasp.sizing.design import (ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_DUMMIES, TAIL_LENGTH,
-                                TAIL_ROWS, read_design)
+from kasp.sizing.design import ANSWER, LOAD_DUMMIES, PAIR_DUMMIES, PAIR_ROWS, TAIL_DUMMIES, TAIL_LENGTH, sized
 
 PORTS = ["INP", "INN", "OUTP", "OUTN", "IBIAS", "VDD", "VSS"]
 
 
 def preamp(sizing=ANSWER, kit=tech.KIT):
     tech.kit_root(kit)
-    sizes = read_design(sizing)
+    sizes = sized(sizing)
     module = h.Module(name="preamp")
     for port in PORTS:
         module.add(h.Inout(name=port))
@@ -23,7 +22,7 @@ def preamp(sizing=ANSWER, kit=tech.KIT):
     pair = cc_pair(sizes.finger_width, sizes.length, sizes.fingers, PAIR_DUMMIES, PAIR_ROWS, kit)
     loads = res_array(sizes.load_width, sizes.load_length, sizes.load_units, LOAD_DUMMIES, kit)
     bias = mirror("nfet_01v8", sizes.tail_finger_width, TAIL_LENGTH, sizes.tail_fingers, sizes.ratio, outputs=1,
-                  dummies=TAIL_DUMMIES, rows=TAIL_ROWS, kit=kit)
+                  dummies=TAIL_DUMMIES, rows=sizes.tail_rows, kit=kit)
 
     # OUTP is the drain of the INN device, so that OUTP - OUTN follows INP - INN
     module.add(pair(DA=module.OUTN, DB=module.OUTP, GA=module.INP, GB=module.INN, S=module.tail,

@@ -35,8 +35,12 @@ def _percent(simulated, predicted):
 
 
 def _mode(title, entry, description):
-    solution, first = entry["solution"], entry["first"]
     lines = [title, "-" * len(title), "", description, ""]
+    if "infeasible" in entry:
+        lines.append(f"This mode has no solution that can be drawn, and the run goes on because the other mode "
+                     f"was requested. The solver stopped with: {entry['infeasible']}")
+        return "\n".join(lines) + "\n"
+    solution, first = entry["solution"], entry["first"]
     lines.append(_table(
         ["pass", "fingers", "W (um)", "tail (uA)", "R at tt (Ohm)", "unit length (um)"],
         [[name, found["pair"]["fingers"], f"{found['pair']['width_um']:g}", f"{found['tail_ua']:g}",
@@ -96,8 +100,8 @@ def write(request, data):
         f"(W = {pair['width_um']:g} um) at L = {pair['length']:g} um. Each load is {load['units']} res_high_po "
         f"units of {load['width']:g} um by {load['length']:g} um in series, {load['resistance_ohm']:.1f} Ohm at "
         f"tt. The tail is {design['tail_ua']:g} uA, a 1:{design['ratio']} mirror of the "
-        f"{design['reference_ua']:g} uA reference. The width is set by {kept['binding']['target']} at "
-        f"{kept['binding']['case']}.")
+        f"{design['reference_ua']:g} uA reference drawn in {design['tail_rows']} rows, the row count that gives "
+        f"the smallest block. The width is set by {kept['binding']['target']} at {kept['binding']['case']}.")
     lines.append("")
     lines.append("Design targets")
     lines.append("--------------")

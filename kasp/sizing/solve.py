@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
-from kasp.sizing import SizingError, spice
+from kasp.sizing import Infeasible, SizingError, spice
 from kasp.sizing.characterise import POINT_FIELDS, Bias, Point
 
 TARGETS = {"gain": "min", "bandwidth": "min", "noise": "max", "supply": "max"}
@@ -101,8 +101,8 @@ def load_length(request, sweeps, resistance):
     sweep = nominal(sweeps)
     length = (resistance / request.load_units - sweep.head_ohm) / sweep.ohm_per_um
     if length <= 0:
-        raise SizingError(f"a load of {resistance:.1f} Ohm is below the heads of "
-                          f"{request.load_units} units")
+        raise Infeasible(f"a load of {resistance:.1f} Ohm is below the heads of "
+                         f"{request.load_units} units")
     return round(round(length / GRID_UM) * GRID_UM, 6)
 
 
@@ -260,6 +260,7 @@ class Solution:
     interpolated: bool = False
     per_case: list = field(default_factory=list)
     tail_binding: str = ""
+    tail_rows: int = 0
 
     @property
     def width_um(self):
@@ -297,14 +298,14 @@ def solve_power(request, sweeps, tail, extra=("bandwidth", "supply"), mode="powe
             rows.append((point.fingers, figures(request, sweep, device(sweep, point.fingers, tail / 2), tail,
                                                 load, replica_fingers(request.alpha, point.fingers) / point.fingers)))
         if not rows:
-            raise SizingError(f"{label}: a tail of {tail * 1e6:.1f} uA puts every width outside the sweep")
+            raise Infeasible(f"{label}: a tail of {tail * 1e6:.1f} uA puts every width outside the sweep")
         for name in ("gain", "noise"):
             exact = _crossing(request, name, [(fingers, found.value(name)) for fingers, found in rows])
             if exact is None:
                 best = max if TARGETS[name] == "min" else min
                 fingers, found = best(rows, key=lambda row: row[1].value(name))
                 unit, scale = UNITS[name]
-                raise SizingError(
+                raise Infeasible(
                     f"infeasible: {name} at {label} needs {request.target(name) * scale:.4g} {unit} at a tail "
                     f"of {tail * 1e6:.1f} uA; the best reached is {found.value(name) * scale:.4g} {unit} at "
                     f"{fingers} fingers, and the sweep ends at {sweep.points[-1].fingers}")
@@ -320,7 +321,7 @@ def solve_power(request, sweeps, tail, extra=("bandwidth", "supply"), mode="powe
         label, value = worst_figure(request, name, found)
         if not meets(request, name, value):
             unit, scale = UNITS[name]
-            raise SizingError(
+            raise Infeasible(
                 f"infeasible: {name} at {label} needs {request.target(name) * scale:.4g} {unit}; the best "
                 f"reached is {value * scale:.4g} {unit} at {fingers} fingers and a tail of {tail * 1e6:.1f} uA, "
                 f"the least width that meets gain and noise")
@@ -368,7 +369,7 @@ def solve_case_bandwidth(request, sweep, scale):
     currents = finger_currents(sweep)
     gain = lambda current: width_at_density(request, sweep, scale, current)[0]
     if gain(currents[0]) < request.gain:
-        raise SizingError(
+        raise Infeasible(
             f"infeasible: gain at {sweep.case.label} needs {request.gain:.4g} V/V; the best reached is "
             f"{gain(currents[0]):.4g} V/V at the lowest current density swept")
     low, high = currents[0], currents[-1]
@@ -392,7 +393,7 @@ def solve_case_bandwidth(request, sweep, scale):
             target = "bandwidth" if by_bandwidth >= by_noise else "noise"
             best = (tail, fingers, target, "gain" if step == 0 else "least tail")
     if best is None:
-        raise SizingError(
+        raise Infeasible(
             f"infeasible: bandwidth at {sweep.case.label} needs {request.bandwidth * 1e-6:.4g} MHz; the best "
             f"reached is {best_bandwidth * 1e-6:.4g} MHz, with no Cfix, at any density that meets the gain")
     tail, fingers, target, density = best
@@ -418,13 +419,13 @@ def solve_bandwidth(request, sweeps):
     while True:
         grid = steps * request.reference
         if grid + request.reference > request.supply * (1 + 1e-12):
-            raise SizingError(
+            raise Infeasible(
                 f"infeasible: supply needs {request.supply * 1e6:.4g} uA; the bandwidth needs a tail of "
                 f"{tail * 1e6:.1f} uA, {grid * 1e6:.0f} uA on the mirror's grid")
         try:
             solution = solve_power(request, sweeps, grid, extra=("bandwidth",), mode="bandwidth")
             break
-        except SizingError as error:
+        except Infeasible as error:
             if "infeasible: bandwidth" not in str(error):
                 raise
             steps += 1
@@ -460,7 +461,7 @@ def summary(solution):
         "tail_ua": round(solution.tail * 1e6, 6),
         "reference_ua": round(solution.reference * 1e6, 6),
         "ratio": solution.ratio,
-    }
+    } | ({"tail_rows": solution.tail_rows} if solution.tail_rows else {})
 
 
 def record(solution):
