@@ -12,7 +12,7 @@ from kasp.blocks.column import romcol
 from kasp.blocks.preamp import preamp
 from kasp.draw import DrawError
 from kasp.primitives.mirror import MAX_RATIO, unit_counts, unit_grid, unit_order
-from kasp.sizing import Infeasible, SizingError, drawn, report, run, solve
+from kasp.sizing import Infeasible, SizingError, drawn, report, run
 from kasp.sizing.design import read_design
 from conftest import ROOT, run_hdl21
 
