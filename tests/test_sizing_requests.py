@@ -218,11 +218,12 @@ def test_a_load_below_the_kit_is_refused(product):
 
 
 @pytest.mark.parametrize("ratio", range(1, MAX_RATIO + 1))
-def test_every_ratio_has_a_row_count_and_each_keeps_the_centroids(ratio):
-    fingers = 2 if ratio % 2 == 0 else 4
+def test_every_ratio_has_a_row_count_and_each_keeps_the_centroids(ratio, product):
+    sizes = replace(product, tail_ua=product.reference_ua * ratio, ratio=ratio)
+    fingers = sizes.tail_fingers
     units = sum(unit_counts(fingers, ratio, 1).values())
-    counts = [rows for rows in range(1, units + 1) if units % rows == 0]
-    assert counts[0] == 1
+    counts = drawn.row_counts(sizes)
+    assert counts[0] == 1 and counts[-1] == units and all(units % rows == 0 for rows in counts)
     order = unit_order(fingers, ratio, 1)
     assert order == order[::-1]
     for rows in counts[1:]:

@@ -43,6 +43,8 @@ SPINE_STUBS = 5
 Q_GAP = 1200
 GROUND_STEP = 8000
 GROUND_CLEARANCE = 1000
+# from the ground riser's centre to OUTP's and Q's met4 tracks
+RISER_CLEARANCE = RISER_WIDTH // 2 + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE
 # met3 of a via stack that passes through it, at the layer's least area
 LANDING_PAD = (700, 400)
 BUS_METAL3 = 1200
@@ -126,8 +128,8 @@ def romcol(code=CODE, sizing=ANSWER, kit=tech.KIT):
 
     # a narrow preamplifier brings the next slice's Q up to its OUTP, where the ground riser runs
     q = -draw.pin_boxes(copies["latch"])["Q"][1].center().x
-    riser = RISER_WIDTH // 2 + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE + tech.GRID
-    pitch = max(pre_box.width() + CHANNEL, pre_pins["OUTP"][1].center().x - centre - q + 2 * riser)
+    reach = pre_pins["OUTP"][1].center().x - centre - q
+    pitch = max(pre_box.width() + CHANNEL, reach + 2 * (RISER_CLEARANCE + tech.GRID))
     first_left = spine + SUPPLY_WIDTH // 2 + LATCH_CLEARANCE
     middles = [first_left + (centre - pre_box.left) + bit * pitch for bit in range(BITS)]
 
@@ -369,11 +371,10 @@ def _ground_bus(top, slices, inner, ground_top, pitch):
         outp = pre.pin("OUTP").center().x
         next_q = part["latch"].pin("Q").center().x + pitch
         next_bias = pre.box.left + pitch - BIAS_STEP
-        clearance = half + logic.TRACK_WIDTH // 2 + GROUND_CLEARANCE
         ring_edge = pre.box.right - tech.rule("implant_diff_enclosure") - logic.VIA1_PAD[0] // 2 - half // 2
         bias_edge = next_bias - LINE // 2 - tech.rule("met2_space") - logic.VIA2_PAD[0] // 2 - half // 2
         x = min(tech.snap((outp + next_q) // 2), tech.snap(ring_edge, up=False), tech.snap(bias_edge, up=False))
-        if min(x - outp, next_q - x) < clearance:
+        if min(x - outp, next_q - x) < RISER_CLEARANCE:
             raise DrawError(f"no room for the ground riser between OUTP at {outp} and the next Q at {next_q} nm "
                             f"on the ring, which ends at {ring_edge} nm, and short of the next bias riser at "
                             f"{next_bias} nm")

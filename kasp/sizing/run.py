@@ -77,6 +77,8 @@ def size(request_path, tables, run_folder, jobs=2, from_tables=False, simulate=T
         opening = solve_mode(request, mode, first)
         retarget = sweeps(mode, "retarget", solve.retarget_biases(request, first, opening))
         final = solve_mode(request, mode, retarget)
+
+        # the drawing tries every row count, so the design it starts from may name any
         final.tail_rows = drawn.tail_rows(design.design_of(solve.summary(final) | {"tail_rows": 1}), kit)
         print(f"solve {mode}: {final.fingers} fingers of {final.finger_width} um, tail {final.tail * 1e6:.1f} uA "
               f"in {final.tail_rows} rows, R {final.resistance:.1f} Ohm, bound by {final.binding.target} at "
