@@ -231,7 +231,8 @@ Each figure is the worst of the three supplies, and the supply where it falls is
      - 342 (1.62)
      - 245.7 (1.98)
 
-The supply rejection reads 139.2 to 142.1 dB, the single-ended poles differ by 0.19 to 0.21 %, and the systematic offset stays below 2e-9 mV, at every crossing.
+The supply rejection reads 139.2 to 142.1 dB without mismatch, the floor of the balanced block, at every crossing.
+The single-ended poles differ by 0.19 to 0.21 %, and the systematic offset stays below 2e-9 mV, at every crossing.
 The gain keeps the least margin, 4.6 % at ``ss_passives_low`` and 1.62 V, a little more than on the schematic because the extracted block's gain is 1.1 % higher there.
 The bandwidth falls to 370.5 MHz at ``tt_passives_high``, where the resistors are high, against 348.2 MHz at the specification's ss corner, so the extracted wiring leaves no crossing under the row.
 No crossing needed a mend, and no row was added.

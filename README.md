@@ -120,13 +120,15 @@ The block is extracted with "c": resistance extraction split it into about 18,00
 | supply current | at most 250 uA | 240.4 uA | ff, 1.98 V | 241.6 uA (first tail) |
 | noise | at most 10 nV/rtHz | 8.785 nV/rtHz (8.690 at ss) | ss_passives_low, 1.62 V | 8.82 (8.72) |
 | offset, sigma of 40 samples | at most 4 mV | 1.153 mV | ss, 1.62 V | 1.167 mV |
-| psrr (stretch) | at least 40 dB | 139.2 dB | ss_passives_low, 1.8 V | 199.9 dB (floor) |
+| psrr (stretch) | at least 40 dB | 139.2 dB, without mismatch (the floor of the balanced netlist) | ss_passives_low, 1.8 V | 199.9 dB (floor) |
 | area (stretch) | at most 2500 um2 | 2498.6 um2 | | |
 | pair vds - vdsat (own) | at least 50 mV | 429.9 mV | ss, 1.62 V | 434 mV |
 | tail vds - vdsat (own) | at least 50 mV | 286.5 mV | ss, 1.62 V | 335 mV (first tail) |
 | supply current, mean + 3 sigma of 40 samples (own) | at most 250 uA | 246.9 uA | ff, 1.98 V | |
 | systematic offset (own) | -0.25 to 0.25 mV | below 1e-9 mV | every corner | |
 | output pole match (own) | at most 2 % | 0.210 % | ff, 1.98 V | |
+
+The supply rejection of a part is set by mismatch, which the psrr figures leave out.
 
 The systematic offset reads zero within the solver's precision, because "c" extraction gives both halves the same devices and no wiring resistance; the row holds the drawn devices, and with the wiring resistance ("rc") the same bench read -0.015 mV at tt and 1.8 V. The two single-ended poles differ by about 0.2 % at every corner.
 
@@ -186,6 +188,8 @@ The code is `blocks/romcol/code.hex`, one word of two hex digits on each line: 0
 A stored 0 pulls its bitline to VDD less the cell current times 810 Ohm at tt, and a stored 1 leaves it at VDD. The swing is 0.139 V at ss, 125 C and 1.62 V, and it grows to 0.280 V at ff and 1.98 V, where the cell is strongest. The product of cell current and load keeps the swing within 0.15 V at ss and 1.62 V, where the preamplifier's INP device would otherwise leave saturation (design review F1). Within that product, the wide cell on a low load halves the bitline's time constant against the first design (0.6 um on 1.6 kOhm).
 
 SAE must rise at least 0.725 ns after WL on the extracted column at ss and 1.62 V, and 0.800 ns in the worst of 8 mismatch samples there, against 0.500 ns on the schematic. The read bench raises SAE 0.98 ns after WL at every corner, the extracted setup and a margin of 0.25 ns, of which the samples take 0.075 ns. The setup, WL hold, SAE widths and SAE to Q at every corner and supply on the extracted column beside the schematic's, the hand estimate of the setup, the read time beside OpenRAM's ROM, the designs tried and the column built from another code are in doc/romcol.rst.
+
+Reads are valid only once the bias has settled after power-up or after IBIAS is applied, because the 20 uA reference has to charge the gates of the bias mirrors and of the eight tails. A read soon after either can return a wrong word, and the wake-up time is not characterised.
 
 ### Cell array
 
